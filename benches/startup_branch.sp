@@ -1,0 +1,58 @@
+Gondola-Bias start-up branch currents after a supply ramp
+* ----------------------------------------------------------------------------
+* startup_branch.sp : start-up supply and kick currents once running
+* ----------------------------------------------------------------------------
+.include cml_load.spice
+
+.param full_rate = 1
+.param ramp      = 1u
+.param t_cross   = {ramp*min(1.08/vdd, 1)}
+.param t_stop    = {ramp + 25u}
+
+* supply and pins
+vdd    vdd   0   pwl 0 0 {ramp} {vdd}
+vload  vl    0   pwl 0 0 {ramp} {vdd}
+ven    ens   0   pwl 0 0 {ramp} {vdd}
+vrange rgs   0   pwl 0 0 {ramp} {full_rate*vdd}
+ren    ens   en    1k
+rrange rgs   range 1k
+vd     vd    0   0
+
+* core and start-up with their next stages
+* the start-up is fed through its own ammeter
+xcore    vdd vss en pg ng vcascp vcascc rmid               bias_core
+vstartup vdd vdd_startup 0
+xstartup vdd_startup vss en en_b pg ng vcascp bypass       bias_startup
+xcascode vdd vss en_b pg ng vcascp vcascn vcascc           bias_cascode
+xrange   rmid vss range                                    bias_range
+xtail    vdd vss en_b bypass pg vcascp vcascn tail vtail   bias_tail
+vss      vss 0 0
+xload    vl 0 tail vd outp outn ip in cml_load
+
+* top-level wire loads
+cw_pg     pg     vss 30f
+cw_ng     ng     vss 30f
+cw_vcascp vcascp vss 30f
+cw_vcascn vcascn vss 20f
+cw_vcascc vcascc vss 10f
+cw_rmid   rmid   vss 10f
+cw_bypass bypass vss 10f
+cw_en_b   en_b   vss 15f
+
+.tran 10n {t_stop}
+vfrom  t_from 0  {t_cross+5u}
+
+.control
+save i(vstartup) v(t_from) @n.xstartup.xnk1.nsg13_lv_nmos[ids] @n.xstartup.xnk2.nsg13_lv_nmos[ids]
+run
+let window   = time ge v(t_from)[0]
+let supply   = vecmax(abs(i(vstartup))*window)
+let kick_pg  = vecmax(abs(@n.xstartup.xnk1.nsg13_lv_nmos[ids])*window)
+let kick_cas = vecmax(abs(@n.xstartup.xnk2.nsg13_lv_nmos[ids])*window)
+let startup_supply_ua = 1e6*supply
+let kick_pg_ua        = 1e6*kick_pg
+let kick_vcascp_ua    = 1e6*kick_cas
+let startup_current_ua = 1e6*max(supply, max(kick_pg, kick_cas))
+print startup_supply_ua kick_pg_ua kick_vcascp_ua startup_current_ua
+.endc
+.end

@@ -1,0 +1,35 @@
+* ----------------------------------------------------------------------------
+* bias_cascode.spice : wide-swing cascode bias for vcascp and vcascn
+* ----------------------------------------------------------------------------
+.subckt bias_cascode vdd vss en_b pg ng vcascp vcascn vcascc
+
+* vcascp branch
+* half-unit sink, one 6 um finger like the unit
+* this kit's current depends on finger width, so every mirror keeps its fingers equal
+xnq   vcascp ng vss vss sg13_lv_nmos w=6u l=2u
+* half-size copy of the core pMOS cascode over a narrow triode device
+* the triode device sets the mirror Vsd, so the margin tracks temperature
+xpda  vcascp vcascp pdx vdd sg13_lv_pmos w=36u l=0.5u ng=4
+xpdb  pdx  vcascp vdd vdd sg13_lv_pmos w=2.8u l=1.5u
+
+* vcascn branch
+* quarter-mirror copy, cascoded like the core
+xpq   pq1  pg vdd vdd sg13_lv_pmos w=9u l=2u
+xpqc  vcascn vcascp pq1 vdd sg13_lv_pmos w=18u l=0.5u ng=2
+* two diodes at the tail density, 1/64 of the tail devices
+* the lower one puts the sink at the Vds of the reference diode
+xnda  vcascn vcascn ndx vss sg13_lv_nmos w=10u l=1u
+xndb  ndx  ndx vss vss sg13_lv_nmos w=10u l=2u
+
+* vcascc branch, for the wide-branch cascode of the core
+* quarter copy into a quarter-size replica of that cascode over a 0.33 V diode
+xpc   pc1  pg vdd vdd sg13_lv_pmos w=9u l=2u
+xpcc  vcascc vcascp pc1 vdd sg13_lv_pmos w=18u l=0.5u ng=2
+xndc  vcascc vcascc ncx vss sg13_lv_nmos w=24u l=1u ng=2
+xndd  ncx  ncx vss vss sg13_lv_nmos w=5u l=2u
+
+* disable
+xnen  vcascn en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnenc vcascc en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+.ends bias_cascode

@@ -1,0 +1,45 @@
+* ----------------------------------------------------------------------------
+* bias_core.spice : K:1 beta-multiplier core, cascoded pMOS mirror
+* ----------------------------------------------------------------------------
+.subckt bias_core vdd vss en pg ng vcascp vcascc rmid
+
+* unit branch
+* W/L 6 at 2 um puts the unit near IC 10 at full-rate (25 uA); 24 um^2 for matching
+xm1   ng   ng vss vss sg13_lv_nmos w=12u l=2u ng=2
+
+* wide branch, K = 8 units
+* one instance a unit, so every unit draws its own mismatch
+xm2a  m2d  ng src vss sg13_lv_nmos w=12u l=2u ng=2
+xm2b  m2d  ng src vss sg13_lv_nmos w=12u l=2u ng=2
+xm2c  m2d  ng src vss sg13_lv_nmos w=12u l=2u ng=2
+xm2d  m2d  ng src vss sg13_lv_nmos w=12u l=2u ng=2
+xm2e  m2d  ng src vss sg13_lv_nmos w=12u l=2u ng=2
+xm2f  m2d  ng src vss sg13_lv_nmos w=12u l=2u ng=2
+xm2g  m2d  ng src vss sg13_lv_nmos w=12u l=2u ng=2
+xm2h  m2d  ng src vss sg13_lv_nmos w=12u l=2u ng=2
+
+* wide-branch cascode
+* holds the drain of the K units still while pg follows the supply
+xmc2  pg   vcascc m2d vss sg13_lv_nmos w=96u l=1u ng=8
+
+* source string
+* upper part sets full-rate gm; the grounded part is shorted by bias_range
+* the grounded part is 1.25 times the upper one because gm*R rises toward ln K in low-power
+xrup  src  rmid vss rppd w=2u l=37.4u
+xrlo  rmid vss  vss rppd w=2u l=46.8u
+
+* pMOS mirror
+* W/L 18 keeps the mirror in moderate inversion, so Vsg leaves room for
+* both the mirror and its cascode at ff and 105 C; 72 um^2 a device for matching
+xp1   p1s  pg vdd vdd sg13_lv_pmos w=36u l=2u ng=4
+xp2   p2s  pg vdd vdd sg13_lv_pmos w=36u l=2u ng=4
+
+* pMOS cascodes
+* wide, so Vdsat stays near its weak-inversion floor
+xpc1  ng   vcascp p1s vdd sg13_lv_pmos w=72u l=0.5u ng=8
+xpc2  pg   vcascp p2s vdd sg13_lv_pmos w=72u l=0.5u ng=8
+
+* disable
+xpen  pg   en vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+.ends bias_core

@@ -1,0 +1,47 @@
+* ----------------------------------------------------------------------------
+* bias_startup.spice : start-up kick, filter bypass timer, enable inverter
+* ----------------------------------------------------------------------------
+.subckt bias_startup vdd vss en en_b pg ng vcascp bypass
+
+* enable inverter
+xpei  en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnei  en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* cascode current sense
+* 1/200 of the mirror, through its own cascode, so it moves only with cascode current
+xps   ps1  pg vdd vdd sg13_lv_pmos w=0.3u l=3.3u
+xpsc  sense vcascp ps1 vdd sg13_lv_pmos w=0.3u l=0.5u
+xnsd  sense sense vss vss sg13_lv_nmos w=0.3u l=6u
+
+* kick control
+* the sense diode is mirrored 60 times against a pull-up of about 0.1 uA
+xnsi  kick sense vss vss sg13_lv_nmos w=3u l=1u
+xpse  pu1  en_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xpsu1 pu2  vss pu1 vdd sg13_lv_pmos w=0.15u l=10u
+xpsu2 pu3  vss pu2 vdd sg13_lv_pmos w=0.15u l=10u
+xpsu3 pu4  vss pu3 vdd sg13_lv_pmos w=0.15u l=10u
+xpsu4 kick vss pu4 vdd sg13_lv_pmos w=0.15u l=10u
+xnkd  kick en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* kick
+* pulls pg into ng and vcascp low, since the cascodes stay off with vcascp at vdd
+xnk1  pg   kick ng vss sg13_lv_nmos w=2u l=0.13u
+xnk2  vcascp kick vss vss sg13_lv_nmos w=2u l=0.13u
+
+* ng clamp while disabled
+xnng  ng   en_b vss vss sg13_lv_nmos w=1u l=0.13u
+
+* bypass timer
+* 1/100 of the mirror into 0.4 pF, about 1 us at full-rate and 3 us in low-power
+xpd   pd1  pg vdd vdd sg13_lv_pmos w=0.6u l=3.3u
+xpdc  dly  vcascp pd1 vdd sg13_lv_pmos w=0.6u l=0.5u
+xcd   dly  vss cap_cmim w=16u l=16u
+xndr1 dly  kick vss vss sg13_lv_nmos w=0.5u l=0.13u
+xndr2 dly  en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* bypass driver
+* long devices limit the crossing current while dly rises slowly
+xpbi  bypass dly vdd vdd sg13_lv_pmos w=0.15u l=10u
+xnbi  bypass dly vss vss sg13_lv_nmos w=0.15u l=10u
+
+.ends bias_startup
