@@ -1,0 +1,45 @@
+Gondola-Bias supply current apart from the delivered tail current
+* ----------------------------------------------------------------------------
+* supply.sp : IP supply current, full-rate, from a powered-up transient
+* ----------------------------------------------------------------------------
+.include ../circuits/gondola_bias.spice
+.include cml_load.spice
+
+.param powered = 0
+
+* supply and pins
+* the bench load has its own supply, so vdd carries the IP alone
+vdd    vdd   0   pwl 0 {powered*vdd} 1u {vdd}
+vload  vl    0   pwl 0 {powered*vdd} 1u {vdd}
+ven    ens   0   pwl 0 {powered*vdd} 1u {vdd}
+vrange rgs   0   pwl 0 {powered*vdd} 1u {vdd}
+ren    ens   en    1k
+rrange rgs   range 1k
+vd     vd    0   0
+
+xdut   vdd 0 en range tail vtail vcascn gondola_bias
+vtail  tail  tl  0
+xload  vl 0 tl vd outp outn ip in cml_load
+
+.control
+save i(vdd) i(vtail)
+tran 10n 30u
+meas tran supply avg i(vdd)  from=25u to=30u
+meas tran tail   avg i(vtail) from=25u to=30u
+let overhead_ua = -1e6*supply
+let tail_ua     = -1e6*tail
+
+* the figure stands only if the tail reached its live operating point
+alterparam powered = 1
+reset
+op
+let tail_live_ua = -1e6*i(vtail)
+let tail_error_pct = 100*abs(tran1.tail_ua - tail_live_ua)/tail_live_ua
+print tail_live_ua tail_error_pct
+if tail_error_pct > 5
+  echo "Error: the tail current did not reach its live operating point"
+else
+  print tran1.overhead_ua tran1.tail_ua
+end
+.endc
+.end

@@ -1,0 +1,134 @@
+# ----------------------------------------------------------------------------
+# test_netlists.py : structure of the circuits and benches
+# ----------------------------------------------------------------------------
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+LEAVES = ["bias_core", "bias_startup", "bias_cascode", "bias_range", "bias_tail"]
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
+
+
+def cards(path):
+    """Lines of a SPICE file with comments dropped and continuations joined."""
+    lines = []
+    for line in path.read_text().splitlines():
+        line = line.split(";")[0].rstrip()
+        if not line or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(path):
+    """{name: (ports, body cards)} of every .subckt in a file."""
+    found, name = {}, None
+    for line in cards(path):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            name = words[1]
+            found[name] = (words[2:], [])
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name:
+            found[name][1].append(line)
+    return found
+
+
+def instances(body):
+    """(instance, nodes, model, parameters) of each X card."""
+    for line in body:
+        if not line.lower().startswith("x"):
+            continue
+        words = line.split()
+        plain = [word for word in words[1:] if "=" not in word]
+        yield words[0], plain[:-1], plain[-1], [word for word in words if "=" in word]
+
+
+@pytest.mark.parametrize("cell", LEAVES)
+def test_leaf_is_one_subcircuit_of_kit_devices(cell):
+    found = subcircuits(ROOT / "circuits" / f"{cell}.spice")
+    assert list(found) == [cell]
+    _, body = found[cell]
+    assert body, f"{cell} is empty"
+    for line in body:
+        assert line[0].lower() == "x", f"{cell}: '{line}' is not a kit device"
+    for name, _, model, _ in instances(body):
+        assert model in KIT_DEVICES, f"{cell}.{name} is a {model}"
+
+
+def test_top_level_instantiates_each_leaf_once_with_its_ports():
+    top = subcircuits(ROOT / "circuits" / "gondola_bias.spice")
+    assert list(top) == ["gondola_bias"]
+    ports, body = top["gondola_bias"]
+    assert ports == ["vdd", "vss", "en", "range", "tail", "vtail", "vcascn"]
+    used = {}
+    for name, nodes, model, parameters in instances(body):
+        assert model in LEAVES, f"{name} is a {model}"
+        assert not parameters, f"{name} carries {parameters}"
+        used[model] = nodes
+    assert sorted(used) == sorted(LEAVES)
+    for cell, nodes in used.items():
+        leaf_ports, _ = subcircuits(ROOT / "circuits" / f"{cell}.spice")[cell]
+        assert len(nodes) == len(leaf_ports), cell
+    others = [line for line in body if not line.lower().startswith("x")]
+    assert all(re.match(r"(?i)cw_\w+\s+\w+\s+vss\s+\d+f$", line) for line in others), others
+
+
+def test_no_multiplier_on_own_subcircuits():
+    own = set(LEAVES) | {"gondola_bias", "cml_load"}
+    for path in [*ROOT.glob("circuits/*.spice"), *ROOT.glob("benches/*.sp*")]:
+        for line in cards(path):
+            if line.lower().startswith("x"):
+                words = line.split()
+                model = [word for word in words if "=" not in word][-1]
+                if model in own:
+                    assert not re.search(r"(?i)\bm\s*=", line), f"{path.name}: {line}"
+
+
+def test_every_mirror_keeps_its_finger_width():
+    """This kit's current density depends on finger width, so every device of the
+    copy chain fed from one gate node uses the same width a finger at one length.
+    The start-up's sense copies are ratioed by far and are left out."""
+    widths = {}
+    for cell in ["bias_core", "bias_cascode", "bias_tail"]:
+        _, body = subcircuits(ROOT / "circuits" / f"{cell}.spice")[cell]
+        for name, nodes, model, parameters in instances(body):
+            values = dict(word.split("=") for word in parameters)
+            if model.startswith("sg13_lv") and nodes[1] in ("pg", "ng", "vtail", "vref"):
+                finger = float(values["w"].rstrip("u")) / int(values.get("ng", "1"))
+                widths.setdefault((nodes[1], values["l"]), set()).add(round(finger, 3))
+    mixed = {key: value for key, value in widths.items() if len(value) > 1}
+    assert not mixed, mixed
+
+
+def test_corners_reach_both_ends_of_the_ranges():
+    limits = tomllib.loads((ROOT / "signoff" / "gondola_bias.limits.toml").read_text())
+    corners = {corner["name"]: corner for corner in limits["corner"]}
+    assert corners["tt"]["process"] == "tt" and corners["tt"]["vdd"] == 1.2
+    temperatures = {corner["temp"] for corner in corners.values()}
+    supplies = {corner["vdd"] for corner in corners.values()}
+    assert {-40, 105} <= temperatures and {1.08, 1.32} <= supplies
+    assert {"ss", "ff"} <= {corner["process"] for corner in corners.values()}
+
+
+def test_every_bench_is_a_deck_that_feeds_the_circuit_from_vdd():
+    config = tomllib.loads((ROOT / "signoff" / "gondola_bias.toml").read_text())
+    limits = tomllib.loads((ROOT / "signoff" / "gondola_bias.limits.toml").read_text())
+    varied = {}
+    for row in limits["spec"] + config.get("spec", []):
+        varied.setdefault(row["figure"].split(".")[0], set()).update(row.get("at", {}))
+    for bench in config["bench"]:
+        deck = ROOT / bench["deck"]
+        text = deck.read_text()
+        circuit = "\n".join(line for line in cards(deck) if not line.startswith(".") and "=" not in line.split()[0])
+        assert not text.splitlines()[0].startswith(("*", ".")), f"{deck.name} has no title line"
+        assert "{vdd}" in circuit or "{vdd*" in circuit.replace(" ", ""), deck.name
+        for name in varied.get(bench["name"], set()) - {"temp", "vdd"}:
+            assert "{" + name in text.replace(" ", ""), f"{deck.name} never uses {name}"
