@@ -25,6 +25,13 @@ xdut   vdd 0 en range tail vtail vcascn gondola_bias
 vtail  tail  tl  0
 xload  vl 0 tl vd outp outn ip in cml_load
 
+* live reference: the main nodes are held near the live point for the
+* initial solution, then the circuit settles by itself; at zero supply the
+* held values are zero, as the solution is anyway
+.param live = 0
+.ic v(xdut.pg)={live*(vdd-0.55)} v(xdut.vcascp)={live*(vdd-0.8)} v(xdut.ng)={live*0.3}
++ v(vtail)={live*0.27} v(vcascn)={live*0.55}
+
 .tran 10n {t_stop}
 
 * window start as a node voltage, for the control section
@@ -36,17 +43,18 @@ run
 let tail_wave = i(vtail)
 let window    = time ge v(t_from)[0]
 
-* live operating point at the final supply
+* live point at the final supply, from a held start
 alterparam powered = 1
+alterparam live = 1
 reset
-op
-let tail_live = i(vtail)
+tran 10n 40u
+meas tran tail_live avg i(vtail) from=35u to=40u
 let tail_live_ua = -1e6*tail_live
 print tail_live_ua
 
 setplot tran1
-let deviation  = abs(tail_wave - op1.tail_live)*window
-let settle_pct = 100*vecmax(deviation)/abs(op1.tail_live)
+let deviation  = abs(tail_wave - tran2.tail_live)*window
+let settle_pct = 100*vecmax(deviation)/abs(tran2.tail_live)
 print settle_pct
 .endc
 .end

@@ -20,6 +20,9 @@ xdut   vdd 0 en range tail vtail vcascn gondola_bias
 vtail  tail  tl  0
 xload  vl 0 tl vd outp outn ip in cml_load
 
+* hints toward the live point, which the DC solver misses at some corners
+.nodeset v(xdut.pg)={vdd-0.55} v(xdut.vcascp)={vdd-0.8} v(xdut.ng)=0.3 v(vtail)=0.27 v(vcascn)=0.55
+
 * dead state: no mirror current, vcascp parked at vdd
 .ic v(xdut.pg)={vdd} v(xdut.vcascp)={vdd} v(xdut.ng)=0 v(vtail)=0 v(vcascn)=0
 

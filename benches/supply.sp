@@ -21,6 +21,13 @@ xdut   vdd 0 en range tail vtail vcascn gondola_bias
 vtail  tail  tl  0
 xload  vl 0 tl vd outp outn ip in cml_load
 
+* live reference: the main nodes are held near the live point for the
+* initial solution, then the circuit settles by itself; at zero supply the
+* held values are zero, as the solution is anyway
+.param live = 0
+.ic v(xdut.pg)={live*(vdd-0.55)} v(xdut.vcascp)={live*(vdd-0.8)} v(xdut.ng)={live*0.3}
++ v(vtail)={live*0.27} v(vcascn)={live*0.55}
+
 .control
 save i(vdd) i(vtail)
 tran 10n 30u
@@ -29,11 +36,13 @@ meas tran tail   avg i(vtail) from=25u to=30u
 let overhead_ua = -1e6*supply
 let tail_ua     = -1e6*tail
 
-* the figure stands only if the tail reached its live operating point
+* the figure stands only if the tail reached its live point
 alterparam powered = 1
+alterparam live = 1
 reset
-op
-let tail_live_ua = -1e6*i(vtail)
+tran 10n 40u
+meas tran tail_live avg i(vtail) from=35u to=40u
+let tail_live_ua = -1e6*tail_live
 let tail_error_pct = 100*abs(tran1.tail_ua - tail_live_ua)/tail_live_ua
 print tail_live_ua tail_error_pct
 if tail_error_pct > 5

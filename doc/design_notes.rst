@@ -1,0 +1,98 @@
+==============================
+Gondola-Bias design notes
+==============================
+
+1. Operating point
+==================
+
+The first simulation replaced the estimates of the plan. The figures below come
+from run R1 (see the README, section 3) and from operating points of the whole
+circuit with its bench load at the typical corner.
+
+The values that moved are listed in this table.
+
+=========================  ======================  ==============================
+Quantity                   Plan                    First cut
+=========================  ======================  ==============================
+Bench device               N = 4 to 8 units        N = 8 units
+Unit device                12 um^2 or more         W/L = 12 um / 2 um, 2 fingers
+K                          8                       8
+Unit current, full-rate    gm*Vov/(2N) or more     20 uA
+Unit current, low-power    15 uA to 20 uA (N = 4)  6.5 uA
+Upper string part          R_full                  rppd 2 um x 37.4 um, 4.87 kOhm
+Grounded string part       1.3 R_full              rppd 2 um x 46.8 um, 1.25 times
+Tail reference             quarter current         one unit current, 20 uA
+Tail sink                  16 unit currents        W/L = 640 um / 2 um, 359 uA
+Load RL                    for headroom hot        rppd 4 um x 12 um, about 800 Ohm
+Supply overhead            155 uA estimate         90 uA
+=========================  ======================  ==============================
+
+The larger N halves the core current, so the tail reference can carry a whole
+unit current for matching and still leave the overhead near 90 uA. The grounded
+part came out at 1.25 times the upper part, and the range ratio is 2.006 at tt.
+
+2. Changes to the architecture
+==============================
+
+The wide branch of the core has an nMOS cascode (xmc2), biased by a third
+output of bias_cascode, vcascc. Without it the drain of the K units follows pg
+and so the supply, and the core current moved 6.2% from 1.08 V to 1.32 V. With
+it the tail moves 0.8% at tt.
+
+The tail reference is a plain diode. vcascn is made of two stacked diodes at the
+tail's own density, so the sink runs at the Vds of the reference diode at every
+corner. vcascp is a half-size copy of the core's pMOS cascode over a narrow
+triode device that sets the Vsd of the mirror.
+
+3. Design failures
+==================
+
+Each failure met on the way is listed with its cause and its fix.
+
+Supply rejection of the core
+  The tail moved 7% over 1.08 V to 1.32 V. The drain of the K units sat at pg,
+  so their Vds followed the supply. The fix is the cascode xmc2 and its bias
+  vcascc.
+
+Mirror ratio 22 instead of 16
+  The tail sink drew 22 reference currents. This kit's current density depends
+  on finger width, and the sink had 20 um fingers against 10 um in the
+  reference diode. Every device of the copy chain now keeps one finger width a
+  gate node, and tests/test_netlists.py checks it.
+
+vcascn at ss and 105 C
+  A single narrow diode gave 0.58 V at tt and 0.75 V at ss and 105 C, because it
+  ran far above the tail density. The tail cascode then left the sink no room.
+  Two stacked diodes at the tail density track the sink instead.
+
+Cascoded reference diode
+  The low-voltage cascode of the reference diode could not saturate, because
+  PSP puts Vdsat of a weak-inversion device near 0.15 V at 105 C and the
+  reference Vgs is only about 0.27 V. The cascode was removed, and vcascn now
+  sets the sink Vds equal to the reference Vds.
+
+Start-up supply current
+  The start-up drew 0.515 uA at tt, full-rate, against 0.5 uA. Most of it was
+  the pull-up of the kick node. Four 10 um pMOS in series bring it to 0.30 uA
+  at tt and 0.45 uA at the fast corner.
+
+Live operating point at the slow corner
+  The operating point that the start-up benches use as their reference did not
+  converge at the slow corner with two further tails on vtail. The benches now
+  carry .nodeset hints toward the live point. A hint only seeds the solver, and
+  the tail must still reach that point in the transient.
+
+4. Open points
+==============
+
+The minimum Vds - Vdsat of the core and tail devices, printed by the gm bench,
+is 91 mV at tt and 75 mV at mos_slow, but -75 mV at mos_fast and -83 mV at fast.
+The worst device is the pMOS cascode of the wide branch at 105 C, where the
+mirror Vsg leaves too little room for both the mirror and its cascode. Every
+row is still met at those corners, and the shortfall stands in signoff/pending.
+
+A kick device of W/L 0.0025 still starts the core within 0.3% at mos_slow. The
+kick only has to move the charge of pg and ng, and the sink of the vcascp branch
+is gated by ng, so the kick into ng also lowers vcascp. A narrow kick is
+therefore no fault that a row can catch, and the planted start-up fault needs
+another slip.
