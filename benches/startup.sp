@@ -7,6 +7,7 @@ Gondola-Bias start-up from a supply ramp
 
 .param full_rate = 1
 .param ramp      = 1u
+.param further   = 0
 .param powered   = 0
 .param t_cross   = {ramp*min(1.08/vdd, 1)}
 .param t_stop    = {ramp + 25u}
@@ -24,6 +25,12 @@ vd     vd    0   0
 xdut   vdd 0 en range tail vtail vcascn gondola_bias
 vtail  tail  tl  0
 xload  vl 0 tl vd outp outn ip in cml_load
+
+* further stage tails on vtail and vcascn, into one shared load
+* m copies of the kit's devices, so further = 0 leaves them out
+xnt2   t2s   vtail  0   0 sg13_lv_nmos w=640u l=2u ng=64 m={further}
+xntc2  t2    vcascn t2s 0 sg13_lv_nmos w=640u l=1u ng=64 m={further}
+xrl2   vl    t2     0 rppd w=4u l=4u m={max(further, 1)}
 
 * live reference: the main nodes are held near the live point for the
 * initial solution, then the circuit settles by itself; at zero supply the

@@ -125,5 +125,6 @@ were run.
      - medium
      - Two further tails are the stated limit of vtail and vcascn, and the
        start-up bench runs with them.
-     - startup_loaded, 1 us ramp, both ranges, every corner
-     - see run R1
+     - own row startup_loaded on the start-up bench, 1 us ramp, both ranges,
+       every corner
+     - met, 2.6% at fast

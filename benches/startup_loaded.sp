@@ -1,68 +1,0 @@
-Gondola-Bias start-up from a 1 us supply ramp with two further tails on vtail
-* ----------------------------------------------------------------------------
-* startup_loaded.sp : start-up settling with the largest vtail load offered
-* ----------------------------------------------------------------------------
-.include ../circuits/gondola_bias.spice
-.include cml_load.spice
-
-.param full_rate = 1
-.param ramp      = 1u
-.param powered   = 0
-.param t_cross   = {ramp*min(1.08/vdd, 1)}
-.param t_stop    = {ramp + 25u}
-
-* supply and pins
-* powered = 1 turns every ramp into its final DC value, for the live point
-vdd    vdd   0   pwl 0 {powered*vdd} {ramp} {vdd}
-vload  vl    0   pwl 0 {powered*vdd} {ramp} {vdd}
-ven    ens   0   pwl 0 {powered*vdd} {ramp} {vdd}
-vrange rgs   0   pwl 0 {powered*full_rate*vdd} {ramp} {full_rate*vdd}
-ren    ens   en    1k
-rrange rgs   range 1k
-vd     vd    0   0
-
-xdut   vdd 0 en range tail vtail vcascn gondola_bias
-vtail  tail  tl  0
-xload  vl 0 tl vd outp outn ip in cml_load
-
-* live reference: the main nodes are held near the live point for the
-* initial solution, then the circuit settles by itself; at zero supply the
-* held values are zero, as the solution is anyway
-.param live = 0
-.ic v(xdut.pg)={live*(vdd-0.55)} v(xdut.vcascp)={live*(vdd-0.8)} v(xdut.ng)={live*0.3}
-+ v(vtail)={live*0.27} v(vcascn)={live*0.55}
-
-* two further stage tails on vtail and vcascn, each into its own load
-xnt2   t2s   vtail  0   0 sg13_lv_nmos w=640u l=2u ng=64
-xntc2  t2    vcascn t2s 0 sg13_lv_nmos w=640u l=1u ng=64
-xrl2   vl    t2     0 rppd w=4u l=4u
-xnt3   t3s   vtail  0   0 sg13_lv_nmos w=640u l=2u ng=64
-xntc3  t3    vcascn t3s 0 sg13_lv_nmos w=640u l=1u ng=64
-xrl3   vl    t3     0 rppd w=4u l=4u
-
-.tran 10n {t_stop}
-
-* window start as a node voltage, for the control section
-vfrom  t_from 0  {t_cross+5u}
-
-.control
-save i(vtail) v(t_from)
-run
-let tail_wave = i(vtail)
-let window    = time ge v(t_from)[0]
-
-* live point at the final supply, from a held start
-alterparam powered = 1
-alterparam live = 1
-reset
-tran 10n 40u
-meas tran tail_live avg i(vtail) from=35u to=40u
-let tail_live_ua = -1e6*tail_live
-print tail_live_ua
-
-setplot tran1
-let deviation  = abs(tail_wave - tran2.tail_live)*window
-let settle_pct = 100*vecmax(deviation)/abs(tran2.tail_live)
-print settle_pct
-.endc
-.end
