@@ -96,3 +96,13 @@ kick only has to move the charge of pg and ng, and the sink of the vcascp branch
 is gated by ng, so the kick into ng also lowers vcascp. A narrow kick is
 therefore no fault that a row can catch, and the planted start-up fault needs
 another slip.
+
+5. Kit checks
+=============
+
+Two facts of the kit were confirmed by hand runs at the typical corner. The
+operating point of the unit device xm1 reports as = 4.08 um^2 and ps = 25.4 um
+with as and ad left at zero in the netlist, so the kit's MOS compute their own
+junction areas. A lone rppd of 0.5 um by 76 um in a .noise run gives
+25.3 nV/rtHz at 1 MHz, against 25.7 nV/rtHz for 4kTR of 40 kOhm, so the
+resistor model makes thermal noise and the tail noise figure includes it.
