@@ -6,7 +6,7 @@ Gondola-Bias design notes
 ==================
 
 The first simulation replaced the estimates of the plan. The figures below come
-from run R1 (see the README, section 3) and from operating points of the whole
+from run R1 (see the README, section 2) and from operating points of the whole
 circuit with its bench load at the typical corner.
 
 The values that moved are listed in this table.

@@ -38,21 +38,7 @@ The signal flow is shown below.
    +--------------------------------------------------------+
 ```
 
-## 2. Ports
-
-The top level circuits/gondola_bias.spice has these ports.
-
-| Port   | Direction | Description |
-|--------|-----------|-------------|
-| vdd    | supply    | 1.08 V to 1.32 V |
-| vss    | ground    | substrate and return |
-| en     | input     | static; high enables the generator, low turns every branch off |
-| range  | input     | static; high selects full-rate (2.0 mS), low selects low-power (1.0 mS) |
-| tail   | output    | cascoded tail sink for one CML stage, 359 uA full-rate and 118 uA low-power at tt |
-| vtail  | output    | filtered tail gate line, for at most two further tails of the same sink size |
-| vcascn | output    | nMOS cascode bias that goes with vtail, for the same two further tails |
-
-## 3. Results
+## 2. Results
 
 The figures below come from run R1, the `signoff run signoff/gondola_bias.toml`
 of 2026-12-25 on the schematic netlists of this revision, at the corners tt,
@@ -80,6 +66,20 @@ is drawn yet, so no row is met on an extracted netlist.
 Every item that is not met or not built yet stands in signoff/pending, which CI
 prints. The design choices and the failures met on the way are in
 doc/design_notes.rst, and the review findings in doc/design_review.rst.
+
+## 3. Ports
+
+The top level circuits/gondola_bias.spice has these ports.
+
+| Port   | Direction | Description |
+|--------|-----------|-------------|
+| vdd    | supply    | 1.08 V to 1.32 V |
+| vss    | ground    | substrate and return |
+| en     | input     | static; high enables the generator, low turns every branch off |
+| range  | input     | static; high selects full-rate (2.0 mS), low selects low-power (1.0 mS) |
+| tail   | output    | cascoded tail sink for one CML stage, 359 uA full-rate and 118 uA low-power at tt |
+| vtail  | output    | filtered tail gate line, for at most two further tails of the same sink size |
+| vcascn | output    | nMOS cascode bias that goes with vtail, for the same two further tails |
 
 ## 4. Use
 
