@@ -99,7 +99,7 @@ The tests that CI runs are
     make test
 
 CI then runs `signoff run` whole on each configuration in signoff/, through
-`bash .ci/run`. On 8 cores the whole run takes about 5 minutes.
+`bash .ci/run`. On 8 cores the whole of .ci/run took 244 s in its last run.
 
 ## 5. Files
 
