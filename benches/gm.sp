@@ -9,7 +9,7 @@ Gondola-Bias replica gm and gain, full-rate then low-power
 .param delta     = 2m
 
 * supply and pins
-* every source ramps from 0 V in 1 us; en and range come through 1 kOhm
+* every source ramps from 0 V in 1 us, and en and range come through 1 kOhm
 vdd    vdd   0   pwl 0 0 1u {vdd}
 vload  vl    0   pwl 0 0 1u {vdd}
 ven    ens   0   pwl 0 0 1u {vdd}

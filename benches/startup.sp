@@ -32,9 +32,10 @@ xnt2   t2s   vtail  0   0 sg13_lv_nmos w=640u l=2u ng=64 m={further}
 xntc2  t2    vcascn t2s 0 sg13_lv_nmos w=640u l=1u ng=64 m={further}
 xrl2   vl    t2     0 rppd w=4u l=4u m={max(further, 1)}
 
-* live reference: the main nodes are held near the live point for the
-* initial solution, then the circuit settles by itself; at zero supply the
-* held values are zero, as the solution is anyway
+* live reference
+* The main nodes are held near the live point for the initial solution, and
+* the circuit then settles by itself. At zero supply the held values are zero,
+* as that solution is anyway.
 .param live = 0
 .ic v(xdut.pg)={live*(vdd-0.55)} v(xdut.vcascp)={live*(vdd-0.8)} v(xdut.ng)={live*0.3}
 + v(vtail)={live*0.27} v(vcascn)={live*0.55}

@@ -21,9 +21,10 @@ xdut   vdd 0 en range tail vtail vcascn gondola_bias
 vtail  tail  tl  0
 xload  vl 0 tl vd outp outn ip in cml_load
 
-* live reference: the main nodes are held near the live point for the
-* initial solution, then the circuit settles by itself; at zero supply the
-* held values are zero, as the solution is anyway
+* live reference
+* The main nodes are held near the live point for the initial solution, and
+* the circuit then settles by itself. At zero supply the held values are zero,
+* as that solution is anyway.
 .param live = 0
 .ic v(xdut.pg)={live*(vdd-0.55)} v(xdut.vcascp)={live*(vdd-0.8)} v(xdut.ng)={live*0.3}
 + v(vtail)={live*0.27} v(vcascn)={live*0.55}

@@ -22,7 +22,8 @@ xnda  vcascn vcascn ndx vss sg13_lv_nmos w=10u l=1u
 xndb  ndx  ndx vss vss sg13_lv_nmos w=10u l=2u
 
 * vcascc branch, for the wide-branch cascode of the core
-* quarter copy into a quarter-size replica of that cascode over a 0.33 V diode
+* quarter copy into a quarter-size replica of that cascode over a diode,
+* which together set the drain of the K units
 xpc   pc1  pg vdd vdd sg13_lv_pmos w=9u l=2u
 xpcc  vcascc vcascp pc1 vdd sg13_lv_pmos w=18u l=0.5u ng=2
 xndc  vcascc vcascc ncx vss sg13_lv_nmos w=24u l=1u ng=2

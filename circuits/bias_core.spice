@@ -4,7 +4,7 @@
 .subckt bias_core vdd vss en pg ng vcascp vcascc rmid
 
 * unit branch
-* W/L 6 at 2 um puts the unit near IC 10 at full-rate (25 uA); 24 um^2 for matching
+* W/L 6 at 2 um, 20 uA at full-rate, 24 um^2 for the K:1 matching share
 xm1   ng   ng vss vss sg13_lv_nmos w=12u l=2u ng=2
 
 * wide branch, K = 8 units
@@ -23,14 +23,14 @@ xm2h  m2d  ng src vss sg13_lv_nmos w=12u l=2u ng=2
 xmc2  pg   vcascc m2d vss sg13_lv_nmos w=96u l=1u ng=8
 
 * source string
-* upper part sets full-rate gm; the grounded part is shorted by bias_range
+* the upper part sets full-rate gm, and bias_range shorts the grounded part
 * the grounded part is 1.25 times the upper one because gm*R rises toward ln K in low-power
 xrup  src  rmid vss rppd w=2u l=37.4u
 xrlo  rmid vss  vss rppd w=2u l=46.8u
 
 * pMOS mirror
 * W/L 18 keeps the mirror in moderate inversion, so Vsg leaves room for
-* both the mirror and its cascode at ff and 105 C; 72 um^2 a device for matching
+* both the mirror and its cascode at ff and 105 C, with 72 um^2 a device
 xp1   p1s  pg vdd vdd sg13_lv_pmos w=36u l=2u ng=4
 xp2   p2s  pg vdd vdd sg13_lv_pmos w=36u l=2u ng=4
 

@@ -9,7 +9,7 @@ xpr   pr1  pg vdd vdd sg13_lv_pmos w=36u l=2u ng=4
 xprc  vref vcascp pr1 vdd sg13_lv_pmos w=72u l=0.5u ng=8
 
 * reference diode
-* 1/16 of the sink at the same 2 um length; vcascn puts the sink at this Vds
+* 1/16 of the sink at the same 2 um length, and vcascn puts the sink at this Vds
 xnr   vref vref vss vss sg13_lv_nmos w=40u l=2u ng=4
 
 * gate filter

@@ -47,7 +47,10 @@ triode device that sets the Vsd of the mirror.
 3. Design failures
 ==================
 
-Each failure met on the way is listed with its cause and its fix.
+Each failure met on the way is listed with its cause and its fix. The figures
+of this section come from `signoff sim` runs of single benches and from DC
+operating points of the whole circuit, made while designing at the corners
+named. Their logs were not kept.
 
 Supply rejection of the core
   The tail moved 7% over 1.08 V to 1.32 V. The drain of the K units sat at pg,
@@ -85,13 +88,23 @@ Live operating point at the slow corner
 4. Open points
 ==============
 
-The minimum Vds - Vdsat of the core and tail devices, printed by the gm bench,
-is 91 mV at tt and 75 mV at mos_slow, but -75 mV at mos_fast and -83 mV at fast.
+The minimum Vds - Vdsat of the core and tail devices, printed by the gm bench
+in run R1, is 91 mV at tt and 75 mV at mos_slow, but -75 mV at mos_fast and -83 mV at fast.
 The worst device is the pMOS cascode of the wide branch at 105 C, where the
 mirror Vsg leaves too little room for both the mirror and its cascode. Every
 row is still met at those corners, and the shortfall stands in signoff/pending.
 
-A kick device of W/L 0.0025 still starts the core within 0.3% at mos_slow. The
+The range switch meets the on-resistance budget of the plan with room, at
+15 Ohm or 0.25% of the grounded part at ss, 105 C and 1.08 V. Its leakage of
+63 nA at ff, 105 C and 1.32 V is 0.8% of the low-power branch, against a
+budget of 0.1%. At minimum length the ratio of leakage to on-conductance is
+fixed, so a width that meets 1% on-resistance leaks at least 0.19%, and both
+budgets cannot hold at once with one device. The leakage lowers gm_ratio by
+about 0.4%, and the row is met at fast. Both figures come from DC operating
+points of the switch alone at 10 mV (on) and 50 mV (off).
+
+A kick device of W/L 0.0025, tried on a patched copy with `signoff sim` of
+the start-up bench, still starts the core within 0.3% at mos_slow. The
 kick only has to move the charge of pg and ng, and the sink of the vcascp branch
 is gated by ng, so the kick into ng also lowers vcascp. A narrow kick is
 therefore no fault that a row can catch, and the planted start-up fault needs

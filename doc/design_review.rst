@@ -75,7 +75,7 @@ R1 of the README.
      - Minimum-length switch, 60 um wide.
      - gm_ratio at mos_fast and fast, gm_full_rate_corners at mos_slow;
        the model's switch term is not built yet
-     - rows met; model pending
+     - rows met; Ron 0.25%, but leakage 0.8% against 0.1%, listed as pending
    * - DR8
      - tt, gm_mismatch: a 20 uA reference diode at L = 1 um uses most of the
        2% budget.
