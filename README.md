@@ -99,7 +99,7 @@ The tests that CI runs are
     make test
 
 CI then runs `signoff run` whole on each configuration in signoff/, through
-`bash .ci/run`. On 8 cores the whole of .ci/run took 244 s in its last run.
+`bash .ci/run`. On 8 cores the whole of .ci/run took 255 s in a clean clone on 2026-12-25.
 
 ## 5. Files
 
