@@ -13,7 +13,7 @@ Gondola-Bias start-up from a supply ramp
 .param t_stop    = {ramp + 25u}
 
 * supply and pins
-* powered = 1 turns every ramp into its final DC value, for the live point
+* powered = 1 turns every ramp into its final DC value and holds a live start
 vdd    vdd   0   pwl 0 {powered*vdd} {ramp} {vdd}
 vload  vl    0   pwl 0 {powered*vdd} {ramp} {vdd}
 ven    ens   0   pwl 0 {powered*vdd} {ramp} {vdd}
@@ -32,13 +32,8 @@ xnt2   t2s   vtail  0   0 sg13_lv_nmos w=640u l=2u ng=64 m={further}
 xntc2  t2    vcascn t2s 0 sg13_lv_nmos w=640u l=1u ng=64 m={further}
 xrl2   vl    t2     0 rppd w=4u l=4u m={max(further, 1)}
 
-* live reference
-* The main nodes are held near the live point for the initial solution, and
-* the circuit then settles by itself. At zero supply the held values are zero,
-* as that solution is anyway.
-.param live = 0
-.ic v(xdut.pg)={live*(vdd-0.55)} v(xdut.vcascp)={live*(vdd-0.8)} v(xdut.ng)={live*0.3}
-+ v(vtail)={live*0.27} v(vcascn)={live*0.55}
+* live reference, from a held start
+.include live_hold.spice
 
 .tran 10n {t_stop}
 
@@ -53,7 +48,6 @@ let window    = time ge v(t_from)[0]
 
 * live point at the final supply, from a held start
 alterparam powered = 1
-alterparam live = 1
 reset
 tran 10n 40u
 meas tran tail_live avg i(vtail) from=35u to=40u

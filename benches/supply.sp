@@ -21,13 +21,8 @@ xdut   vdd 0 en range tail vtail vcascn gondola_bias
 vtail  tail  tl  0
 xload  vl 0 tl vd outp outn ip in cml_load
 
-* live reference
-* The main nodes are held near the live point for the initial solution, and
-* the circuit then settles by itself. At zero supply the held values are zero,
-* as that solution is anyway.
-.param live = 0
-.ic v(xdut.pg)={live*(vdd-0.55)} v(xdut.vcascp)={live*(vdd-0.8)} v(xdut.ng)={live*0.3}
-+ v(vtail)={live*0.27} v(vcascn)={live*0.55}
+* live reference, from a held start
+.include live_hold.spice
 
 .control
 save i(vdd) i(vtail)
@@ -39,7 +34,6 @@ let tail_ua     = -1e6*tail
 
 * the figure stands only if the tail reached its live point
 alterparam powered = 1
-alterparam live = 1
 reset
 tran 10n 40u
 meas tran tail_live avg i(vtail) from=35u to=40u

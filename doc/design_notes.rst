@@ -80,10 +80,13 @@ Start-up supply current
   at tt and 0.45 uA at the fast corner.
 
 Live operating point at the slow corner
-  The operating point that the start-up benches use as their reference did not
-  converge at the slow corner with two further tails on vtail. The benches now
-  carry .nodeset hints toward the live point. A hint only seeds the solver, and
-  the tail must still reach that point in the transient.
+  The DC operating point that the start-up and supply benches first used as
+  their live reference did not converge at the slow corner, with .nodeset
+  hints or without. The reference is now a second transient at the final
+  supply whose initial solution holds pg, ng, vcascp, vtail and vcascn near the
+  live point (benches/live_hold.spice), after which the circuit settles by
+  itself. With the kick removed from a copy, the ramp run still reads 99.999%
+  against that reference at mos_slow.
 
 4. Open points
 ==============

@@ -8,7 +8,8 @@ Gondola-Bias design review
 The plan was reviewed before design work by reviewers who had no part in it.
 Each finding is kept below with its failing case, its severity, the fix that
 the first cut carries, the row or run that covers it, and its status after run
-R1 of the README.
+R1 of the README. The figures of a failing case are the review's own hand
+estimates on the plan, and the figures of a status come from R1.
 
 .. list-table::
    :header-rows: 1
@@ -95,8 +96,9 @@ R1 of the README.
 2. Second review
 ================
 
-A second reading of the plan and the specification found two more cases. Both
-were run.
+A second reading of the plan and the specification found two more cases, from
+hand estimates on the plan. Both were run. The kick-removed figures come from
+`signoff sim` of the start-up benches on a patched copy.
 
 .. list-table::
    :header-rows: 1

@@ -132,3 +132,14 @@ def test_every_bench_is_a_deck_that_feeds_the_circuit_from_vdd():
         assert "{vdd}" in circuit or "{vdd*" in circuit.replace(" ", ""), deck.name
         for name in varied.get(bench["name"], set()) - {"temp", "vdd"}:
             assert "{" + name in text.replace(" ", ""), f"{deck.name} never uses {name}"
+
+
+def test_startup_branch_bench_repeats_the_top_level():
+    """The start-up branch bench builds the top level again to feed the start-up
+    through its own ammeter, so it must not drift from circuits/gondola_bias.spice."""
+    _, body = subcircuits(ROOT / "circuits" / "gondola_bias.spice")["gondola_bias"]
+    deck = [line for line in cards(ROOT / "benches" / "startup_branch.sp")
+            if re.match(r"(?i)(x(core|startup|cascode|range|tail)|cw_)\w*\s", line)]
+    expected = [" ".join(line.split()) for line in body]
+    built = [" ".join(line.replace("vdd_startup", "vdd").split()) for line in deck]
+    assert built == expected
