@@ -4,11 +4,19 @@
 CONFIG  := signoff/gondola_bias.toml
 BENCHES := gm startup startup_branch line supply noise startup_dead enable range_change
 PYTHON  ?= python3
+CELLS   := bias_core bias_startup
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all test typical signoff clean
+.PHONY: all test typical layout signoff clean
 
-all:
-	@echo "Gondola-Bias is hand-written SPICE: nothing to build"
+all: layout
+
+# drawn cells, never committed
+layout: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -r $< -rd out=$@
 
 test:
 	$(PYTHON) -m pytest -q tests
