@@ -15,28 +15,30 @@ rsn   sn   gn   50
 
 * loads
 * 1 kOhm keeps the drop near 0.2 V at 27 C and under 0.35 V at 105 C
-xrlp  vload lp  vss rppd w=4u l=12u
-xrln  vload ln  vss rppd w=4u l=12u
-vip   lp   outp 0
-vin   ln   outn 0
+xrlp  vload outp vss rppd w=4u l=12u
+xrln  vload outn vss rppd w=4u l=12u
+
+* drain ammeters
+vip   outp dp   0
+vin   outn dn   0
 
 * pair, N = 8 units a side
-xm1a  outp gp tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm1b  outp gp tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm1c  outp gp tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm1d  outp gp tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm1e  outp gp tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm1f  outp gp tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm1g  outp gp tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm1h  outp gp tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm2a  outn gn tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm2b  outn gn tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm2c  outn gn tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm2d  outn gn tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm2e  outn gn tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm2f  outn gn tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm2g  outn gn tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm2h  outn gn tail vss sg13_lv_nmos w=12u l=2u ng=2
+xm1a  dp   gp tail vss sg13_lv_nmos w=12u l=2u ng=2
+xm1b  dp   gp tail vss sg13_lv_nmos w=12u l=2u ng=2
+xm1c  dp   gp tail vss sg13_lv_nmos w=12u l=2u ng=2
+xm1d  dp   gp tail vss sg13_lv_nmos w=12u l=2u ng=2
+xm1e  dp   gp tail vss sg13_lv_nmos w=12u l=2u ng=2
+xm1f  dp   gp tail vss sg13_lv_nmos w=12u l=2u ng=2
+xm1g  dp   gp tail vss sg13_lv_nmos w=12u l=2u ng=2
+xm1h  dp   gp tail vss sg13_lv_nmos w=12u l=2u ng=2
+xm2a  dn   gn tail vss sg13_lv_nmos w=12u l=2u ng=2
+xm2b  dn   gn tail vss sg13_lv_nmos w=12u l=2u ng=2
+xm2c  dn   gn tail vss sg13_lv_nmos w=12u l=2u ng=2
+xm2d  dn   gn tail vss sg13_lv_nmos w=12u l=2u ng=2
+xm2e  dn   gn tail vss sg13_lv_nmos w=12u l=2u ng=2
+xm2f  dn   gn tail vss sg13_lv_nmos w=12u l=2u ng=2
+xm2g  dn   gn tail vss sg13_lv_nmos w=12u l=2u ng=2
+xm2h  dn   gn tail vss sg13_lv_nmos w=12u l=2u ng=2
 
 * currents as voltages, for .noise and .meas
 hip   ip   vss  vip 1

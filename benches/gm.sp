@@ -1,19 +1,23 @@
 Gondola-Bias replica gm and gain, full-rate then low-power
 * ----------------------------------------------------------------------------
-* gm.sp : replica gm, range ratio and gain from a powered-up transient
+* gm.sp : replica gm, range ratio and gain from powered transients
 * ----------------------------------------------------------------------------
 .include ../circuits/gondola_bias.spice
 .include cml_load.spice
 
 .param full_rate = 1
 .param delta     = 2m
+.param powered   = 0
+.param held      = 0
+.param hold_p    = 0
+.param hold_n    = 0
 
 * supply and pins
-* every source ramps from 0 V in 1 us, and en and range come through 1 kOhm
-vdd    vdd   0   pwl 0 0 1u {vdd}
-vload  vl    0   pwl 0 0 1u {vdd}
-ven    ens   0   pwl 0 0 1u {vdd}
-vrange rgs   0   pwl 0 0 1u {full_rate*vdd}
+* every source ramps in 1 us, and en and range come through 1 kOhm
+vdd    vdd   0   pwl 0 {powered*vdd} 1u {vdd}
+vload  vl    0   pwl 0 {powered*vdd} 1u {vdd}
+ven    ens   0   pwl 0 {powered*vdd} 1u {vdd}
+vrange rgs   0   pwl 0 {powered*full_rate*vdd} 1u {full_rate*vdd}
 ren    ens   en    1k
 rrange rgs   range 1k
 
@@ -22,72 +26,123 @@ rrange rgs   range 1k
 vd     vd    0   pwl 0 0 20u 0 20.001u {delta} 22u {delta} 22.001u {-delta} 24u {-delta} 24.001u 0
 
 xdut   vdd 0 en range tail vtail vcascn gondola_bias
-xload  vl 0 tail vd outp outn ip in cml_load
+vtail  tail  tl  0
+xload  vl 0 tl vd outp outn ip in cml_load
+
+* drain hold
+* held = 1 ties each pair drain to its balance voltage through 1 mOhm
+vholdp hp    0   {hold_p}
+vholdn hn    0   {hold_n}
+rholdp hp    outp {1m + (1-held)*1T}
+rholdn hn    outn {1m + (1-held)*1T}
+
+* live reference, from a held start
+.include live_hold.spice
+
+.save v(ip) v(in) v(outp) v(outn) v(vd) i(vtail)
++ @n.xload.xm1a.nsg13_lv_nmos[gm] @n.xload.xm1b.nsg13_lv_nmos[gm] @n.xload.xm1c.nsg13_lv_nmos[gm] @n.xload.xm1d.nsg13_lv_nmos[gm]
++ @n.xload.xm1e.nsg13_lv_nmos[gm] @n.xload.xm1f.nsg13_lv_nmos[gm] @n.xload.xm1g.nsg13_lv_nmos[gm] @n.xload.xm1h.nsg13_lv_nmos[gm]
 
 .control
-save v(ip) v(in) v(outp) v(outn) v(vd)
-+ @n.xdut.xcore.xm1.nsg13_lv_nmos[vsat] @n.xdut.xcore.xm2a.nsg13_lv_nmos[vsat] @n.xdut.xcore.xmc2.nsg13_lv_nmos[vsat] @n.xdut.xcore.xp1.nsg13_lv_pmos[vsat] @n.xdut.xcore.xp2.nsg13_lv_pmos[vsat] @n.xdut.xcore.xpc1.nsg13_lv_pmos[vsat] @n.xdut.xcore.xpc2.nsg13_lv_pmos[vsat] @n.xdut.xtail.xpr.nsg13_lv_pmos[vsat] @n.xdut.xtail.xprc.nsg13_lv_pmos[vsat] @n.xdut.xtail.xnr.nsg13_lv_nmos[vsat] @n.xdut.xtail.xnt.nsg13_lv_nmos[vsat] @n.xdut.xtail.xntc.nsg13_lv_nmos[vsat]
 
+* ============================================================================
 * full-rate
+* ============================================================================
+
+* powered transient through the loads
 tran 5n 24u
-meas tran ip_pos avg v(ip)       from=21u to=22u
-meas tran in_pos avg v(in)       from=21u to=22u
-meas tran ip_neg avg v(ip)       from=23u to=24u
-meas tran in_neg avg v(in)       from=23u to=24u
-meas tran vd_pos avg v(vd)       from=21u to=22u
-meas tran vd_neg avg v(vd)       from=23u to=24u
-meas tran op_pos avg v(outp)     from=21u to=22u
-meas tran on_pos avg v(outn)     from=21u to=22u
-meas tran op_neg avg v(outp)     from=23u to=24u
-meas tran on_neg avg v(outn)     from=23u to=24u
-let gm_full_rate_ms = 1e3*((ip_pos-in_pos)-(ip_neg-in_neg))/(vd_pos-vd_neg)
-let gain_full_rate  = -((op_pos-on_pos)-(op_neg-on_neg))/(vd_pos-vd_neg)
-let gain_typ        = 1.58
-let gain_rel        = gain_full_rate/gain_typ
-print gm_full_rate_ms gain_full_rate gain_rel
+.include differential_gm.control
+meas tran gm_a find @n.xload.xm1a.nsg13_lv_nmos[gm] at=19.9u
+meas tran gm_b find @n.xload.xm1b.nsg13_lv_nmos[gm] at=19.9u
+meas tran gm_c find @n.xload.xm1c.nsg13_lv_nmos[gm] at=19.9u
+meas tran gm_d find @n.xload.xm1d.nsg13_lv_nmos[gm] at=19.9u
+meas tran gm_e find @n.xload.xm1e.nsg13_lv_nmos[gm] at=19.9u
+meas tran gm_f find @n.xload.xm1f.nsg13_lv_nmos[gm] at=19.9u
+meas tran gm_g find @n.xload.xm1g.nsg13_lv_nmos[gm] at=19.9u
+meas tran gm_h find @n.xload.xm1h.nsg13_lv_nmos[gm] at=19.9u
+meas tran outp_bal find v(outp) at=19.9u
+meas tran outn_bal find v(outn) at=19.9u
+meas tran tail_run avg i(vtail) from=19u to=19.9u
+meas tran op_pos avg v(outp) from=21u to=22u
+meas tran on_pos avg v(outn) from=21u to=22u
+meas tran op_neg avg v(outp) from=23u to=24u
+meas tran on_neg avg v(outn) from=23u to=24u
+let device_gm_ms   = 1e3*(gm_a+gm_b+gm_c+gm_d+gm_e+gm_f+gm_g+gm_h)
+let stage_gm_ms    = differential_gm_ms
+let gain_full_rate = -((op_pos-on_pos)-(op_neg-on_neg))/(vd_pos-vd_neg)
 
-* saturation margins, full-rate
-* PSP gives vsat = Vds - Vdsat in the device's own polarity
-meas tran mg_core_m1 find @n.xdut.xcore.xm1.nsg13_lv_nmos[vsat] at=22u
-meas tran mg_core_m2a find @n.xdut.xcore.xm2a.nsg13_lv_nmos[vsat] at=22u
-meas tran mg_core_mc2 find @n.xdut.xcore.xmc2.nsg13_lv_nmos[vsat] at=22u
-meas tran mg_core_p1 find @n.xdut.xcore.xp1.nsg13_lv_pmos[vsat] at=22u
-meas tran mg_core_p2 find @n.xdut.xcore.xp2.nsg13_lv_pmos[vsat] at=22u
-meas tran mg_core_pc1 find @n.xdut.xcore.xpc1.nsg13_lv_pmos[vsat] at=22u
-meas tran mg_core_pc2 find @n.xdut.xcore.xpc2.nsg13_lv_pmos[vsat] at=22u
-meas tran mg_tail_pr find @n.xdut.xtail.xpr.nsg13_lv_pmos[vsat] at=22u
-meas tran mg_tail_prc find @n.xdut.xtail.xprc.nsg13_lv_pmos[vsat] at=22u
-meas tran mg_tail_nr find @n.xdut.xtail.xnr.nsg13_lv_nmos[vsat] at=22u
-meas tran mg_tail_nt find @n.xdut.xtail.xnt.nsg13_lv_nmos[vsat] at=22u
-meas tran mg_tail_ntc find @n.xdut.xtail.xntc.nsg13_lv_nmos[vsat] at=22u
-let margins = vector(12)
-let margins[0] = mg_core_m1
-let margins[1] = mg_core_m2a
-let margins[2] = mg_core_mc2
-let margins[3] = mg_core_p1
-let margins[4] = mg_core_p2
-let margins[5] = mg_core_pc1
-let margins[6] = mg_core_pc2
-let margins[7] = mg_tail_pr
-let margins[8] = mg_tail_prc
-let margins[9] = mg_tail_nr
-let margins[10] = mg_tail_nt
-let margins[11] = mg_tail_ntc
-let margin_full_rate_mv = 1e3*vecmin(margins)
-print margin_full_rate_mv
-
-* low-power
-alterparam full_rate = 0
+* held start, drains held at balance
+alterparam powered = 1
+alterparam held    = 1
+alterparam hold_p  = $&outp_bal
+alterparam hold_n  = $&outn_bal
 reset
 tran 5n 24u
-meas tran ip_pos avg v(ip)       from=21u to=22u
-meas tran in_pos avg v(in)       from=21u to=22u
-meas tran ip_neg avg v(ip)       from=23u to=24u
-meas tran in_neg avg v(in)       from=23u to=24u
-meas tran vd_pos avg v(vd)       from=21u to=22u
-meas tran vd_neg avg v(vd)       from=23u to=24u
-let gm_low_power_ms = 1e3*((ip_pos-in_pos)-(ip_neg-in_neg))/(vd_pos-vd_neg)
-let gm_ratio        = tran1.gm_full_rate_ms/gm_low_power_ms
-print gm_low_power_ms gm_ratio
+.include differential_gm.control
+meas tran tail_live avg i(vtail) from=19u to=19.9u
+let live_error_pct = 100*abs(tran1.tail_run - tail_live)/abs(tail_live)
+let held_error_pct = 100*abs(differential_gm_ms - tran1.device_gm_ms)/tran1.device_gm_ms
+print tran1.device_gm_ms differential_gm_ms tran1.stage_gm_ms live_error_pct held_error_pct
+if live_error_pct > 5
+  echo "Error: the tail current at full-rate is not at its live operating point"
+else
+  if held_error_pct > 0.5
+    echo "Error: the held-drain difference and the operating-point gm disagree at full-rate"
+  else
+    let gm_full_rate_ms        = tran1.device_gm_ms
+    let stage_gm_full_rate_ms  = tran1.stage_gm_ms
+    let gain_typ               = 1.513
+    let gain_rel               = tran1.gain_full_rate/gain_typ
+    print gm_full_rate_ms stage_gm_full_rate_ms gain_rel
+  end
+end
+
+* ============================================================================
+* low-power
+* ============================================================================
+
+alterparam full_rate = 0
+alterparam powered   = 0
+alterparam held      = 0
+reset
+tran 5n 24u
+.include differential_gm.control
+meas tran gm_a find @n.xload.xm1a.nsg13_lv_nmos[gm] at=19.9u
+meas tran gm_b find @n.xload.xm1b.nsg13_lv_nmos[gm] at=19.9u
+meas tran gm_c find @n.xload.xm1c.nsg13_lv_nmos[gm] at=19.9u
+meas tran gm_d find @n.xload.xm1d.nsg13_lv_nmos[gm] at=19.9u
+meas tran gm_e find @n.xload.xm1e.nsg13_lv_nmos[gm] at=19.9u
+meas tran gm_f find @n.xload.xm1f.nsg13_lv_nmos[gm] at=19.9u
+meas tran gm_g find @n.xload.xm1g.nsg13_lv_nmos[gm] at=19.9u
+meas tran gm_h find @n.xload.xm1h.nsg13_lv_nmos[gm] at=19.9u
+meas tran outp_bal find v(outp) at=19.9u
+meas tran outn_bal find v(outn) at=19.9u
+meas tran tail_run avg i(vtail) from=19u to=19.9u
+let device_gm_ms = 1e3*(gm_a+gm_b+gm_c+gm_d+gm_e+gm_f+gm_g+gm_h)
+let stage_gm_ms  = differential_gm_ms
+
+alterparam powered = 1
+alterparam held    = 1
+alterparam hold_p  = $&outp_bal
+alterparam hold_n  = $&outn_bal
+reset
+tran 5n 24u
+.include differential_gm.control
+meas tran tail_live avg i(vtail) from=19u to=19.9u
+let live_error_pct = 100*abs(tran3.tail_run - tail_live)/abs(tail_live)
+let held_error_pct = 100*abs(differential_gm_ms - tran3.device_gm_ms)/tran3.device_gm_ms
+print tran3.device_gm_ms differential_gm_ms tran3.stage_gm_ms live_error_pct held_error_pct
+if live_error_pct > 5
+  echo "Error: the tail current in low-power is not at its live operating point"
+else
+  if held_error_pct > 0.5
+    echo "Error: the held-drain difference and the operating-point gm disagree in low-power"
+  else
+    let gm_low_power_ms       = tran3.device_gm_ms
+    let stage_gm_low_power_ms = tran3.stage_gm_ms
+    let gm_ratio              = tran2.gm_full_rate_ms/gm_low_power_ms
+    print gm_low_power_ms stage_gm_low_power_ms gm_ratio
+  end
+end
 .endc
 .end
