@@ -80,17 +80,19 @@ reset
 tran 5n 24u
 .include differential_gm.control
 meas tran tail_live avg i(vtail) from=19u to=19.9u
+let device_gm_ms   = tran1.device_gm_ms
+let stage_gm_ms    = tran1.stage_gm_ms
 let live_error_pct = 100*abs(tran1.tail_run - tail_live)/abs(tail_live)
-let held_error_pct = 100*abs(differential_gm_ms - tran1.device_gm_ms)/tran1.device_gm_ms
-print tran1.device_gm_ms differential_gm_ms tran1.stage_gm_ms live_error_pct held_error_pct
+let held_error_pct = 100*abs(differential_gm_ms - device_gm_ms)/device_gm_ms
+print device_gm_ms differential_gm_ms stage_gm_ms live_error_pct held_error_pct
 if live_error_pct > 5
   echo "Error: the tail current at full-rate is not at its live operating point"
 else
   if held_error_pct > 0.5
     echo "Error: the held-drain difference and the operating-point gm disagree at full-rate"
   else
-    let gm_full_rate_ms        = tran1.device_gm_ms
-    let stage_gm_full_rate_ms  = tran1.stage_gm_ms
+    let gm_full_rate_ms        = device_gm_ms
+    let stage_gm_full_rate_ms  = stage_gm_ms
     let gain_typ               = 1.513
     let gain_rel               = tran1.gain_full_rate/gain_typ
     print gm_full_rate_ms stage_gm_full_rate_ms gain_rel
@@ -129,17 +131,19 @@ reset
 tran 5n 24u
 .include differential_gm.control
 meas tran tail_live avg i(vtail) from=19u to=19.9u
+let device_gm_ms   = tran3.device_gm_ms
+let stage_gm_ms    = tran3.stage_gm_ms
 let live_error_pct = 100*abs(tran3.tail_run - tail_live)/abs(tail_live)
-let held_error_pct = 100*abs(differential_gm_ms - tran3.device_gm_ms)/tran3.device_gm_ms
-print tran3.device_gm_ms differential_gm_ms tran3.stage_gm_ms live_error_pct held_error_pct
+let held_error_pct = 100*abs(differential_gm_ms - device_gm_ms)/device_gm_ms
+print device_gm_ms differential_gm_ms stage_gm_ms live_error_pct held_error_pct
 if live_error_pct > 5
   echo "Error: the tail current in low-power is not at its live operating point"
 else
   if held_error_pct > 0.5
     echo "Error: the held-drain difference and the operating-point gm disagree in low-power"
   else
-    let gm_low_power_ms       = tran3.device_gm_ms
-    let stage_gm_low_power_ms = tran3.stage_gm_ms
+    let gm_low_power_ms       = device_gm_ms
+    let stage_gm_low_power_ms = stage_gm_ms
     let gm_ratio              = tran2.gm_full_rate_ms/gm_low_power_ms
     print gm_low_power_ms stage_gm_low_power_ms gm_ratio
   end

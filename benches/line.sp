@@ -6,13 +6,14 @@ Gondola-Bias tail current against supply, both ranges
 .include cml_load.spice
 
 .param full_rate = 1
+.param powered   = 0
 
 * supply and pins
 * ramp to the corner supply, settle, then sweep 1.08 V to 1.32 V in 40 us
-vdd    vdd   0   pwl 0 0 1u {vdd} 20u {vdd} 22u 1.08 40u 1.08 80u 1.32 90u 1.32
-vload  vl    0   pwl 0 0 1u {vdd} 20u {vdd} 22u 1.08 40u 1.08 80u 1.32 90u 1.32
-ven    ens   0   pwl 0 0 1u {vdd}
-vrange rgs   0   pwl 0 0 1u {full_rate*vdd}
+vdd    vdd   0   pwl 0 {powered*vdd} 1u {vdd} 20u {vdd} 22u 1.08 40u 1.08 80u 1.32 90u 1.32
+vload  vl    0   pwl 0 {powered*vdd} 1u {vdd} 20u {vdd} 22u 1.08 40u 1.08 80u 1.32 90u 1.32
+ven    ens   0   pwl 0 {powered*vdd} 1u {vdd}
+vrange rgs   0   pwl 0 {powered*full_rate*vdd} 1u {full_rate*vdd}
 ren    ens   en    1k
 rrange rgs   range 1k
 vd     vd    0   0
@@ -21,24 +22,48 @@ xdut   vdd 0 en range tail vtail vcascn gondola_bias
 vtail  tail  tl  0
 xload  vl 0 tl vd outp outn ip in cml_load
 
+* live reference, from a held start
+.include live_hold.spice
+
 .control
 save i(vtail)
 
-* full-rate
+* full-rate sweep, then its live point at the corner supply
 tran 10n 90u
+meas tran tail_start avg i(vtail) from=15u to=20u
 meas tran tail_max max i(vtail) from=35u to=90u
 meas tran tail_min min i(vtail) from=35u to=90u
 let change_full_rate_pct = 100*(tail_max-tail_min)/abs(tail_max)
-print change_full_rate_pct
+alterparam powered = 1
+reset
+tran 10n 20u
+meas tran tail_live avg i(vtail) from=15u to=20u
+let live_full_rate_pct = 100*abs(tran1.tail_start-tail_live)/abs(tail_live)
 
-* low-power
+* low-power sweep, then its live point
 alterparam full_rate = 0
+alterparam powered   = 0
 reset
 tran 10n 90u
+meas tran tail_start avg i(vtail) from=15u to=20u
 meas tran tail_max max i(vtail) from=35u to=90u
 meas tran tail_min min i(vtail) from=35u to=90u
 let change_low_power_pct = 100*(tail_max-tail_min)/abs(tail_max)
-let tail_change_pct = max(tran1.change_full_rate_pct, change_low_power_pct)
-print change_low_power_pct tail_change_pct
+alterparam powered = 1
+reset
+tran 10n 20u
+meas tran tail_live avg i(vtail) from=15u to=20u
+let live_low_power_pct = 100*abs(tran3.tail_start-tail_live)/abs(tail_live)
+
+let live_full_rate_pct  = tran2.live_full_rate_pct
+let change_full_rate_pct = tran1.change_full_rate_pct
+let change_low_power_pct = tran3.change_low_power_pct
+print live_full_rate_pct live_low_power_pct
+if max(live_full_rate_pct, live_low_power_pct) > 5
+  echo "Error: the tail current before the sweep is not at its live operating point"
+else
+  let tail_change_pct = max(change_full_rate_pct, change_low_power_pct)
+  print change_full_rate_pct change_low_power_pct tail_change_pct
+end
 .endc
 .end

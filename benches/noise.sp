@@ -18,17 +18,28 @@ xdut   vdd 0 en range tail vtail vcascn gondola_bias
 vtail  tail  tl  0
 xload  vl 0 tl vd outp outn ip in cml_load
 
+* live reference, from a held start at the same DC supply
+.param powered = 1
+.include live_hold.spice
+
 * tail current as a voltage, 1 V per A
 htail  nout  0   vtail 1
 rtail  nout  0   1meg
 
 .control
+tran 10n 20u
+meas tran tail_live avg i(vtail) from=15u to=20u
 op
-let tail_ua = -1e6*i(vtail)
-print tail_ua
-noise v(nout) vd lin 1 1meg 1meg
-setplot noise1
-let tail_noise_pa = 1e12*onoise_spectrum
-print tail_noise_pa
+let tail_ua      = -1e6*i(vtail)
+let live_err_pct = 100*abs(i(vtail) - tran1.tail_live)/abs(tran1.tail_live)
+print tail_ua live_err_pct
+if live_err_pct > 5
+  echo "Error: the operating point of the noise run is not the live one"
+else
+  noise v(nout) vd lin 1 1meg 1meg
+  setplot noise1
+  let tail_noise_pa = 1e12*onoise_spectrum
+  print tail_noise_pa
+end
 .endc
 .end

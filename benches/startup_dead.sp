@@ -6,6 +6,7 @@ Gondola-Bias start from the dead state with vcascp at the supply
 .include cml_load.spice
 
 .param full_rate = 1
+.param powered   = 1
 
 * supply and pins at their final values from the first instant
 vdd    vdd   0   {vdd}
@@ -20,20 +21,26 @@ xdut   vdd 0 en range tail vtail vcascn gondola_bias
 vtail  tail  tl  0
 xload  vl 0 tl vd outp outn ip in cml_load
 
-* hints toward the live point, which the DC solver misses at some corners
-.nodeset v(xdut.pg)={vdd-0.55} v(xdut.vcascp)={vdd-0.8} v(xdut.ng)=0.3 v(vtail)=0.27 v(vcascn)=0.55
-
-* dead state: no mirror current, vcascp parked at vdd
-.ic v(xdut.pg)={vdd} v(xdut.vcascp)={vdd} v(xdut.ng)=0 v(vtail)=0 v(vcascn)=0
+* start state
+* powered = 0 parks both mirror gates at vdd with no current, applied with uic.
+* powered = 1 holds the main nodes near the live point for the initial
+* solution, as benches/live_hold.spice does, to give the live reference.
+.ic v(xdut.pg)={vdd-powered*0.55} v(xdut.vcascp)={vdd-powered*0.8} v(xdut.ng)={powered*0.3}
++ v(vtail)={powered*0.27} v(vcascn)={powered*0.55}
 
 .control
 save i(vtail)
-op
-let tail_live = i(vtail)
+tran 10n 20u
+meas tran tail_live avg i(vtail) from=15u to=20u
+
+alterparam powered = 0
+reset
+save i(vtail)
 tran 10n 15u uic
 meas tran tail_max max i(vtail) from=5u to=15u
 meas tran tail_min min i(vtail) from=5u to=15u
-let dead_start_pct = 100*max(abs(tail_max-op1.tail_live), abs(op1.tail_live-tail_min))/abs(op1.tail_live)
+let tail_live      = tran1.tail_live
+let dead_start_pct = 100*max(abs(tail_max-tail_live), abs(tail_live-tail_min))/abs(tail_live)
 print dead_start_pct
 .endc
 .end
