@@ -27,17 +27,17 @@ xmc2  pg   vcascc m2d vss sg13_lv_nmos w=96u l=1u ng=8
 * head resistance and its negative TC. The upper five set full-rate gm and
 * bias_range shorts the grounded six, which are 1.2 times the upper part
 * because gm*R rises toward ln K in low-power.
-xrup1 src  su1  vss rppd w=2u l=7.65u
-xrup2 su1  su2  vss rppd w=2u l=7.65u
-xrup3 su2  su3  vss rppd w=2u l=7.65u
-xrup4 su3  su4  vss rppd w=2u l=7.65u
-xrup5 su4  rmid vss rppd w=2u l=7.65u
-xrlo1 rmid sl1  vss rppd w=2u l=7.65u
-xrlo2 sl1  sl2  vss rppd w=2u l=7.65u
-xrlo3 sl2  sl3  vss rppd w=2u l=7.65u
-xrlo4 sl3  sl4  vss rppd w=2u l=7.65u
-xrlo5 sl4  sl5  vss rppd w=2u l=7.65u
-xrlo6 sl5  vss  vss rppd w=2u l=7.65u
+xrup1 src  su1  vss rppd w=2u l=7.75u
+xrup2 su1  su2  vss rppd w=2u l=7.75u
+xrup3 su2  su3  vss rppd w=2u l=7.75u
+xrup4 su3  su4  vss rppd w=2u l=7.75u
+xrup5 su4  rmid vss rppd w=2u l=7.75u
+xrlo1 rmid sl1  vss rppd w=2u l=7.75u
+xrlo2 sl1  sl2  vss rppd w=2u l=7.75u
+xrlo3 sl2  sl3  vss rppd w=2u l=7.75u
+xrlo4 sl3  sl4  vss rppd w=2u l=7.75u
+xrlo5 sl4  sl5  vss rppd w=2u l=7.75u
+xrlo6 sl5  vss  vss rppd w=2u l=7.75u
 
 * pMOS mirror
 * W/L 18 keeps the mirror in moderate inversion, so Vsg leaves room for
