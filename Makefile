@@ -7,7 +7,7 @@ PYTHON  ?= python3
 CELLS   := bias_core bias_startup
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all test typical layout signoff clean
+.PHONY: all test typical layout rules plots margins crossings signoff clean
 
 all: layout
 
@@ -17,6 +17,15 @@ layout: $(CELLS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -r $< -rd out=$@
+
+# the kit's LU.b and wide-metal spacing, measured by the project's own script
+rules: layout
+	$(PYTHON) layout/rules.py $(CELLS:%=build/gds/%.gds)
+
+# cell pictures for the README and the datasheet
+plots: layout
+	@mkdir -p doc/plots
+	@for cell in $(CELLS); do $(PYTHON) layout/plot.py build/gds/$$cell.gds doc/plots/$$cell.png || exit 1; done
 
 test:
 	$(PYTHON) -m pytest -q tests
