@@ -5,6 +5,8 @@ CONFIG  := signoff/gondola_bias.toml
 BENCHES := gm startup startup_branch line supply noise startup_dead enable range_change
 PYTHON  ?= python3
 CELLS   := bias_core bias_startup
+CROSSING_CORNERS := slow_hot,slow_cold_high,fast_cold_low,sf_hot,sf_cold,fs_hot,fs_cold,mos_slow_res_fast,mos_fast_res_slow
+CROSSING_BENCHES := gm startup startup_branch line
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all test typical layout rules plots margins crossings signoff clean
@@ -35,6 +37,23 @@ typical:
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
+
+# saturation margins of the core and tail, schematic only, judges no row
+margins:
+	signoff sim $(CONFIG) margins --schematic --corner tt,mos_slow,mos_fast,slow,fast --at temp=-40,105 --at vdd=1.08,1.32
+
+# each block's shortest bench at the corner crossings, outside CI
+crossings: layout
+	@mkdir -p build/crossings
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim crossings/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 \
+			> build/crossings/$$bench.txt 2>&1 || status=1; \
+		grep '^row' build/crossings/$$bench.txt; \
+	done; \
+	signoff sim crossings/crossings.toml margins --schematic --corner $(CROSSING_CORNERS) \
+		> build/crossings/margins.txt 2>&1 || status=1; \
+	exit $$status
 
 signoff:
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
