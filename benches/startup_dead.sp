@@ -22,7 +22,7 @@ vtail  tail  tl  0
 xload  vl 0 tl vd outp outn ip in cml_load
 
 * start state
-* powered = 0 parks both mirror gates at vdd with no current, applied with uic.
+* powered = 0 parks both mirror gates at vdd with no current.
 * powered = 1 holds the main nodes near the live point for the initial
 * solution, as benches/live_hold.spice does, to give the live reference.
 .ic v(xdut.pg)={vdd-powered*0.55} v(xdut.vcascp)={vdd-powered*0.8} v(xdut.ng)={powered*0.3}
@@ -36,7 +36,7 @@ meas tran tail_live avg i(vtail) from=15u to=20u
 alterparam powered = 0
 reset
 save i(vtail)
-tran 10n 15u uic
+tran 10n 15u
 meas tran tail_max max i(vtail) from=5u to=15u
 meas tran tail_min min i(vtail) from=5u to=15u
 let tail_live      = tran1.tail_live
