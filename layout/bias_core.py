@@ -1,0 +1,357 @@
+# ----------------------------------------------------------------------------
+# bias_core.py : layout of the K:1 beta-multiplier core
+# ----------------------------------------------------------------------------
+import pya
+
+# ============================================================================
+# Constants
+# ============================================================================
+
+SEGMENT_LENGTH = 7.65          # rppd segment length, um
+SEGMENT_WIDTH  = 2.0
+UPPER_COUNT    = 5             # segments from src to rmid
+LOWER_COUNT    = 6             # segments from rmid to vss
+
+UNIT_PITCH_X   = 6.5           # nMOS array pitch
+UNIT_PITCH_Y   = 8.0
+ARRAY_X        = 3.0
+ARRAY_Y        = 3.5
+STRING_X       = 5.7           # left edge of the first dummy segment
+STRING_Y       = 48.5          # bottom of the segment bodies
+SEGMENT_PITCH  = 3.0
+PMOS_X         = 3.5           # left edge of xpc1
+PMOS_Y         = STRING_Y + SEGMENT_LENGTH + 7.35
+CELL_WIDTH     = 51.5
+
+NG_TRUNK_X     = 2.5
+PG_TRUNK_X     = 49.0
+M2D_DROP_X     = 45.0
+NG_BUS_Y       = 43.0
+SRC_BUS_Y      = 43.8
+M2D_BUS_Y      = 44.6
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("bias_core")
+
+ACTIV   = layout.layer(1, 0)
+GATPOLY = layout.layer(5, 0)
+METAL1  = layout.layer(8, 0)
+METAL2  = layout.layer(10, 0)
+METAL3  = layout.layer(30, 0)
+NWELL   = layout.layer(31, 0)
+TEXT    = {1: layout.layer(8, 25), 2: layout.layer(10, 25), 3: layout.layer(30, 25)}
+METAL   = {1: METAL1, 2: METAL2, 3: METAL3}
+
+# ============================================================================
+# PCell helpers
+# ============================================================================
+
+def device(name, x, y, **params):
+    cell = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+
+
+def via(x, y, bottom, top_layer, columns=1, rows=1):
+    cell = layout.create_cell("via_stack", "SG13_dev", {
+        "b_layer": bottom, "t_layer": top_layer, "vn_columns": columns, "vn_rows": rows})
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    if (bottom, top_layer) == ("Metal1", "Metal3"):
+        # the stack's own Metal2 pad is below M2.d, 0.144 um^2
+        rect(METAL2, x - 0.2 * columns, y - 0.2 * rows, x + 0.2 * columns, y + 0.2 * rows)
+
+
+def rect(layer, x1, y1, x2, y2):
+    top.shapes(layer).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def hwire(metal, y, x1, x2, width=0.3):
+    rect(METAL[metal], x1, y - width / 2, x2, y + width / 2)
+
+
+def vwire(metal, x, y1, y2, width=0.3):
+    rect(METAL[metal], x - width / 2, y1, x + width / 2, y2)
+
+
+def label(metal, text, x, y):
+    top.shapes(TEXT[metal]).insert(pya.DText(text, pya.DTrans(x, y)))
+
+
+def gate_bar(x1, x2, y, gates):
+    """GatPoly bar across the gate stubs, one contact a gate, Metal1 on top."""
+    rect(GATPOLY, x1, y - 0.2, x2, y + 0.2)
+    for gx in gates:
+        via(gx, y, "GatPoly", "Metal1")
+    rect(METAL1, x1 + 0.16, y - 0.11, x2 - 0.16, y + 0.11)
+
+# ============================================================================
+# K:1 nMOS array
+# ============================================================================
+# 5 x 5 units: the nine real units in the middle, xm1 at the centre, a ring of
+# dummies around them. Every unit has the same Metal1 and Metal2; only the
+# Via2 positions differ. Local columns: source 0.15 and 4.91, drain 2.53.
+
+LINE_X = {"vss": 0.9, "ng": 1.8, "src": 3.2, "m2d": 4.1}
+CENTRE = "xm1"
+ORDER  = ["xm2a", "xm2b", "xm2c", "xm2d", CENTRE, "xm2e", "xm2f", "xm2g", "xm2h"]
+ARRAY_TOP = ARRAY_Y + 4 * UNIT_PITCH_Y + 6.58
+
+
+def unit_nets(column, row):
+    if not (1 <= column <= 3 and 1 <= row <= 3):
+        return "dummy", "vss", "vss", "vss"
+    name = ORDER[(row - 1) * 3 + (column - 1)]
+    if name == CENTRE:
+        return name, "vss", "ng", "ng"
+    return name, "src", "m2d", "ng"
+
+
+def draw_unit(x, y, source, drain, gate, drain_strap=True):
+    device("nmos", x, y, w="12u", l="2u", ng=2)
+    gate_bar(x + 0.34, x + 4.72, y + 6.38, [x + 1.34, x + 3.72])
+    via(x + LINE_X[gate], y + 6.38, "Metal1", "Metal3", columns=2)
+
+    for sx in (0.15, 4.91):
+        via(x + sx, y + 1.2, "Metal1", "Metal2", rows=2)
+    hwire(2, y + 1.2, x + 0.05, x + 5.01)
+    via(x + LINE_X[source], y + 1.2, "Metal2", "Metal3")
+
+    if drain_strap:
+        via(x + 2.53, y + 3.0, "Metal1", "Metal2", rows=2)
+        target = x + LINE_X[drain]
+        hwire(2, y + 3.0, min(target - 0.145, x + 2.43), max(target + 0.145, x + 2.63))
+        via(target, y + 3.0, "Metal2", "Metal3")
+
+
+for column in range(5):
+    for row in range(5):
+        name, source, drain, gate = unit_nets(column, row)
+        draw_unit(ARRAY_X + column * UNIT_PITCH_X, ARRAY_Y + row * UNIT_PITCH_Y,
+                  source, drain, gate)
+
+# column lines on Metal3, each ending on its bus above the array
+for column in range(5):
+    x0 = ARRAY_X + column * UNIT_PITCH_X
+    vwire(3, x0 + LINE_X["vss"], 0.7, ARRAY_TOP - 0.1)
+    via(x0 + LINE_X["vss"], 1.0, "Metal1", "Metal3", rows=2)
+    if 1 <= column <= 3:
+        vwire(3, x0 + LINE_X["ng"], ARRAY_Y + 0.8, NG_BUS_Y + 0.15)
+        vwire(3, x0 + LINE_X["src"], ARRAY_Y + 0.8, SRC_BUS_Y + 0.15)
+        vwire(3, x0 + LINE_X["m2d"], ARRAY_Y + 0.8, M2D_BUS_Y + 0.15)
+        via(x0 + LINE_X["ng"], NG_BUS_Y, "Metal2", "Metal3")
+        via(x0 + LINE_X["src"], SRC_BUS_Y, "Metal2", "Metal3")
+        via(x0 + LINE_X["m2d"], M2D_BUS_Y, "Metal2", "Metal3")
+
+# buses
+first, last = ARRAY_X + UNIT_PITCH_X, ARRAY_X + 3 * UNIT_PITCH_X
+hwire(2, NG_BUS_Y, NG_TRUNK_X - 0.15, last + LINE_X["ng"] + 0.15, width=0.4)
+hwire(2, SRC_BUS_Y, first + LINE_X["src"] - 0.15, last + LINE_X["src"] + 0.15, width=0.4)
+hwire(2, M2D_BUS_Y, first + LINE_X["m2d"] - 0.15, M2D_DROP_X + 0.15, width=0.4)
+label(2, "ng", NG_TRUNK_X + 1.0, NG_BUS_Y)
+
+# substrate ties beside the array, for LU.b
+for x in (0.5, 35.0):
+    top_y = STRING_Y + 7.93 + 3.0 if x < 1 else ARRAY_TOP
+    device("ptap1", x, 2.3, w="1u", l=f"{top_y - 2.3:.2f}u")
+    rect(METAL1, x + 0.08, 1.9, x + 0.92, 2.5)
+
+# ============================================================================
+# Wide-branch cascode
+# ============================================================================
+# 8 fingers at 1.38 um pitch: outer columns m2d, inner columns pg
+
+CASCODE_X, CASCODE_Y = 37.0, ARRAY_Y
+device("nmos", CASCODE_X, CASCODE_Y, w="96u", l="1u", ng=8)
+columns = [CASCODE_X + 0.15 + 1.38 * k for k in range(9)]
+gate_bar(CASCODE_X + 0.34, CASCODE_X + 11.0, CASCODE_Y + 12.38,
+         [CASCODE_X + 0.84 + 1.38 * k for k in range(8)])
+label(1, "vcascc", CASCODE_X + 5.0, CASCODE_Y + 12.38)
+
+for k, cx in enumerate(columns):
+    via(cx, CASCODE_Y + (2.0 if k % 2 == 0 else 6.0), "Metal1", "Metal2", rows=2)
+hwire(2, CASCODE_Y + 2.0, columns[0] - 0.1, columns[-1] + 0.1)
+hwire(2, CASCODE_Y + 6.0, columns[1] - 0.1, PG_TRUNK_X + 0.15)
+via(M2D_DROP_X, CASCODE_Y + 2.0, "Metal2", "Metal3")
+via(PG_TRUNK_X, CASCODE_Y + 6.0, "Metal2", "Metal3")
+vwire(3, M2D_DROP_X, CASCODE_Y + 1.85, M2D_BUS_Y + 0.15)
+via(M2D_DROP_X, M2D_BUS_Y, "Metal2", "Metal3")
+
+# ============================================================================
+# pMOS mirror
+# ============================================================================
+# dummy, A, B, B, A, dummy as abutted PCells that share their end diffusions;
+# every shared column is vdd. Drain columns: A at 4.76 and 19.04, B at 9.52
+# and 14.28 from the mirror's left edge.
+
+MIRROR_X = PMOS_X + 7.34 + 2.0
+MIRROR_WIDTH = 24.1
+device("pmos", MIRROR_X, PMOS_Y, w="9u", l="2u", ng=1)
+for k in range(4):
+    device("pmos", MIRROR_X + 2.38 + 4.76 * k, PMOS_Y, w="18u", l="2u", ng=2)
+device("pmos", MIRROR_X + 21.42, PMOS_Y, w="9u", l="2u", ng=1)
+
+mirror_columns = [MIRROR_X + 0.15 + 2.38 * k for k in range(11)]
+mirror_gates = [MIRROR_X + 1.34 + 2.38 * k for k in range(10)]
+gate_bar(mirror_gates[1] - 1.0, mirror_gates[8] + 1.0, PMOS_Y + 9.38, mirror_gates[1:9])
+label(1, "pg", mirror_gates[4], PMOS_Y + 9.38)
+
+# dummy gates to vdd from below
+for gx, cx in ((mirror_gates[0], mirror_columns[0]), (mirror_gates[9], mirror_columns[10])):
+    rect(GATPOLY, gx - 1.0, PMOS_Y - 0.58, gx + 1.0, PMOS_Y - 0.18)
+    via(gx, PMOS_Y - 0.38, "GatPoly", "Metal1")
+    rect(METAL1, min(gx, cx) - 0.13, PMOS_Y - 0.48, max(gx, cx) + 0.13, PMOS_Y - 0.28)
+
+# sources down to the ntap ring, drains up to Metal2
+for k in (0, 1, 3, 5, 7, 9, 10):
+    rect(METAL1, mirror_columns[k] - 0.08, PMOS_Y - 2.3, mirror_columns[k] + 0.08, PMOS_Y)
+P1S_Y, P2S_Y = PMOS_Y + 3.5, PMOS_Y + 5.5
+for k in (2, 8):
+    via(mirror_columns[k], P1S_Y, "Metal1", "Metal2", rows=2)
+for k in (4, 6):
+    via(mirror_columns[k], P2S_Y, "Metal1", "Metal2", rows=2)
+
+# ============================================================================
+# pMOS cascodes
+# ============================================================================
+# two islands placed symmetrically about the mirror: outer columns source,
+# inner columns drain
+
+XPC1_X = PMOS_X
+XPC2_X = MIRROR_X + MIRROR_WIDTH + 2.0
+DRAIN_Y = PMOS_Y + 7.5
+VCASCP_Y = PMOS_Y + 10.4
+
+for x, source_y, drain_end in ((XPC1_X, P1S_Y, NG_TRUNK_X), (XPC2_X, P2S_Y, PG_TRUNK_X)):
+    device("pmos", x, PMOS_Y, w="72u", l="0.5u", ng=8)
+    cascode_columns = [x + 0.15 + 0.88 * k for k in range(9)]
+    gates = [x + 0.59 + 0.88 * k for k in range(8)]
+    gate_bar(x + 0.34, x + 7.0, PMOS_Y + 9.38, gates)
+    for k, cx in enumerate(cascode_columns):
+        via(cx, source_y if k % 2 == 0 else DRAIN_Y, "Metal1", "Metal2", rows=2)
+    hwire(2, DRAIN_Y, min(drain_end - 0.15, cascode_columns[1] - 0.1),
+          max(drain_end + 0.15, cascode_columns[7] + 0.1))
+    via(drain_end, DRAIN_Y, "Metal2", "Metal3")
+    via(gates[3], PMOS_Y + 9.38, "Metal1", "Metal2")
+    vwire(2, gates[3], PMOS_Y + 9.38, VCASCP_Y)
+label(1, "vcascp", XPC1_X + 1.5, PMOS_Y + 9.38)
+
+hwire(2, P1S_Y, XPC1_X + 0.05, mirror_columns[8] + 0.1)
+hwire(2, P2S_Y, mirror_columns[4] - 0.1, XPC2_X + 7.29)
+hwire(2, VCASCP_Y, XPC1_X + 0.59 + 0.88 * 3 - 0.15, XPC2_X + 0.59 + 0.88 * 3 + 0.15)
+
+# pg: mirror gate bar over to the trunk
+via(mirror_gates[8], PMOS_Y + 9.38, "Metal1", "Metal3", columns=2)
+hwire(3, PMOS_Y + 9.38, mirror_gates[8], PG_TRUNK_X + 0.15)
+
+# ============================================================================
+# en pull-up
+# ============================================================================
+
+XPEN_X = XPC2_X + 7.34 + 1.0
+device("pmos", XPEN_X, PMOS_Y, w="1u", l="0.13u", ng=1)
+rect(METAL1, XPEN_X + 0.07, PMOS_Y - 2.3, XPEN_X + 0.23, PMOS_Y)
+rect(GATPOLY, XPEN_X + 0.34, PMOS_Y + 1.18, XPEN_X + 0.47, PMOS_Y + 1.5)
+via(XPEN_X + 0.405, PMOS_Y + 1.6, "GatPoly", "Metal1")
+rect(METAL1, XPEN_X + 0.1, PMOS_Y + 1.52, XPEN_X + 0.7, PMOS_Y + 1.82)
+label(1, "en", XPEN_X + 0.4, PMOS_Y + 1.67)
+via(XPEN_X + 0.66, PMOS_Y + 0.5, "Metal1", "Metal2", rows=2)
+hwire(2, PMOS_Y + 0.5, XPEN_X + 0.56, PG_TRUNK_X + 0.15)
+via(PG_TRUNK_X, PMOS_Y + 0.5, "Metal2", "Metal3")
+
+# pg trunk
+vwire(3, PG_TRUNK_X, CASCODE_Y + 5.85, PMOS_Y + 9.53)
+
+# ng trunk
+vwire(3, NG_TRUNK_X, NG_BUS_Y - 0.15, DRAIN_Y + 0.15)
+via(NG_TRUNK_X, NG_BUS_Y, "Metal2", "Metal3")
+
+# ============================================================================
+# Source string
+# ============================================================================
+# slots 0 to 10 alternate grounded and upper segments, so both parts share
+# slot 5 as their centroid; slots -1 and 11 are dummies tied to vss.
+# Upper chain: src at 1 bottom, then 1-3 top, 3-5 bottom, ..., rmid at 9 top.
+# Grounded chain: rmid at 10 top, then 10-8 bottom, 8-6 top, ..., vss at 0 top.
+
+assert LOWER_COUNT == UPPER_COUNT + 1, "the interleave needs one grounded segment more"
+SLOTS = UPPER_COUNT + LOWER_COUNT
+upper = [2 * k + 1 for k in range(UPPER_COUNT)]
+lower = [2 * k for k in range(LOWER_COUNT)][::-1]
+
+BOTTOM_HEAD = STRING_Y - 0.28
+TOP_HEAD = STRING_Y + SEGMENT_LENGTH + 0.28
+NEAR, FAR, RAIL = 0.9, 1.8, 2.7
+
+
+def slot_x(slot):
+    return STRING_X + SEGMENT_PITCH * (slot + 1) + SEGMENT_WIDTH / 2
+
+
+def riser(slot, end, offset):
+    """Metal1 from a segment head to a strap level, with a via to Metal2."""
+    x = slot_x(slot)
+    head, level = (TOP_HEAD, TOP_HEAD + offset) if end == "top" else (BOTTOM_HEAD, BOTTOM_HEAD - offset)
+    vwire(1, x, head, level, width=0.4)
+    via(x, level, "Metal1", "Metal2")
+    return x, level
+
+
+def strap(slot_a, slot_b, end, offset):
+    xa, level = riser(slot_a, end, offset)
+    xb, _ = riser(slot_b, end, offset)
+    hwire(2, level, xa - 0.145, xb + 0.145)
+
+
+for slot in range(-1, SLOTS + 1):
+    device("rppd", STRING_X + SEGMENT_PITCH * (slot + 1), STRING_Y,
+           w=f"{SEGMENT_WIDTH}u", l=f"{SEGMENT_LENGTH}u")
+
+
+def chain(slots, first_end, offset):
+    end = "top" if first_end == "bottom" else "bottom"
+    for a, b in zip(slots, slots[1:]):
+        strap(a, b, end, offset)
+        end = "bottom" if end == "top" else "top"
+
+
+chain(upper, "bottom", NEAR)
+chain(lower, "top", FAR)
+
+# src from the first upper segment down to its array column line
+src_x, src_level = riser(upper[0], "bottom", RAIL)
+via(src_x, src_level, "Metal1", "Metal3")
+vwire(3, src_x, SRC_BUS_Y - 0.15, src_level)
+
+# rmid between the last upper and the first grounded segment
+strap(upper[-1], lower[0], "top", NEAR)
+label(1, "rmid", slot_x(upper[-1]), TOP_HEAD + 0.5)
+
+# vss at the last grounded segment and the dummies
+for slot in (lower[-1], -1, SLOTS):
+    riser(slot, "top", RAIL)
+for slot in (-1, SLOTS):
+    vwire(1, slot_x(slot), BOTTOM_HEAD, TOP_HEAD, width=0.4)
+hwire(2, TOP_HEAD + RAIL, 0.85, slot_x(SLOTS) + 0.145, width=0.4)
+via(1.0, TOP_HEAD + RAIL, "Metal1", "Metal2")
+
+# ============================================================================
+# Rails and n-well
+# ============================================================================
+
+VDD_Y = PMOS_Y + 11.0
+rect(METAL1, 0.0, 0.0, CELL_WIDTH, 2.0)
+device("ptap1", 0.5, 0.5, w=f"{CELL_WIDTH - 1.0}u", l="1u")
+label(1, "vss", 2.0, 1.0)
+
+rect(METAL1, 0.0, VDD_Y - 0.5, CELL_WIDTH, VDD_Y + 1.5)
+ring_bottom = PMOS_Y - 3.0
+device("ntap1", 0.5, VDD_Y, w=f"{CELL_WIDTH - 1.0}u", l="1u")
+device("ntap1", 0.5, ring_bottom, w=f"{CELL_WIDTH - 1.0}u", l="1u")
+for x in (0.5, CELL_WIDTH - 1.5):
+    device("ntap1", x, ring_bottom + 1.3, w="1u", l=f"{VDD_Y - ring_bottom - 1.6:.2f}u")
+    rect(METAL1, x + 0.08, ring_bottom + 0.7, x + 0.92, ring_bottom + 1.6)
+rect(NWELL, 0.26, ring_bottom - 0.24, CELL_WIDTH - 0.26, VDD_Y + 1.24)
+label(1, "vdd", 2.0, VDD_Y + 0.5)
+
+layout.write(out)
