@@ -107,7 +107,7 @@ def unit_nets(column, row):
     return name, "src", "m2d", "ng"
 
 
-def draw_unit(x, y, source, drain, gate, drain_strap=True):
+def draw_unit(x, y, source, drain, gate):
     device("nmos", x, y, w="12u", l="2u", ng=2)
     gate_bar(x + 0.34, x + 4.72, y + 6.38, [x + 1.34, x + 3.72])
     via(x + LINE_X[gate], y + 6.38, "Metal1", "Metal3", columns=2)
@@ -117,11 +117,10 @@ def draw_unit(x, y, source, drain, gate, drain_strap=True):
     hwire(2, y + 1.2, x + 0.05, x + 5.01)
     via(x + LINE_X[source], y + 1.2, "Metal2", "Metal3")
 
-    if drain_strap:
-        via(x + 2.53, y + 3.0, "Metal1", "Metal2", rows=2)
-        target = x + LINE_X[drain]
-        hwire(2, y + 3.0, min(target - 0.145, x + 2.43), max(target + 0.145, x + 2.63))
-        via(target, y + 3.0, "Metal2", "Metal3")
+    via(x + 2.53, y + 3.0, "Metal1", "Metal2", rows=2)
+    target = x + LINE_X[drain]
+    hwire(2, y + 3.0, min(target - 0.145, x + 2.43), max(target + 0.145, x + 2.63))
+    via(target, y + 3.0, "Metal2", "Metal3")
 
 
 for column in range(5):
