@@ -2,6 +2,12 @@ Gondola-Bias replica gm and gain, full-rate then low-power
 * ----------------------------------------------------------------------------
 * gm.sp : replica gm, range ratio and gain from powered transients
 * ----------------------------------------------------------------------------
+* the leaf cells that a configuration supplies are dropped from these includes
+.include ../circuits/bias_core.spice
+.include ../circuits/bias_startup.spice
+.include ../circuits/bias_cascode.spice
+.include ../circuits/bias_range.spice
+.include ../circuits/bias_tail.spice
 .include ../circuits/gondola_bias.spice
 .include cml_load.spice
 

@@ -7,7 +7,7 @@ import pya
 # Constants
 # ============================================================================
 
-SEGMENT_LENGTH = 7.65          # rppd segment length, um
+SEGMENT_LENGTH = 7.75          # rppd segment length, um
 SEGMENT_WIDTH  = 2.0
 UPPER_COUNT    = 5             # segments from src to rmid
 LOWER_COUNT    = 6             # segments from rmid to vss

@@ -1,138 +1,0 @@
-Gondola-Bias range ratio of the drawn core, other leaf cells as schematics
-* ----------------------------------------------------------------------------
-* core_cell.sp : replica gm ratio with the leaf schematics included
-* ----------------------------------------------------------------------------
-.include ../circuits/bias_startup.spice
-.include ../circuits/bias_cascode.spice
-.include ../circuits/bias_range.spice
-.include ../circuits/bias_tail.spice
-.include ../circuits/gondola_bias.spice
-.include cml_load.spice
-
-.param full_rate = 1
-.param delta     = 2m
-.param powered   = 0
-.param held      = 0
-.param hold_p    = 0
-.param hold_n    = 0
-
-* supply and pins
-* every source ramps in 1 us, and en and range come through 1 kOhm
-vdd    vdd   0   pwl 0 {powered*vdd} 1u {vdd}
-vload  vl    0   pwl 0 {powered*vdd} 1u {vdd}
-ven    ens   0   pwl 0 {powered*vdd} 1u {vdd}
-vrange rgs   0   pwl 0 {powered*full_rate*vdd} 1u {full_rate*vdd}
-ren    ens   en    1k
-rrange rgs   range 1k
-
-* differential input steps
-vd     vd    0   pwl 0 0 20u 0 20.001u {delta} 22u {delta} 22.001u {-delta} 24u {-delta} 24.001u 0
-
-xdut   vdd 0 en range tail vtail vcascn gondola_bias
-vtail  tail  tl  0
-xload  vl 0 tl vd outp outn ip in cml_load
-
-* drain hold
-vholdp hp    0   {hold_p}
-vholdn hn    0   {hold_n}
-rholdp hp    outp {1m + (1-held)*1T}
-rholdn hn    outn {1m + (1-held)*1T}
-
-* live reference, from a held start
-.include live_hold.spice
-
-.save v(ip) v(in) v(outp) v(outn) v(vd) i(vtail)
-+ @n.xload.xm1a.nsg13_lv_nmos[gm] @n.xload.xm1b.nsg13_lv_nmos[gm] @n.xload.xm1c.nsg13_lv_nmos[gm] @n.xload.xm1d.nsg13_lv_nmos[gm]
-+ @n.xload.xm1e.nsg13_lv_nmos[gm] @n.xload.xm1f.nsg13_lv_nmos[gm] @n.xload.xm1g.nsg13_lv_nmos[gm] @n.xload.xm1h.nsg13_lv_nmos[gm]
-
-.control
-
-* ============================================================================
-* full-rate
-* ============================================================================
-
-tran 5n 24u
-.include differential_gm.control
-meas tran gm_a find @n.xload.xm1a.nsg13_lv_nmos[gm] at=19.9u
-meas tran gm_b find @n.xload.xm1b.nsg13_lv_nmos[gm] at=19.9u
-meas tran gm_c find @n.xload.xm1c.nsg13_lv_nmos[gm] at=19.9u
-meas tran gm_d find @n.xload.xm1d.nsg13_lv_nmos[gm] at=19.9u
-meas tran gm_e find @n.xload.xm1e.nsg13_lv_nmos[gm] at=19.9u
-meas tran gm_f find @n.xload.xm1f.nsg13_lv_nmos[gm] at=19.9u
-meas tran gm_g find @n.xload.xm1g.nsg13_lv_nmos[gm] at=19.9u
-meas tran gm_h find @n.xload.xm1h.nsg13_lv_nmos[gm] at=19.9u
-meas tran outp_bal find v(outp) at=19.9u
-meas tran outn_bal find v(outn) at=19.9u
-meas tran tail_run avg i(vtail) from=19u to=19.9u
-let device_gm_ms = 1e3*(gm_a+gm_b+gm_c+gm_d+gm_e+gm_f+gm_g+gm_h)
-
-* held start, drains held at balance
-alterparam powered = 1
-alterparam held    = 1
-alterparam hold_p  = $&outp_bal
-alterparam hold_n  = $&outn_bal
-reset
-tran 5n 24u
-.include differential_gm.control
-meas tran tail_live avg i(vtail) from=19u to=19.9u
-let live_error_pct = 100*abs(tran1.tail_run - tail_live)/abs(tail_live)
-let held_error_pct = 100*abs(differential_gm_ms - tran1.device_gm_ms)/tran1.device_gm_ms
-print tran1.device_gm_ms differential_gm_ms live_error_pct held_error_pct
-if live_error_pct > 5
-  echo "Error: the tail current at full-rate is not at its live operating point"
-else
-  if held_error_pct > 0.5
-    echo "Error: the held-drain difference and the operating-point gm disagree at full-rate"
-  else
-    let gm_full_rate_ms = tran1.device_gm_ms
-    print gm_full_rate_ms
-  end
-end
-
-* ============================================================================
-* low-power
-* ============================================================================
-
-alterparam full_rate = 0
-alterparam powered   = 0
-alterparam held      = 0
-reset
-tran 5n 24u
-.include differential_gm.control
-meas tran gm_a find @n.xload.xm1a.nsg13_lv_nmos[gm] at=19.9u
-meas tran gm_b find @n.xload.xm1b.nsg13_lv_nmos[gm] at=19.9u
-meas tran gm_c find @n.xload.xm1c.nsg13_lv_nmos[gm] at=19.9u
-meas tran gm_d find @n.xload.xm1d.nsg13_lv_nmos[gm] at=19.9u
-meas tran gm_e find @n.xload.xm1e.nsg13_lv_nmos[gm] at=19.9u
-meas tran gm_f find @n.xload.xm1f.nsg13_lv_nmos[gm] at=19.9u
-meas tran gm_g find @n.xload.xm1g.nsg13_lv_nmos[gm] at=19.9u
-meas tran gm_h find @n.xload.xm1h.nsg13_lv_nmos[gm] at=19.9u
-meas tran outp_bal find v(outp) at=19.9u
-meas tran outn_bal find v(outn) at=19.9u
-meas tran tail_run avg i(vtail) from=19u to=19.9u
-let device_gm_ms = 1e3*(gm_a+gm_b+gm_c+gm_d+gm_e+gm_f+gm_g+gm_h)
-
-alterparam powered = 1
-alterparam held    = 1
-alterparam hold_p  = $&outp_bal
-alterparam hold_n  = $&outn_bal
-reset
-tran 5n 24u
-.include differential_gm.control
-meas tran tail_live avg i(vtail) from=19u to=19.9u
-let live_error_pct = 100*abs(tran3.tail_run - tail_live)/abs(tail_live)
-let held_error_pct = 100*abs(differential_gm_ms - tran3.device_gm_ms)/tran3.device_gm_ms
-print tran3.device_gm_ms differential_gm_ms live_error_pct held_error_pct
-if live_error_pct > 5
-  echo "Error: the tail current in low-power is not at its live operating point"
-else
-  if held_error_pct > 0.5
-    echo "Error: the held-drain difference and the operating-point gm disagree in low-power"
-  else
-    let gm_low_power_ms = tran3.device_gm_ms
-    let gm_ratio        = tran2.gm_full_rate_ms/gm_low_power_ms
-    print gm_low_power_ms gm_ratio
-  end
-end
-.endc
-.end
