@@ -19,10 +19,14 @@ rrange rgs   range 1k
 vd     vd    0   0
 
 * core and start-up with their next stages
-* the start-up is fed through its own ammeter
+* the start-up's supply and kick pins go through their own ammeters,
+* because the drawn cell's devices are renumbered in its extracted netlist
 xcore    vdd vss en pg ng vcascp vcascc rmid               bias_core
-vstartup vdd vdd_startup 0
-xstartup vdd_startup vss en en_b pg ng vcascp bypass       bias_startup
+vstartup vdd    vdd_startup    0
+vpg      pg     pg_startup     0
+vng      ng     ng_startup     0
+vvcascp  vcascp vcascp_startup 0
+xstartup vdd_startup vss en en_b pg_startup ng_startup vcascp_startup bypass bias_startup
 xcascode vdd vss en_b pg ng vcascp vcascn vcascc           bias_cascode
 xrange   rmid vss range                                    bias_range
 xtail    vdd vss en_b bypass pg vcascp vcascn tail vtail   bias_tail
@@ -43,16 +47,18 @@ cw_en_b   en_b   vss 15f
 vfrom  t_from 0  {t_cross+5u}
 
 .control
-save i(vstartup) v(t_from) @n.xstartup.xnk1.nsg13_lv_nmos[ids] @n.xstartup.xnk2.nsg13_lv_nmos[ids]
+save i(vstartup) i(vpg) i(vng) i(vvcascp) v(t_from)
 run
 let window   = time ge v(t_from)[0]
 let supply   = vecmax(abs(i(vstartup))*window)
-let kick_pg  = vecmax(abs(@n.xstartup.xnk1.nsg13_lv_nmos[ids])*window)
-let kick_cas = vecmax(abs(@n.xstartup.xnk2.nsg13_lv_nmos[ids])*window)
+let kick_pg  = vecmax(abs(i(vpg))*window)
+let kick_ng  = vecmax(abs(i(vng))*window)
+let kick_cas = vecmax(abs(i(vvcascp))*window)
 let startup_supply_ua = 1e6*supply
 let kick_pg_ua        = 1e6*kick_pg
+let kick_ng_ua        = 1e6*kick_ng
 let kick_vcascp_ua    = 1e6*kick_cas
-let startup_current_ua = 1e6*max(supply, max(kick_pg, kick_cas))
-print startup_supply_ua kick_pg_ua kick_vcascp_ua startup_current_ua
+let startup_current_ua = 1e6*max(max(supply, kick_pg), max(kick_ng, kick_cas))
+print startup_supply_ua kick_pg_ua kick_ng_ua kick_vcascp_ua startup_current_ua
 .endc
 .end

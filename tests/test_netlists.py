@@ -135,11 +135,32 @@ def test_every_bench_is_a_deck_that_feeds_the_circuit_from_vdd():
 
 
 def test_startup_branch_bench_repeats_the_top_level():
-    """The start-up branch bench builds the top level again to feed the start-up
-    through its own ammeter, so it must not drift from circuits/gondola_bias.spice."""
+    """The start-up branch bench builds the top level again and reads the start-up
+    through 0 V ammeters on its pins, so apart from those ammeters it must not drift
+    from circuits/gondola_bias.spice."""
     _, body = subcircuits(ROOT / "circuits" / "gondola_bias.spice")["gondola_bias"]
-    deck = [line for line in cards(ROOT / "benches" / "startup_branch.sp")
+    lines = cards(ROOT / "benches" / "startup_branch.sp")
+
+    # ammeters: a 0 V source from a top-level net to the start-up's own pin node
+    ammeters = {}
+    for line in lines:
+        words = line.split()
+        if len(words) == 4 and words[0].lower().startswith("v") and words[2].endswith("_startup"):
+            assert words[3] == "0", f"'{line}' is no 0 V ammeter"
+            assert words[2] == words[1] + "_startup", f"'{line}' joins two nets"
+            ammeters[words[2]] = words[1]
+    assert {"vdd_startup", "pg_startup", "ng_startup", "vcascp_startup"} <= set(ammeters)
+    for node in ammeters:
+        users = [line for line in lines if node in line.split()]
+        assert len(users) == 2, f"{node} reaches more than its ammeter and the start-up: {users}"
+
+    deck = [line for line in lines
             if re.match(r"(?i)(x(core|startup|cascode|range|tail)|cw_)\w*\s", line)]
+    built = []
+    for line in deck:
+        words = line.split()
+        if words[0].lower() == "xstartup":
+            words = [ammeters.get(word, word) for word in words]
+        built.append(" ".join(words))
     expected = [" ".join(line.split()) for line in body]
-    built = [" ".join(line.replace("vdd_startup", "vdd").split()) for line in deck]
     assert built == expected

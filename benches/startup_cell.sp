@@ -1,0 +1,59 @@
+Gondola-Bias start-up of the drawn start-up cell from a supply ramp
+* ----------------------------------------------------------------------------
+* startup_cell.sp : tail settling after a 1 us ramp, drawn start-up cell
+* ----------------------------------------------------------------------------
+.include ../circuits/bias_core.spice
+.include ../circuits/bias_cascode.spice
+.include ../circuits/bias_range.spice
+.include ../circuits/bias_tail.spice
+.include ../circuits/gondola_bias.spice
+.include cml_load.spice
+
+.param full_rate = 1
+.param ramp      = 1u
+.param powered   = 0
+.param t_cross   = {ramp*min(1.08/vdd, 1)}
+.param t_stop    = {ramp + 25u}
+
+* supply and pins
+* powered = 1 turns every ramp into its final DC value and holds a live start
+vdd    vdd   0   pwl 0 {powered*vdd} {ramp} {vdd}
+vload  vl    0   pwl 0 {powered*vdd} {ramp} {vdd}
+ven    ens   0   pwl 0 {powered*vdd} {ramp} {vdd}
+vrange rgs   0   pwl 0 {powered*full_rate*vdd} {ramp} {full_rate*vdd}
+ren    ens   en    1k
+rrange rgs   range 1k
+vd     vd    0   0
+
+xdut   vdd 0 en range tail vtail vcascn gondola_bias
+vtail  tail  tl  0
+xload  vl 0 tl vd outp outn ip in cml_load
+
+* live reference, from a held start
+.include live_hold.spice
+
+.tran 10n {t_stop}
+
+* window start as a node voltage, for the control section
+vfrom  t_from 0  {t_cross+5u}
+
+.control
+save i(vtail) v(t_from)
+run
+let tail_wave = i(vtail)
+let window    = time ge v(t_from)[0]
+
+* live point at the final supply, from a held start
+alterparam powered = 1
+reset
+tran 10n 40u
+meas tran tail_live avg i(vtail) from=35u to=40u
+let tail_live_ua = -1e6*tail_live
+print tail_live_ua
+
+setplot tran1
+let deviation  = abs(tail_wave - tran2.tail_live)*window
+let settle_pct = 100*vecmax(deviation)/abs(tran2.tail_live)
+print settle_pct
+.endc
+.end
