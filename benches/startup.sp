@@ -2,6 +2,12 @@ Gondola-Bias start-up from a supply ramp
 * ----------------------------------------------------------------------------
 * startup.sp : tail settling after a supply ramp, against the live point
 * ----------------------------------------------------------------------------
+* the leaf cells that a configuration supplies are dropped from these includes
+.include ../circuits/bias_core.spice
+.include ../circuits/bias_startup.spice
+.include ../circuits/bias_cascode.spice
+.include ../circuits/bias_range.spice
+.include ../circuits/bias_tail.spice
 .include ../circuits/gondola_bias.spice
 .include cml_load.spice
 

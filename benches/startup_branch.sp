@@ -8,12 +8,13 @@ Gondola-Bias start-up branch currents after a supply ramp
 .param ramp      = 1u
 .param t_cross   = {ramp*min(1.08/vdd, 1)}
 .param t_stop    = {ramp + 25u}
+.param powered   = 0
 
 * supply and pins
-vdd    vdd   0   pwl 0 0 {ramp} {vdd}
-vload  vl    0   pwl 0 0 {ramp} {vdd}
-ven    ens   0   pwl 0 0 {ramp} {vdd}
-vrange rgs   0   pwl 0 0 {ramp} {full_rate*vdd}
+vdd    vdd   0   pwl 0 {powered*vdd} {ramp} {vdd}
+vload  vl    0   pwl 0 {powered*vdd} {ramp} {vdd}
+ven    ens   0   pwl 0 {powered*vdd} {ramp} {vdd}
+vrange rgs   0   pwl 0 {powered*full_rate*vdd} {ramp} {full_rate*vdd}
 ren    ens   en    1k
 rrange rgs   range 1k
 vd     vd    0   0
@@ -31,7 +32,8 @@ xcascode vdd vss en_b pg ng vcascp vcascn vcascc           bias_cascode
 xrange   rmid vss range                                    bias_range
 xtail    vdd vss en_b bypass pg vcascp vcascn tail vtail   bias_tail
 vss      vss 0 0
-xload    vl 0 tail vd outp outn ip in cml_load
+vtail    tail tl 0
+xload    vl 0 tl vd outp outn ip in cml_load
 
 * top-level wire loads
 cw_pg     pg     vss 30f
@@ -43,12 +45,19 @@ cw_rmid   rmid   vss 10f
 cw_bypass bypass vss 10f
 cw_en_b   en_b   vss 15f
 
+* held start toward the live point, as benches/live_hold.spice on the top level
+.ic v(pg)={powered*(vdd-0.55)} v(vcascp)={powered*(vdd-0.8)} v(ng)={powered*0.3}
++ v(vtail)={powered*0.27} v(vcascn)={powered*0.55}
+
 .tran 10n {t_stop}
 vfrom  t_from 0  {t_cross+5u}
 
 .control
-save i(vstartup) i(vpg) i(vng) i(vvcascp) v(t_from)
+save i(vstartup) i(vpg) i(vng) i(vvcascp) i(vtail) v(t_from)
 run
+let t_last  = time[length(time)-1]
+let t_first = t_last - 5u
+meas tran tail_end avg i(vtail) from=$&t_first to=$&t_last
 let window   = time ge v(t_from)[0]
 let supply   = vecmax(abs(i(vstartup))*window)
 let kick_pg  = vecmax(abs(i(vpg))*window)
@@ -58,7 +67,22 @@ let startup_supply_ua = 1e6*supply
 let kick_pg_ua        = 1e6*kick_pg
 let kick_ng_ua        = 1e6*kick_ng
 let kick_vcascp_ua    = 1e6*kick_cas
-let startup_current_ua = 1e6*max(max(supply, kick_pg), max(kick_ng, kick_cas))
-print startup_supply_ua kick_pg_ua kick_ng_ua kick_vcascp_ua startup_current_ua
+let branch_ua = 1e6*max(max(supply, kick_pg), max(kick_ng, kick_cas))
+print startup_supply_ua kick_pg_ua kick_ng_ua kick_vcascp_ua
+
+* live point at the final supply, from a held start
+alterparam powered = 1
+reset
+save i(vtail)
+tran 10n 20u
+meas tran tail_live avg i(vtail) from=15u to=20u
+let live_error_pct = 100*abs(tran1.tail_end - tail_live)/abs(tail_live)
+print live_error_pct
+if live_error_pct > 5
+  echo "Error: the tail current after the ramp is not at its live operating point"
+else
+  let startup_current_ua = tran1.branch_ua
+  print startup_current_ua
+end
 .endc
 .end
