@@ -9,7 +9,7 @@ CROSSING_CORNERS := slow_hot,slow_cold_high,fast_cold_low,sf_hot,sf_cold,fs_hot,
 CROSSING_BENCHES := gm startup startup_branch line
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all test typical layout rules plots margins crossings signoff clean
+.PHONY: all test typical layout rules plots margins crossings kickless signoff clean
 
 all: layout
 
@@ -54,6 +54,15 @@ crossings: layout
 	signoff sim crossings/crossings.toml margins --schematic --corner $(CROSSING_CORNERS) \
 		> build/crossings/margins.txt 2>&1 || status=1; \
 	exit $$status
+
+# benches on a copy with the kick removed must print errors, not figures
+kickless:
+	@rm -rf build/kickless && mkdir -p build/kickless
+	@git ls-files | tar -cf - -T - | tar -xf - -C build/kickless
+	@cd build/kickless && patch -s -p1 < tests/cases/kick_removed.patch
+	@cd build/kickless && for bench in line noise startup_dead; do \
+		signoff sim $(CONFIG) $$bench --schematic --corner tt,mos_slow --samples 0 2>&1 | grep -E '^(row|$$bench )'; \
+	done; true
 
 signoff:
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
