@@ -88,6 +88,13 @@ Live operating point at the slow corner
   itself. With the kick removed from a copy, the ramp run still reads 99.999%
   against that reference at mos_slow.
 
+Metal2 area at stacked vias
+  The first drawn core failed M2.d, the minimum Metal2 area of 0.144 um^2, at
+  32 places in `signoff run signoff/bias_core.toml --only drc,lvs`. A Metal1
+  to Metal3 via_stack draws a Metal2 pad of 0.14 um^2 or less, and where no
+  Metal2 wire joins it the pad stands alone. The layout script now adds a
+  larger Metal2 pad at every such stack.
+
 4. Open points
 ==============
 

@@ -35,7 +35,6 @@ layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 top = layout.create_cell("bias_core")
 
-ACTIV   = layout.layer(1, 0)
 GATPOLY = layout.layer(5, 0)
 METAL1  = layout.layer(8, 0)
 METAL2  = layout.layer(10, 0)
@@ -147,11 +146,10 @@ first, last = ARRAY_X + UNIT_PITCH_X, ARRAY_X + 3 * UNIT_PITCH_X
 hwire(2, NG_BUS_Y, NG_TRUNK_X - 0.15, last + LINE_X["ng"] + 0.15, width=0.4)
 hwire(2, SRC_BUS_Y, first + LINE_X["src"] - 0.15, last + LINE_X["src"] + 0.15, width=0.4)
 hwire(2, M2D_BUS_Y, first + LINE_X["m2d"] - 0.15, M2D_DROP_X + 0.15, width=0.4)
-label(2, "ng", NG_TRUNK_X + 1.0, NG_BUS_Y)
 
 # substrate ties beside the array, for LU.b
 for x in (0.5, 35.0):
-    top_y = STRING_Y + 7.93 + 3.0 if x < 1 else ARRAY_TOP
+    top_y = STRING_Y + SEGMENT_LENGTH + 3.28 if x < 1 else ARRAY_TOP
     device("ptap1", x, 2.3, w="1u", l=f"{top_y - 2.3:.2f}u")
     rect(METAL1, x + 0.08, 1.9, x + 0.92, 2.5)
 
@@ -165,7 +163,6 @@ device("nmos", CASCODE_X, CASCODE_Y, w="96u", l="1u", ng=8)
 columns = [CASCODE_X + 0.15 + 1.38 * k for k in range(9)]
 gate_bar(CASCODE_X + 0.34, CASCODE_X + 11.0, CASCODE_Y + 12.38,
          [CASCODE_X + 0.84 + 1.38 * k for k in range(8)])
-label(1, "vcascc", CASCODE_X + 5.0, CASCODE_Y + 12.38)
 
 for k, cx in enumerate(columns):
     via(cx, CASCODE_Y + (2.0 if k % 2 == 0 else 6.0), "Metal1", "Metal2", rows=2)
@@ -193,7 +190,6 @@ device("pmos", MIRROR_X + 21.42, PMOS_Y, w="9u", l="2u", ng=1)
 mirror_columns = [MIRROR_X + 0.15 + 2.38 * k for k in range(11)]
 mirror_gates = [MIRROR_X + 1.34 + 2.38 * k for k in range(10)]
 gate_bar(mirror_gates[1] - 1.0, mirror_gates[8] + 1.0, PMOS_Y + 9.38, mirror_gates[1:9])
-label(1, "pg", mirror_gates[4], PMOS_Y + 9.38)
 
 # dummy gates to vdd from below
 for gx, cx in ((mirror_gates[0], mirror_columns[0]), (mirror_gates[9], mirror_columns[10])):
@@ -233,7 +229,6 @@ for x, source_y, drain_end in ((XPC1_X, P1S_Y, NG_TRUNK_X), (XPC2_X, P2S_Y, PG_T
     via(drain_end, DRAIN_Y, "Metal2", "Metal3")
     via(gates[3], PMOS_Y + 9.38, "Metal1", "Metal2")
     vwire(2, gates[3], PMOS_Y + 9.38, VCASCP_Y)
-label(1, "vcascp", XPC1_X + 1.5, PMOS_Y + 9.38)
 
 hwire(2, P1S_Y, XPC1_X + 0.05, mirror_columns[8] + 0.1)
 hwire(2, P2S_Y, mirror_columns[4] - 0.1, XPC2_X + 7.29)
@@ -253,15 +248,15 @@ rect(METAL1, XPEN_X + 0.07, PMOS_Y - 2.3, XPEN_X + 0.23, PMOS_Y)
 rect(GATPOLY, XPEN_X + 0.34, PMOS_Y + 1.18, XPEN_X + 0.47, PMOS_Y + 1.5)
 via(XPEN_X + 0.405, PMOS_Y + 1.6, "GatPoly", "Metal1")
 rect(METAL1, XPEN_X + 0.1, PMOS_Y + 1.52, XPEN_X + 0.7, PMOS_Y + 1.82)
-label(1, "en", XPEN_X + 0.4, PMOS_Y + 1.67)
 via(XPEN_X + 0.66, PMOS_Y + 0.5, "Metal1", "Metal2", rows=2)
 hwire(2, PMOS_Y + 0.5, XPEN_X + 0.56, PG_TRUNK_X + 0.15)
 via(PG_TRUNK_X, PMOS_Y + 0.5, "Metal2", "Metal3")
 
-# pg trunk
-vwire(3, PG_TRUNK_X, CASCODE_Y + 5.85, PMOS_Y + 9.53)
+# ============================================================================
+# Trunks
+# ============================================================================
 
-# ng trunk
+vwire(3, PG_TRUNK_X, CASCODE_Y + 5.85, PMOS_Y + 9.53)
 vwire(3, NG_TRUNK_X, NG_BUS_Y - 0.15, DRAIN_Y + 0.15)
 via(NG_TRUNK_X, NG_BUS_Y, "Metal2", "Metal3")
 
@@ -324,7 +319,6 @@ vwire(3, src_x, SRC_BUS_Y - 0.15, src_level)
 
 # rmid between the last upper and the first grounded segment
 strap(upper[-1], lower[0], "top", NEAR)
-label(1, "rmid", slot_x(upper[-1]), TOP_HEAD + 0.5)
 
 # vss at the last grounded segment and the dummies
 for slot in (lower[-1], -1, SLOTS):
@@ -341,7 +335,6 @@ via(1.0, TOP_HEAD + RAIL, "Metal1", "Metal2")
 VDD_Y = PMOS_Y + 11.0
 rect(METAL1, 0.0, 0.0, CELL_WIDTH, 2.0)
 device("ptap1", 0.5, 0.5, w=f"{CELL_WIDTH - 1.0}u", l="1u")
-label(1, "vss", 2.0, 1.0)
 
 rect(METAL1, 0.0, VDD_Y - 0.5, CELL_WIDTH, VDD_Y + 1.5)
 ring_bottom = PMOS_Y - 3.0
@@ -351,6 +344,18 @@ for x in (0.5, CELL_WIDTH - 1.5):
     device("ntap1", x, ring_bottom + 1.3, w="1u", l=f"{VDD_Y - ring_bottom - 1.6:.2f}u")
     rect(METAL1, x + 0.08, ring_bottom + 0.7, x + 0.92, ring_bottom + 1.6)
 rect(NWELL, 0.26, ring_bottom - 0.24, CELL_WIDTH - 0.26, VDD_Y + 1.24)
-label(1, "vdd", 2.0, VDD_Y + 0.5)
+
+# ============================================================================
+# Labels
+# ============================================================================
+
+label(1, "vdd",    2.0, VDD_Y + 0.5)
+label(1, "vss",    2.0, 1.0)
+label(1, "en",     XPEN_X + 0.4, PMOS_Y + 1.67)
+label(1, "pg",     mirror_gates[4], PMOS_Y + 9.38)
+label(2, "ng",     NG_TRUNK_X + 1.0, NG_BUS_Y)
+label(1, "vcascp", XPC1_X + 1.5, PMOS_Y + 9.38)
+label(1, "vcascc", CASCODE_X + 5.0, CASCODE_Y + 12.38)
+label(1, "rmid",   slot_x(upper[-1]), TOP_HEAD + 0.5)
 
 layout.write(out)
