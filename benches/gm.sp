@@ -48,6 +48,8 @@ rholdn hn    outn {1m + (1-held)*1T}
 .save v(ip) v(in) v(outp) v(outn) v(vd) i(vtail)
 + @n.xload.xm1a.nsg13_lv_nmos[gm] @n.xload.xm1b.nsg13_lv_nmos[gm] @n.xload.xm1c.nsg13_lv_nmos[gm] @n.xload.xm1d.nsg13_lv_nmos[gm]
 + @n.xload.xm1e.nsg13_lv_nmos[gm] @n.xload.xm1f.nsg13_lv_nmos[gm] @n.xload.xm1g.nsg13_lv_nmos[gm] @n.xload.xm1h.nsg13_lv_nmos[gm]
++ @n.xload.xm2a.nsg13_lv_nmos[gm] @n.xload.xm2b.nsg13_lv_nmos[gm] @n.xload.xm2c.nsg13_lv_nmos[gm] @n.xload.xm2d.nsg13_lv_nmos[gm]
++ @n.xload.xm2e.nsg13_lv_nmos[gm] @n.xload.xm2f.nsg13_lv_nmos[gm] @n.xload.xm2g.nsg13_lv_nmos[gm] @n.xload.xm2h.nsg13_lv_nmos[gm]
 
 .control
 
@@ -58,14 +60,7 @@ rholdn hn    outn {1m + (1-held)*1T}
 * powered transient through the loads
 tran 5n 24u
 .include differential_gm.control
-meas tran gm_a find @n.xload.xm1a.nsg13_lv_nmos[gm] at=19.9u
-meas tran gm_b find @n.xload.xm1b.nsg13_lv_nmos[gm] at=19.9u
-meas tran gm_c find @n.xload.xm1c.nsg13_lv_nmos[gm] at=19.9u
-meas tran gm_d find @n.xload.xm1d.nsg13_lv_nmos[gm] at=19.9u
-meas tran gm_e find @n.xload.xm1e.nsg13_lv_nmos[gm] at=19.9u
-meas tran gm_f find @n.xload.xm1f.nsg13_lv_nmos[gm] at=19.9u
-meas tran gm_g find @n.xload.xm1g.nsg13_lv_nmos[gm] at=19.9u
-meas tran gm_h find @n.xload.xm1h.nsg13_lv_nmos[gm] at=19.9u
+.include pair_gm.control
 meas tran outp_bal find v(outp) at=19.9u
 meas tran outn_bal find v(outn) at=19.9u
 meas tran tail_run avg i(vtail) from=19u to=19.9u
@@ -73,7 +68,6 @@ meas tran op_pos avg v(outp) from=21u to=22u
 meas tran on_pos avg v(outn) from=21u to=22u
 meas tran op_neg avg v(outp) from=23u to=24u
 meas tran on_neg avg v(outn) from=23u to=24u
-let device_gm_ms   = 1e3*(gm_a+gm_b+gm_c+gm_d+gm_e+gm_f+gm_g+gm_h)
 let stage_gm_ms    = differential_gm_ms
 let gain_full_rate = -((op_pos-on_pos)-(op_neg-on_neg))/(vd_pos-vd_neg)
 
@@ -115,18 +109,10 @@ alterparam held      = 0
 reset
 tran 5n 24u
 .include differential_gm.control
-meas tran gm_a find @n.xload.xm1a.nsg13_lv_nmos[gm] at=19.9u
-meas tran gm_b find @n.xload.xm1b.nsg13_lv_nmos[gm] at=19.9u
-meas tran gm_c find @n.xload.xm1c.nsg13_lv_nmos[gm] at=19.9u
-meas tran gm_d find @n.xload.xm1d.nsg13_lv_nmos[gm] at=19.9u
-meas tran gm_e find @n.xload.xm1e.nsg13_lv_nmos[gm] at=19.9u
-meas tran gm_f find @n.xload.xm1f.nsg13_lv_nmos[gm] at=19.9u
-meas tran gm_g find @n.xload.xm1g.nsg13_lv_nmos[gm] at=19.9u
-meas tran gm_h find @n.xload.xm1h.nsg13_lv_nmos[gm] at=19.9u
+.include pair_gm.control
 meas tran outp_bal find v(outp) at=19.9u
 meas tran outn_bal find v(outn) at=19.9u
 meas tran tail_run avg i(vtail) from=19u to=19.9u
-let device_gm_ms = 1e3*(gm_a+gm_b+gm_c+gm_d+gm_e+gm_f+gm_g+gm_h)
 let stage_gm_ms  = differential_gm_ms
 
 alterparam powered = 1
