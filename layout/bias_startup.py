@@ -1,10 +1,6 @@
 # ----------------------------------------------------------------------------
 # bias_startup.py : layout of the start-up, kick and bypass timer
 # ----------------------------------------------------------------------------
-# One row of single-finger devices, nMOS at the left and pMOS in one n-well at
-# the right, with the timer capacitor beyond the nMOS. Every terminal is jogged
-# out on Metal1 and runs up on Metal2 to its net's Metal3 track above the row.
-# Sources on vss or vdd drop on Metal1 to the rail under their group.
 import klayout.db as db
 
 CELL = "bias_startup"
@@ -47,6 +43,9 @@ PORTS = ["vdd", "vss", "en", "en_b", "pg", "ng", "vcascp", "bypass"]
 # ----------------------------------------------------------------------------
 # Floor plan (um)
 # ----------------------------------------------------------------------------
+# One row, nMOS left and pMOS right in one well. Each terminal jogs out on
+# Metal1 and rises on Metal2 to its net's Metal3 track, and a terminal on vss
+# or vdd drops on Metal1 to the rail under its group instead.
 TRACK_Y0 = 4.6
 TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.3
