@@ -88,6 +88,27 @@ Live operating point at the slow corner
   itself. With the kick removed from a copy, the ramp run still reads 99.999%
   against that reference at mos_slow.
 
+Start-up branch current at the fast corner
+  The start-up still drew 0.45 uA at fast, full-rate, against the 0.25 uA
+  budget of the plan. A scratch copy of the branch bench, probing the
+  schematic, put 0.26 uA of it in the 1/200 sense copy and 0.17 uA in the kick
+  pull-up. The sense copy is now 1/800 of the mirror into a sense diode of half
+  the width, the pull-up is four 0.15 um by 20 um pMOS in series, and the
+  bypass timer is 1/200 of the mirror into half the capacitor, which keeps its
+  delay within 3%. In the same scratch bench a replica of the kick pull-down
+  sinks 0.34 uA at the low-power sense level of the slow corner against
+  0.057 uA of pull-up, so the start-up never kicks in low-power. The worst of
+  the 20 points is 0.180 uA at fast, full-rate, 1 ms ramp, from `signoff sim
+  signoff/gondola_bias.toml startup_branch --corner
+  tt,mos_slow,mos_fast,slow,fast` on 2026-12-25 with the start-up extracted.
+  Its 20 mismatch samples at fast (`--corner fast --samples 20`, full-rate,
+  1 us ramp) range from 0.174 uA to 0.187 uA, with a sigma of 0.0033 uA.
+
+Pull-up stack of eight devices
+  A pull-up of eight 10 um pMOS in series stopped the enable bench at the fast
+  corner with a time step too small at the kick node just after en rose. Four
+  20 um devices carry the same current and run cleanly.
+
 4. Open points
 ==============
 
