@@ -8,7 +8,7 @@ CELL = "bias_startup"
 # ----------------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------------
-# name, kind, w, l, left net, gate net, right net (um)
+# name, w, l, left net, gate net, right net (um)
 NMOS = [
     ("xnbi",  0.15, 10.0, "vss",    "dly",    "bypass"),
     ("xndr2", 0.5,  0.13, "vss",    "en_b",   "dly"),
@@ -61,7 +61,6 @@ layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 top = layout.create_cell(CELL)
 
-ACTIV = layout.layer(1, 0)
 GATPOLY = layout.layer(5, 0)
 CONT = layout.layer(6, 0)
 METAL1 = layout.layer(8, 0)
@@ -173,6 +172,8 @@ stubs["dly"].append(tab_x)
 plate_x = cap_x + CAP_SIDE / 2
 box(METAL5, plate_x - 0.3, cap_y, plate_x + 0.3, RAIL_Y[0] + 0.4)
 place(VIA15, plate_x, RAIL_Y[0] + 0.4)
+
+# via pads grown to the minimum metal area
 for layer in (METAL2, METAL3, METAL4):
     box(layer, plate_x - 0.2, RAIL_Y[0] + 0.2, plate_x + 0.2, RAIL_Y[0] + 0.6)
 
