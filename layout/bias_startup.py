@@ -1,10 +1,6 @@
 # ----------------------------------------------------------------------------
 # bias_startup.py : layout of the start-up, kick and bypass timer
 # ----------------------------------------------------------------------------
-# One row of single-finger devices, nMOS at the left and pMOS in one n-well at
-# the right, with the timer capacitor beyond the nMOS. Every terminal is jogged
-# out on Metal1 and runs up on Metal2 to its net's Metal3 track above the row.
-# Sources on vss or vdd drop on Metal1 to the rail under their group.
 import klayout.db as db
 
 CELL = "bias_startup"
@@ -12,7 +8,7 @@ CELL = "bias_startup"
 # ----------------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------------
-# name, kind, w, l, left net, gate net, right net (um)
+# name, w, l, left net, gate net, right net (um)
 NMOS = [
     ("xnbi",  0.15, 10.0, "vss",    "dly",    "bypass"),
     ("xndr2", 0.5,  0.13, "vss",    "en_b",   "dly"),
@@ -47,6 +43,9 @@ PORTS = ["vdd", "vss", "en", "en_b", "pg", "ng", "vcascp", "bypass"]
 # ----------------------------------------------------------------------------
 # Floor plan (um)
 # ----------------------------------------------------------------------------
+# One row, nMOS left and pMOS right in one well. Each terminal jogs out on
+# Metal1 and rises on Metal2 to its net's Metal3 track, and a terminal on vss
+# or vdd drops on Metal1 to the rail under its group instead.
 TRACK_Y0 = 4.6
 TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.3
@@ -62,7 +61,6 @@ layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 top = layout.create_cell(CELL)
 
-ACTIV = layout.layer(1, 0)
 GATPOLY = layout.layer(5, 0)
 CONT = layout.layer(6, 0)
 METAL1 = layout.layer(8, 0)
@@ -174,6 +172,8 @@ stubs["dly"].append(tab_x)
 plate_x = cap_x + CAP_SIDE / 2
 box(METAL5, plate_x - 0.3, cap_y, plate_x + 0.3, RAIL_Y[0] + 0.4)
 place(VIA15, plate_x, RAIL_Y[0] + 0.4)
+
+# via pads grown to the minimum metal area
 for layer in (METAL2, METAL3, METAL4):
     box(layer, plate_x - 0.2, RAIL_Y[0] + 0.2, plate_x + 0.2, RAIL_Y[0] + 0.6)
 
