@@ -26,7 +26,8 @@ xnkd  kick en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * kick
 * pulls pg into ng and vcascp low, since the cascodes stay off with vcascp at vdd
-xnk1  pg   kick ng vss sg13_lv_nmos w=2u l=0.13u
+* xnk1 is 4 um because the long pull-up raises kick slowly after en rises
+xnk1  pg   kick ng vss sg13_lv_nmos w=4u l=0.13u
 xnk2  vcascp kick vss vss sg13_lv_nmos w=2u l=0.13u
 
 * ng clamp while disabled

@@ -111,6 +111,15 @@ Start-up branch current at the fast corner
   Its 20 mismatch samples at fast (`--corner fast --samples 20`, full-rate,
   1 us ramp) range from 0.174 uA to 0.187 uA, with a sigma of 0.0033 uA.
 
+Restart after an en toggle at the slow corner
+  With the longer pull-up and the retuned cascode generator together, the tail
+  was still 5.01% low 5 us after en rose at the slow corner, because the kick
+  node now rises over about 3 us and a 2 um kick device charged ng slowly
+  while its gate was only partly on. A 4 um xnk1 brings en_toggle to 0.45% at
+  slow and keeps the start-up branch at 0.176 uA at fast, from `signoff sim
+  signoff/gondola_bias.toml enable` and `startup_branch` at the five corners
+  on 2026-12-25.
+
 Pull-up stack of eight devices
   A pull-up of eight 10 um pMOS in series stopped the enable bench at the fast
   corner with a time step too small at the kick node just after en rose. Four

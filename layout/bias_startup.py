@@ -17,7 +17,7 @@ NMOS = [
     ("xnsi",  3.0,  1.0,  "vss",    "sense",  "kick"),
     ("xnkd",  0.5,  0.13, "kick",   "en_b",   "vss"),
     ("xnk2",  2.0,  0.13, "vss",    "kick",   "vcascp"),
-    ("xnk1",  2.0,  0.13, "ng",     "kick",   "pg"),
+    ("xnk1",  4.0,  0.13, "ng",     "kick",   "pg"),
     ("xnng",  1.0,  0.13, "ng",     "en_b",   "vss"),
     ("xnei",  0.5,  0.13, "vss",    "en",     "en_b"),
 ]
