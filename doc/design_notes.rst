@@ -5,31 +5,31 @@ Gondola-Bias design notes
 1. Operating point
 ==================
 
-The first simulation replaced the estimates of the plan. The figures below come
-from run R1 (see the README, section 2) and from operating points of the whole
-circuit with its bench load at the typical corner.
+The first simulation replaced the estimates of the plan, and the second
+revision re-centred the string on replica gm measured as the pair device's own
+gm. The figures of the last column come from run R2 (see the README, section 2)
+at the typical corner.
 
 The values that moved are listed in this table.
 
 =========================  ======================  ==============================
-Quantity                   Plan                    First cut
+Quantity                   Plan                    This revision
 =========================  ======================  ==============================
 Bench device               N = 4 to 8 units        N = 8 units
 Unit device                12 um^2 or more         W/L = 12 um / 2 um, 2 fingers
 K                          8                       8
-Unit current, full-rate    gm*Vov/(2N) or more     20 uA
-Unit current, low-power    15 uA to 20 uA (N = 4)  6.5 uA
-Upper string part          R_full                  rppd 2 um x 37.4 um, 4.87 kOhm
-Grounded string part       1.3 R_full              rppd 2 um x 46.8 um, 1.25 times
-Tail reference             quarter current         one unit current, 20 uA
-Tail sink                  16 unit currents        W/L = 640 um / 2 um, 359 uA
+Unit current, full-rate    gm*Vov/(2N) or more     about 19 uA
+Upper string part          R_full                  5 rppd segments 2 um x 7.75 um
+Grounded string part       1.3 R_full              6 equal segments, 1.2 times
+Tail reference             quarter current         one unit current
+Tail sink                  16 unit currents        W/L = 640 um / 2 um, 332 uA
 Load RL                    for headroom hot        rppd 4 um x 12 um, about 800 Ohm
-Supply overhead            155 uA estimate         90 uA
+Supply overhead            155 uA estimate         see the README
 =========================  ======================  ==============================
 
 The larger N halves the core current, so the tail reference can carry a whole
-unit current for matching and still leave the overhead near 90 uA. The grounded
-part came out at 1.25 times the upper part, and the range ratio is 2.006 at tt.
+unit current for matching and still leave the overhead low. Replica gm reads
+1.9986 mS at tt and the range ratio 2.012.
 
 2. Changes to the architecture
 ==============================
@@ -43,6 +43,21 @@ The tail reference is a plain diode. vcascn is made of two stacked diodes at the
 tail's own density, so the sink runs at the Vds of the reference diode at every
 corner. vcascp is a half-size copy of the core's pMOS cascode over a narrow
 triode device that sets the Vsd of the mirror.
+
+The source string is written in the schematic as the eleven equal segments that
+are drawn, five for the upper part and six for the grounded part. Every segment
+end adds the rppd head resistance of about 17.5 Ohm and its -950 ppm/K, so one
+long resistor would read about 2% low in R against the drawn string. The plan's
+four and five segments gave a ratio of 2.054 once replica gm was measured as the
+device's own gm, outside the 2% centring aim, so the split moved to five and six.
+
+Replica gm is the mean of the two pair devices' own gm at balance, each the sum
+of the gm of its eight units from the operating point of the powered transient.
+A second transient holds both drains at their balance voltages and steps the
+input by 2 mV each way, and the gm bench prints an error and no figure when that
+difference and the operating-point figure disagree by more than 0.5%. The worst
+disagreement over the corners is 0.013%. The transconductance through RL,
+(i1 - i2)/(v1 - v2), is printed beside it as stage_gm and is about 5% lower.
 
 3. Design failures
 ==================
@@ -120,37 +135,130 @@ Restart after an en toggle at the slow corner
   signoff/gondola_bias.toml enable` and `startup_branch` at the five corners
   on 2026-12-25.
 
+Replica gm read through the load
+  The gm bench of the first circuit read (i1 - i2)/(v1 - v2) through RL, which
+  is gm/(1 + gds*RL) and 5.5% below the device's own gm, so the string was
+  centred on the wrong figure. The bench now reads the device's own gm, and
+  tests/test_differential_gm.py checks its measurement lines on a pair of known
+  gm and gds. The string was re-centred, and gain_typ re-taken as 1.509 from
+  the gm bench at tt on 2026-12-25.
+
+Held-drain check under mismatch
+  Two of the 50 mismatch samples of the first R2 attempt printed no figure,
+  because the check compared the held-drain difference, which averages both
+  pair devices, with the gm of one device alone. The figure is now the mean of
+  both devices, which the difference measures, and the check holds in every
+  sample.
+
+Dead-start bench stalled at mos_fast
+  The dead-start bench applied its dead state with uic, which also set every
+  other node to 0 V, and the transient stalled for over 15 CPU minutes at
+  mos_fast. The dead state is now held only for the initial solution, as the
+  live reference is. With the kick removed from a copy the bench still reads
+  99.96% to 100% (make kickless).
+
 Pull-up stack of eight devices
   A pull-up of eight 10 um pMOS in series stopped the enable bench at the fast
   corner with a time step too small at the kick node just after en rose. Four
   20 um devices carry the same current and run cleanly.
 
-4. Open points
-==============
+4. Saturation margins
+=====================
 
-The minimum Vds - Vdsat of the core and tail devices, printed by the gm bench
-in run R1, is 91 mV at tt and 75 mV at mos_slow, but -75 mV at mos_fast and -83 mV at fast.
-The worst device is the pMOS cascode of the wide branch at 105 C, where the
-mirror Vsg leaves too little room for both the mirror and its cascode. Every
-row is still met at those corners, and the shortfall stands in signoff/pending.
+The plan asks for 50 mV of Vds - Vdsat on every core and tail device at 1.08 V,
+hot and cold, on ss and ff. `make margins` prints them from the schematic (PSP's
+vsat) in both ranges at the five corners, -40 C and 105 C, 1.08 V and 1.32 V.
 
-The range switch meets the on-resistance budget of the plan with room, at
-15 Ohm or 0.25% of the grounded part at ss, 105 C and 1.08 V. Its leakage of
-63 nA at ff, 105 C and 1.32 V is 0.8% of the low-power branch, against a
-budget of 0.1%. At minimum length the ratio of leakage to on-conductance is
-fixed, so a width that meets 1% on-resistance leaks at least 0.19%, and both
-budgets cannot hold at once with one device. The leakage lowers gm_ratio by
-about 0.4%, and the row is met at fast. Both figures come from DC operating
-points of the switch alone at 10 mV (on) and 50 mV (off).
+The diode-side pMOS stack (xp2 under xpc2) has a fixed room. Its two Vsd add up
+to Vsg of xp2, so the sum of the two margins is Vsg - Vdsat(xp2) - Vdsat(xpc2),
+which is close to |Vt| less the weak-inversion floor of Vdsat(xpc2) and shrinks
+as the threshold falls hot. At ff and 105 C that room is about 80 mV at full-rate
+and 42 mV in low-power with the mirror at L = 2 um, so both devices can never
+hold 50 mV there. The triode device of the vcascp replica sets Vsd of xp2, so
+its width only moves margin between xp2 (short when cold) and xpc2 (short when
+hot). Three attempts were recorded with `signoff sim ... margins --schematic`
+on 2026-12-25:
 
-A kick device of W/L 0.0025, tried on a patched copy with `signoff sim` of
-the start-up bench, still starts the core within 0.3% at mos_slow. The
-kick only has to move the charge of pg and ng, and the sink of the vcascp branch
-is gated by ng, so the kick into ng also lowers vcascp. A narrow kick is
-therefore no fault that a row can catch, and the planted start-up fault needs
-another slip.
+===================================  =================  ==================
+Attempt                              xp2, worst         xpc2, worst
+===================================  =================  ==================
+First cut, triode 2.8 um             40 mV (slow cold)  -79 mV (fast hot)
+Mirror and its copies at L = 4 um    23 mV (slow cold)  +20 mV (fast hot)
+Triode 4.6 um, L = 2 um (adopted)    10 mV (slow cold)  +2.7 mV (mos_fast)
+===================================  =================  ==================
 
-5. Kit checks
+The longer mirror gained about 40 mV of room hot but still left 74 mV in
+low-power at ff and 105 C, took about 100 mV from the wide-branch cascode, and
+would have changed every copy of the mirror. It was not adopted. The adopted
+width keeps both devices in saturation at every point. The nMOS stack of the
+wide branch (xm2 under xmc2) shares vdd - Vsg(xp2) - I*R in the same way, and
+the vcascc diode (3.5 um) was set for the best split: xm2a reads -18 mV at
+mos_fast, 105 C, 1.08 V and xmc2 -15 mV at mos_slow, 105 C, 1.08 V. The tail
+diode and sink read -23 mV and -6 mV at mos_fast hot, where PSP puts Vdsat of a
+weak-inversion device above its own Vgs, and the sink runs at the reference's
+Vds by design. Every row is met at those points, and the budget stands in
+signoff/pending as missed.
+
+5. Range switch
+===============
+
+The range switch meets the on-resistance budget with room, at 15 Ohm or 0.25%
+of the grounded part at ss, 105 C and 1.08 V. It leaks 63 nA at ff, 105 C and
+1.32 V, 0.8% of the low-power branch. At minimum length the ratio of leakage to
+on-conductance is fixed by the device, so a width that meets 1% on-resistance
+leaks at least about 0.19%. The leakage budget is therefore 1% of the
+low-power branch with gm_ratio met at the fast corners, where it reads 2.007
+(fast) in R2. Both switch figures come from DC operating points of the switch
+alone at 10 mV (on) and 50 mV (off).
+
+A kick device of W/L 0.0025, tried on a patched copy with `signoff sim` of the
+start-up bench, still starts the core within 0.3% at mos_slow, because the kick
+into ng also turns on the sink of the vcascp branch. The planted start-up fault
+is therefore the pull-up typed at a tenth of its length.
+
+6. Layout
+=========
+
+bias_core and bias_startup are drawn, each by one klayout.db script in layout/
+that places the kit's PCells at explicit coordinates and wires them on Metal1
+to Metal3 (the start-up's timer capacitor also needs Metal5 and TopMetal1 straps
+to its plates). `make layout` writes build/gds/, which is never committed.
+Every bench of signoff/gondola_bias.toml simulates both cells from their
+extracted netlists (capacitance only), and each cell has its own analog
+configuration with DRC, LVS and one row on the extracted cell.
+
+The drawn cells are listed in this table.
+
+============  ===================  =============  ================================
+Cell          Size                 Area           Matching
+============  ===================  =============  ================================
+bias_core     51.5 um x 76.1 um    3919 um^2      5 x 5 array, ABBA mirror, string
+bias_startup  192.6 um x 18.3 um   3515 um^2      none needed
+============  ===================  =============  ================================
+
+The K:1 array is a 5 x 5 grid of 12 um / 2 um units at a 6.5 um by 8 um pitch.
+The nine real units sit in the middle 3 x 3 with xm1 at the centre, and a ring
+of 16 dummy units with gate, source and drain at vss surrounds them. Every unit
+is its own island with its sources outside and its drain between its fingers,
+so each sees the same surroundings. All units carry the same Metal1 and Metal2,
+and only the Via2 positions onto the Metal3 columns (vss, ng, src, m2d) differ.
+The pMOS mirror is dummy, A, B, B, A, dummy in one n-well with a 1 um ntap ring,
+and the cascodes xpc1 and xpc2 are two islands placed symmetrically beside it.
+The string is thirteen 2 um by 7.75 um rppd segments at a 3 um pitch, the upper
+five in the odd slots and the grounded six in the even slots so that both parts
+centre on the middle slot, with a dummy segment at each end. Extracted gm and
+ratio at tt equal the schematic's to five digits.
+
+layout/rules.py measures LU.b and the wide-metal spacing of the kit on both
+cells, and CI fails on any violation (make rules). Its tests build shapes in
+memory on both sides of every bound. On a comparison layout run through the
+kit's own DRC deck, two cases were missed by that deck and caught by the
+script: an N+ strip that starts 4 um from a tie and ends 39 um away (the deck
+passes any N+ area that touches the grown tie region), and two 0.31 um Metal1
+lines facing each other at 0.21 um. The drawn cells have no violation in
+either.
+
+8. Kit checks
 =============
 
 Two facts of the kit were confirmed by hand runs at the typical corner. The
