@@ -11,12 +11,12 @@ xnei  en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
 * 1/800 of the mirror, through its own cascode, so it moves only with cascode current
 xps   ps1  pg vdd vdd sg13_lv_pmos w=0.15u l=6.6u
 xpsc  sense vcascp ps1 vdd sg13_lv_pmos w=0.15u l=0.5u
-xnsd  sense sense vss vss sg13_lv_nmos w=0.15u l=6u
+xnsd  sense sense vss vss sg13_lv_nmos w=0.15u l=1u
 
 * kick control
-* the sense diode is mirrored 120 times against a pull-up of about 0.07 uA
+* the sense diode is mirrored 40 times at its own length against a pull-up of about 0.07 uA
 * the pull-up is set by 80 um of channel, and the enable switch only gates it
-xnsi  kick sense vss vss sg13_lv_nmos w=3u l=1u
+xnsi  kick sense vss vss sg13_lv_nmos w=6u l=1u
 xpse  pu1  en_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xpsu1 pu2  vss pu1 vdd sg13_lv_pmos w=0.15u l=20u
 xpsu2 pu3  vss pu2 vdd sg13_lv_pmos w=0.15u l=20u
@@ -30,8 +30,10 @@ xnkd  kick en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xnk1  pg   kick ng vss sg13_lv_nmos w=4u l=0.13u
 xnk2  vcascp kick vss vss sg13_lv_nmos w=2u l=0.13u
 
-* ng clamp while disabled
+* ng and sense clamps while disabled
+* the sense node otherwise keeps its charge after en falls and holds the kick back
 xnng  ng   en_b vss vss sg13_lv_nmos w=1u l=0.13u
+xnsr  sense en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * bypass timer
 * 1/200 of the mirror into 0.2 pF, about 2 us at full-rate and 3.5 us in low-power

@@ -157,6 +157,18 @@ Dead-start bench stalled at mos_fast
   live reference is. With the kick removed from a copy the bench still reads
   99.96% to 100% (make kickless).
 
+Kick held partly on at fs and -40 C
+  The crossing run of the gm bench at fs, -40 C and 1.2 V printed no low-power
+  figure, because the held-drain check disagreed by 3.8%. The kick node sat
+  near 0.3 V in low-power. The sense diode (6 um long) and its mirror (1 um)
+  had unequal lengths, and this kit's threshold falls with length, so the
+  mirror ratio collapsed when cold. Both are now 1 um long, a mirror of 40.
+  The shorter diode then kept the sense node charged after en fell, which held
+  the kick back at the next rise (en_toggle read 100% at two corners), so a
+  clamp (xnsr) empties the sense node while disabled. The case is kept as a
+  row at fs, -40 C, 1.2 V in signoff/skewed.toml, which fails on the old cell
+  and passes now (2.002).
+
 Pull-up stack of eight devices
   A pull-up of eight 10 um pMOS in series stopped the enable bench at the fast
   corner with a time step too small at the kick node just after en rose. Four
