@@ -10,10 +10,12 @@ Gondola-Bias tail current against supply, both ranges
 
 * supply and pins
 * ramp to the corner supply, settle, then sweep 1.08 V to 1.32 V in 40 us
+* en and range are logic levels of the same supply, so they follow the sweep
 vdd    vdd   0   pwl 0 {powered*vdd} 1u {vdd} 20u {vdd} 22u 1.08 40u 1.08 80u 1.32 90u 1.32
 vload  vl    0   pwl 0 {powered*vdd} 1u {vdd} 20u {vdd} 22u 1.08 40u 1.08 80u 1.32 90u 1.32
-ven    ens   0   pwl 0 {powered*vdd} 1u {vdd}
-vrange rgs   0   pwl 0 {powered*full_rate*vdd} 1u {full_rate*vdd}
+ven    ens   0   pwl 0 {powered*vdd} 1u {vdd} 20u {vdd} 22u 1.08 40u 1.08 80u 1.32 90u 1.32
+vrange rgs   0   pwl 0 {powered*full_rate*vdd} 1u {full_rate*vdd} 20u {full_rate*vdd}
++                    22u {full_rate*1.08} 40u {full_rate*1.08} 80u {full_rate*1.32} 90u {full_rate*1.32}
 ren    ens   en    1k
 rrange rgs   range 1k
 vd     vd    0   0

@@ -245,7 +245,7 @@ The drawn cells are listed in this table.
 Cell          Size                 Area           Matching
 ============  ===================  =============  ================================
 bias_core     51.5 um x 76.1 um    3919 um^2      5 x 5 array, ABBA mirror, string
-bias_startup  192.6 um x 18.3 um   3515 um^2      none needed
+bias_startup  190.1 um x 18.3 um   3469 um^2      none needed
 ============  ===================  =============  ================================
 
 The K:1 array is a 5 x 5 grid of 12 um / 2 um units at a 6.5 um by 8 um pitch.
@@ -269,6 +269,51 @@ script: an N+ strip that starts 4 um from a tie and ends 39 um away (the deck
 passes any N+ area that touches the grown tie region), and two 0.31 um Metal1
 lines facing each other at 0.21 um. The drawn cells have no violation in
 either.
+
+7. Corner crossings
+===================
+
+`make crossings` runs each block's shortest bench once, outside CI, at the
+crossings that the ranges allow: slow at 105 C and 1.08 V, slow at -40 C and
+1.32 V, fast at -40 C and 1.08 V, sf and fs at 1.08 V hot and cold, and the MOS
+corners against the opposite resistor corner. The corners are in
+crossings/crossings.toml. The gm bench serves the core and the range switch,
+the start-up and start-up branch benches the start-up, the line bench the tail,
+and the margins bench the cascode generator. The runs of 2026-12-25 found two
+failures, both mended, and the table gives the results after the mends (the
+line column from a second line run with the mended bench).
+
+==================  =========  =========  ===========  ==========  ==========
+Crossing            gm, mS     Ratio      gain_rel     Line, %     Start, %
+==================  =========  =========  ===========  ==========  ==========
+slow_hot            1.751      2.019      0.973        1.05        1.89
+slow_cold_high      1.881      2.004      1.029        1.02        0.97
+fast_cold_low       2.264      2.004      1.017        0.81        0.28
+sf_hot              1.911      2.019      0.968        0.98        1.50
+sf_cold             2.043      2.007      1.019        0.95        0.58
+fs_hot              1.921      2.007      0.970        0.94        1.69
+fs_cold             2.058      2.003      1.024        0.88        0.27
+mos_slow_res_fast   2.228      2.014      1.004        1.04        0.59
+mos_fast_res_slow   1.785      1.988      0.987        1.10        1.07
+==================  =========  =========  ===========  ==========  ==========
+
+Full-rate gm follows the resistor corner, as a constant-gm loop must, and the
+12% row binds only at the MOS corners with typical resistors. Every crossing
+keeps the ratio within 1.988 to 2.019 and the gain within 3.2% of typical.
+The start column is the worst tail settling after a 1 us or 1 ms ramp, in both
+ranges and with two further tails, at that crossing. The start-up
+branch draws at most 0.286 uA, in low-power at slow_cold_high after a 1 us ramp,
+which is inside the specification's 0.5 uA but above the 0.25 uA budget of the
+plan. The margins bench finds the same hot shortfall as section 4, worst at
+mos_fast_res_slow (tail diode -28 mV, xm2a -16 mV, xpc2 +0.4 mV).
+
+The first failure was the kick held partly on at fs, -40 C and 1.2 V (section
+3). The second was tail_line at 3.79% in low-power at sf_hot. The line bench
+held en and range at the corner supply while vdd swept up, so at 1.32 V the en
+pull-up of the core (a minimum-length pMOS) saw 0.24 V of Vsg and leaked 213 nA
+into pg. en and range are logic levels of the supply they are used with, so the
+bench now sweeps them with vdd, and the README states that their high level
+is vdd. The row then reads 0.98% there, and at most 1.10% at any crossing.
 
 8. Kit checks
 =============

@@ -14,6 +14,13 @@ The range pin shorts the grounded part of the rppd string. The tail mirror
 delivers 16 unit currents through a cascoded sink whose gate line is RC-filtered,
 and the start-up bypasses that filter until the reference has settled.
 
+The core and the start-up are drawn, each by one klayout.db script. The K:1
+units sit in a common-centroid array inside a ring of dummies, the pMOS mirror
+is interdigitated, and the rppd string is eleven equal segments interleaved so
+that both of its parts share a centroid. The schematic writes the same eleven
+segments. There is no clocked or synthesised logic, because en and range are
+static pins decoded by transistor-level gates inside the blocks.
+
 The signal flow is shown below.
 
 ```
@@ -40,32 +47,56 @@ The signal flow is shown below.
 
 ## 2. Results
 
-The figures below come from run R1, the `signoff run signoff/gondola_bias.toml`
-of 2026-12-25 on the schematic netlists of this revision, at the corners tt,
-mos_slow, mos_fast, slow and fast, with 50 fixed-seed mismatch samples. No layout
-is drawn yet, so no row is met on an extracted netlist.
+The figures below come from run R2, the `bash .ci/run` of 2026-12-25 in a clean
+clone of this revision, at the corners tt, mos_slow, mos_fast, slow and fast,
+with 50 fixed-seed mismatch samples. In every bench of that run bias_core and
+bias_startup are simulated from the netlists extracted from their drawn
+layouts (capacitance only), and bias_cascode, bias_range and bias_tail, which
+are not drawn, from their schematics. signoff therefore labels each row "met on
+the schematic". Replica gm is the mean of the two bench-pair devices' own gm at
+balance.
 
-| Row | Limit | Worst in R1 | Where |
-|-----|-------|-------------|-------|
-| Replica gm, full-rate, typical | 1.90 mS to 2.10 mS | 1.987 mS | tt |
-| Replica gm, full-rate, MOS corners, supply and temperature | 1.76 mS to 2.24 mS | 1.887 mS (1.887 to 2.071) | mos_slow, 105 C, 1.08 V |
-| Ratio of full-rate to low-power gm | 1.84 to 2.16 | 2.008 (2.000 to 2.008) | fast |
-| Sigma of replica gm under mismatch | 2% | 0.83% | tt, 50 samples |
-| Tail settling from 5 us after 1.08 V | 5% | 1.29% | mos_fast, low-power, 1 ms ramp |
-| Start-up branch current | 0.5 uA | 0.45 uA | fast, full-rate, 1 ms ramp |
-| Tail change over 1.08 V to 1.32 V | 3% | 1.28% | mos_fast |
-| Supply current apart from the tail | 200 uA | 90.2 uA | tt |
-| Model against transistors | 3% | not measured, the model is not built | |
-| Gain gm*RL over its typical value (stretch) | 0.92 to 1.08 | 0.967 | fast |
-| Tail current noise at 1 MHz (stretch, from .noise) | 60 pA/rtHz | 28.9 pA/rtHz | tt |
-| Start with vcascp at vdd, 5 us after | 5% | 0.03% | tt |
-| en toggle, 5 us after en rises | 5% | 0.03% | tt |
-| Range change, 5 us after | 5% | 2.0% | tt |
-| Start-up with two further tails on vtail | 5% | 2.6% | fast, full-rate |
+| Row | Limit | Worst in R2 | Where | Netlists |
+|-----|-------|-------------|-------|----------|
+| Replica gm, full-rate, typical | 1.90 mS to 2.10 mS | 1.9986 mS | tt | drawn cells extracted |
+| Replica gm, full-rate, MOS corners, supply and temperature | 1.76 mS to 2.24 mS | 1.904 mS (1.904 to 2.076) | mos_slow, 105 C, 1.08 V | drawn cells extracted |
+| Ratio of full-rate to low-power gm | 1.84 to 2.16 | 2.012 (1.995 to 2.012) | tt | drawn cells extracted |
+| Sigma of replica gm under mismatch | 2% | 0.90% | tt, 50 samples | drawn cells extracted |
+| Tail settling from 5 us after 1.08 V | 5% | 0.98% | mos_fast, low-power, 1 ms ramp | drawn cells extracted |
+| Start-up branch current | 0.5 uA | 0.176 uA | fast, full-rate, 1 ms ramp | drawn cells extracted |
+| Tail change over 1.08 V to 1.32 V | 3% | 0.97% | mos_fast | drawn cells extracted |
+| Supply current apart from the tail | 200 uA | 83.6 uA | tt | drawn cells extracted |
+| Model against transistors | 3% | not measured, the model is not built | | |
+| Gain gm*RL over its typical value (stretch) | 0.92 to 1.08 | 0.969 | fast | drawn cells extracted |
+| Tail current noise at 1 MHz (stretch, from .noise) | 60 pA/rtHz | 27.6 pA/rtHz | tt | drawn cells extracted |
+| Start with vcascp at vdd, 5 us after | 5% | 0.014% | slow | drawn cells extracted |
+| en toggle, 5 us after en rises | 5% | 0.045% | slow | drawn cells extracted |
+| Range change, 5 us after | 5% | 3.2% | slow | drawn cells extracted |
+| Start-up with two further tails on vtail | 5% | 2.8% | fast, full-rate | drawn cells extracted |
+| Ratio at fs, -40 C, 1.2 V (kept from the crossings) | 1.84 to 2.16 | @SKEWED@ | fs_cold | drawn cells extracted |
+
+Each drawn cell also passes its own configuration of kind analog in R2, with
+zero DRC errors, an LVS match and one row on the extracted cell at tt, slow and
+fast. The project's own measurement of the kit's LU.b and wide-metal spacing
+rules (layout/rules.py) finds no violation in either cell.
+
+| Cell | Size | Area | Own row | Worst in R2 |
+|------|------|------|---------|-------------|
+| bias_core | 51.5 um x 76.1 um | 3919 um^2 | range ratio, 1.84 to 2.16 | 2.012 (2.002 to 2.012) at tt |
+| bias_startup | 190.1 um x 18.3 um | 3469 um^2 | tail settling after a 1 us ramp, 5% | 0.34% at fast, full-rate |
+
+The three planted faults are caught in R2: the string tapped one segment low
+fails gm_full_rate_typical and gm_ratio, the start-up pull-up typed at a tenth
+of its length fails startup_current, and a unit of the K array without its drain
+strap fails the LVS of bias_core.
 
 Every item that is not met or not built yet stands in signoff/pending, which CI
-prints. The design choices and the failures met on the way are in
-doc/design_notes.rst, and the review findings in doc/design_review.rst.
+prints. The saturation margins of the plan are missed hot by every sizing that
+was tried, with every row met there, and the analysis is in the design notes.
+The design choices, the corner crossings and the failures met on the way are in
+doc/design_notes.rst, and the review findings in doc/design_review.rst. The
+layout plots are doc/plots/bias_core.png and doc/plots/bias_startup.png, written
+by `make plots` (layout/plot.py) from the built GDS.
 
 ## 3. Ports
 
@@ -75,9 +106,9 @@ The top level circuits/gondola_bias.spice has these ports.
 |--------|-----------|-------------|
 | vdd    | supply    | 1.08 V to 1.32 V |
 | vss    | ground    | substrate and return |
-| en     | input     | static; high enables the generator, low turns every branch off |
-| range  | input     | static; high selects full-rate (2.0 mS), low selects low-power (1.0 mS) |
-| tail   | output    | cascoded tail sink for one CML stage, 359 uA full-rate and 118 uA low-power at tt |
+| en     | input     | static, high at vdd; high enables the generator, low turns every branch off |
+| range  | input     | static, high at vdd; high selects full-rate (2.0 mS), low selects low-power (1.0 mS) |
+| tail   | output    | cascoded tail sink for one CML stage, 332 uA full-rate and 114 uA low-power at tt |
 | vtail  | output    | filtered tail gate line, for at most two further tails of the same sink size |
 | vcascn | output    | nMOS cascode bias that goes with vtail, for the same two further tails |
 
@@ -88,25 +119,34 @@ The tools needed are:
 - `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is
   signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 with the IHP SG13G2 OSDI models under `$PDK_ROOT/ihp-sg13g2`.
-- Python 3.11 with pytest, and GNU make.
+- KLayout 0.30 and the Python module klayout, for the drawn cells.
+- Python 3.11 with pytest, GNU make and patch.
 
-Every bench runs once at the typical corner, without mismatch samples, with
+The make targets are listed in this table.
 
-    make typical
+| Target | What it does |
+|--------|--------------|
+| `make layout` | draws bias_core and bias_startup into build/gds/ (never committed) |
+| `make test` | structure tests, the known-answer test of the gm measurement, and the tests of the rule script |
+| `make rules` | LU.b and wide-metal spacing of the drawn cells, by layout/rules.py |
+| `make typical` | every bench once at the typical corner, without mismatch samples |
+| `make margins` | Vds - Vdsat of the core and tail devices on the schematic, at the five corners, -40 C and 105 C, 1.08 V and 1.32 V |
+| `make crossings` | each block's shortest bench at the corner crossings, outside CI |
+| `make kickless` | the line, noise and dead-start benches on a copy with the kick removed |
+| `make plots` | the layout plots in doc/plots/ |
 
-The tests that CI runs are
-
-    make test
-
-CI then runs `signoff run` whole on each configuration in signoff/, through
-`bash .ci/run`. On 8 cores the whole of .ci/run took 255 s in a clean clone on 2026-12-25.
+CI runs `bash .ci/run`, which draws the cells, runs the tests and the rule
+script, and then `signoff run` whole on each configuration in signoff/. On 8
+cores the whole of .ci/run took @CITIME@ in a clean clone on 2026-12-25.
 
 ## 5. Files
 
 | Folder | Contents |
 |--------|----------|
 | circuits/ | one subcircuit a leaf cell, and the top level with its wire loads |
-| benches/ | ngspice decks, and the CML bench load |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | structure tests of the circuits and benches |
-| doc/ | design notes and the design review |
+| layout/ | one klayout.db script a drawn cell, the rule script and the plot script |
+| benches/ | ngspice decks, their shared control lines, and the CML bench load |
+| signoff/ | the configurations, the locked limits and the pending list |
+| crossings/ | the corner crossings, a configuration run by `make crossings` only |
+| tests/ | tests, their own inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | design notes, the design review and the layout plots |
