@@ -64,7 +64,7 @@ balance.
 | Sigma of replica gm under mismatch | 2% | 0.90% | tt, 50 samples | drawn cells extracted |
 | Tail settling from 5 us after 1.08 V | 5% | 0.98% | mos_fast, low-power, 1 ms ramp | drawn cells extracted |
 | Start-up branch current | 0.5 uA | 0.176 uA | fast, full-rate, 1 ms ramp | drawn cells extracted |
-| Tail change over 1.08 V to 1.32 V | 3% | 0.97% | mos_fast | drawn cells extracted |
+| Tail change over 1.08 V to 1.32 V | 3% | 1.04% | mos_fast | drawn cells extracted |
 | Supply current apart from the tail | 200 uA | 83.6 uA | tt | drawn cells extracted |
 | Model against transistors | 3% | not measured, the model is not built | | |
 | Gain gm*RL over its typical value (stretch) | 0.92 to 1.08 | 0.969 | fast | drawn cells extracted |
@@ -73,7 +73,7 @@ balance.
 | en toggle, 5 us after en rises | 5% | 0.045% | slow | drawn cells extracted |
 | Range change, 5 us after | 5% | 3.2% | slow | drawn cells extracted |
 | Start-up with two further tails on vtail | 5% | 2.8% | fast, full-rate | drawn cells extracted |
-| Ratio at fs, -40 C, 1.2 V (kept from the crossings) | 1.84 to 2.16 | @SKEWED@ | fs_cold | drawn cells extracted |
+| Ratio at fs, -40 C, 1.2 V (kept from the crossings) | 1.84 to 2.16 | 2.002 | fs_cold | drawn cells extracted |
 
 Each drawn cell also passes its own configuration of kind analog in R2, with
 zero DRC errors, an LVS match and one row on the extracted cell at tt, slow and
