@@ -144,7 +144,7 @@ Replica gm read through the load
   the gm bench at tt on 2026-12-25.
 
 Held-drain check under mismatch
-  Two of the 50 mismatch samples of the first R2 attempt printed no figure,
+  Two of the 50 mismatch samples of a first whole run printed no figure,
   because the check compared the held-drain difference, which averages both
   pair devices, with the gm of one device alone. The figure is now the mean of
   both devices, which the difference measures, and the check holds in every
@@ -219,8 +219,8 @@ of the grounded part at ss, 105 C and 1.08 V. It leaks 63 nA at ff, 105 C and
 1.32 V, 0.8% of the low-power branch. At minimum length the ratio of leakage to
 on-conductance is fixed by the device, so a width that meets 1% on-resistance
 leaks at least about 0.19%. The leakage budget is therefore 1% of the
-low-power branch with gm_ratio met at the fast corners, where it reads 2.007
-(fast) in R2. Both switch figures come from DC operating points of the switch
+low-power branch with gm_ratio met at the fast corners, where it reads 1.995
+(mos_fast) and 2.002 (fast) in R2. Both switch figures come from DC operating points of the switch
 alone at 10 mV (on) and 50 mV (off).
 
 A kick device of W/L 0.0025, tried on a patched copy with `signoff sim` of the

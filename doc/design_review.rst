@@ -165,11 +165,12 @@ README and from the runs that the design notes name.
      - medium
      - Sense copy 1/800, pull-up of 80 um of channel, timer 1/200 into half the
        capacitor. A 4 um kick device keeps the restart after en within the
-       window at slow.
+       window at slow, and the sense mirror runs at one length with a clamp
+       while disabled (design notes, section 3).
      - startup_current at every corner; 20 mismatch samples at fast, outside
        CI
      - met, 0.176 uA at fast; samples 0.174 to 0.187 uA (sigma 0.0033 uA,
-       before the kick device widened)
+       before the last start-up changes); 0.286 uA at one crossing, listed
    * - R3.3
      - The diode-side pMOS cascode xpc2 sat 83 mV into triode at fast.
      - medium
@@ -202,7 +203,7 @@ README and from the runs that the design notes name.
      - low
      - All three rows run at every corner.
      - dead_start, en_toggle, range_change
-     - met; worst 0.014%, 0.45% and 3.2%, all at slow
+     - met; worst 0.014%, 0.045% and 3.2%, all at slow
 
 4. Review of the layout plan
 ============================
