@@ -137,7 +137,9 @@ The make targets are listed in this table.
 
 CI runs `bash .ci/run`, which draws the cells, runs the tests and the rule
 script, and then `signoff run` whole on each configuration in signoff/. On 8
-cores the whole of .ci/run took @CITIME@ in a clean clone on 2026-12-25.
+cores the whole of .ci/run took 1961 s (run R2) in a clean clone on 2026-12-25.
+The fault check of signoff/gondola_bias.toml took 904 s of that, because it
+first reruns the whole specification on a clean copy.
 
 ## 5. Files
 
