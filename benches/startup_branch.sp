@@ -46,8 +46,9 @@ cw_bypass bypass vss 10f
 cw_en_b   en_b   vss 15f
 
 * held start toward the live point, as benches/live_hold.spice on the top level
-.ic v(pg)={powered*(vdd-0.55)} v(vcascp)={powered*(vdd-0.8)} v(ng)={powered*0.3}
-+ v(vtail)={powered*0.27} v(vcascn)={powered*0.55}
+.include live_point.spice
+.ic v(pg)={powered*(vdd-live_pg_drop)} v(vcascp)={powered*(vdd-live_vcascp_drop)}
++ v(ng)={powered*live_ng} v(vtail)={powered*live_vtail} v(vcascn)={powered*live_vcascn}
 
 .tran 10n {t_stop}
 vfrom  t_from 0  {t_cross+5u}

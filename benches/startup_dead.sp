@@ -25,8 +25,9 @@ xload  vl 0 tl vd outp outn ip in cml_load
 * powered = 0 parks both mirror gates at vdd with no current.
 * powered = 1 holds the main nodes near the live point for the initial
 * solution, as benches/live_hold.spice does, to give the live reference.
-.ic v(xdut.pg)={vdd-powered*0.55} v(xdut.vcascp)={vdd-powered*0.8} v(xdut.ng)={powered*0.3}
-+ v(vtail)={powered*0.27} v(vcascn)={powered*0.55}
+.include live_point.spice
+.ic v(xdut.pg)={vdd-powered*live_pg_drop} v(xdut.vcascp)={vdd-powered*live_vcascp_drop}
++ v(xdut.ng)={powered*live_ng} v(vtail)={powered*live_vtail} v(vcascn)={powered*live_vcascn}
 
 .control
 save i(vtail)
