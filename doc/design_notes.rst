@@ -204,7 +204,8 @@ low-power at ff and 105 C, took about 100 mV from the wide-branch cascode, and
 would have changed every copy of the mirror. It was not adopted. The adopted
 width keeps both devices in saturation at every point. The nMOS stack of the
 wide branch (xm2 under xmc2) shares vdd - Vsg(xp2) - I*R in the same way, and
-the vcascc diode (3.5 um) was set for the best split: xm2a reads -18 mV at
+the vcascc diode (3.5 um) was set for the best split. In `make margins` of
+2026-12-25 xm2a reads -18 mV at
 mos_fast, 105 C, 1.08 V and xmc2 -15 mV at mos_slow, 105 C, 1.08 V. The tail
 diode and sink read -23 mV and -6 mV at mos_fast hot, where PSP puts Vdsat of a
 weak-inversion device above its own Vgs, and the sink runs at the reference's
@@ -220,8 +221,9 @@ of the grounded part at ss, 105 C and 1.08 V. It leaks 63 nA at ff, 105 C and
 on-conductance is fixed by the device, so a width that meets 1% on-resistance
 leaks at least about 0.19%. The leakage budget is therefore 1% of the
 low-power branch with gm_ratio met at the fast corners, where it reads 1.995
-(mos_fast) and 2.002 (fast) in R2. Both switch figures come from DC operating points of the switch
-alone at 10 mV (on) and 50 mV (off).
+(mos_fast) and 2.002 (fast) in R2. Both switch figures come from DC operating
+points of the switch alone at 10 mV (on) and 50 mV (off), made on the first
+cut, and the switch is unchanged since.
 
 A kick device of W/L 0.0025, tried on a patched copy with `signoff sim` of the
 start-up bench, still starts the core within 0.3% at mos_slow, because the kick
@@ -259,13 +261,15 @@ and the cascodes xpc1 and xpc2 are two islands placed symmetrically beside it.
 The string is thirteen 2 um by 7.75 um rppd segments at a 3 um pitch, the upper
 five in the odd slots and the grounded six in the even slots so that both parts
 centre on the middle slot, with a dummy segment at each end. Extracted gm and
-ratio at tt equal the schematic's to five digits.
+ratio at tt equal the schematic's to five digits, from `signoff sim` of the gm
+bench at tt, 27 C and 1.2 V with and without --schematic on 2026-12-25. The
+sizes and areas in the table are those of run R2.
 
 layout/rules.py measures LU.b and the wide-metal spacing of the kit on both
 cells, and CI fails on any violation (make rules). Its tests build shapes in
 memory on both sides of every bound. On a comparison layout run through the
-kit's own DRC deck, two cases were missed by that deck and caught by the
-script: an N+ strip that starts 4 um from a tie and ends 39 um away (the deck
+kit's own DRC deck (run_drc.py on one thread, 2026-12-25, the layout not
+kept), two cases were missed by that deck and caught by the script: an N+ strip that starts 4 um from a tie and ends 39 um away (the deck
 passes any N+ area that touches the grown tie region), and two 0.31 um Metal1
 lines facing each other at 0.21 um. The drawn cells have no violation in
 either.

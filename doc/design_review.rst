@@ -196,8 +196,9 @@ README and from the runs that the design notes name.
        the same corner, range and supply, and prints an error and no figure
        beyond 5%.
      - make kickless runs line, noise and dead_start on a kick-removed copy
-     - fixed; line prints its error at mos_slow, dead_start reads 99.96% to
-       100%, and the noise operating point is live at tt and mos_slow
+     - fixed; in make kickless of 2026-12-25 line and noise print their
+       errors at mos_slow, dead_start reads 99.96% to 100%, and at tt the
+       core still starts from the ramp
    * - R3.6
      - dead_start, en_toggle and range_change ran at tt only.
      - low

@@ -108,7 +108,7 @@ The top level circuits/gondola_bias.spice has these ports.
 | vss    | ground    | substrate and return |
 | en     | input     | static, high at vdd; high enables the generator, low turns every branch off |
 | range  | input     | static, high at vdd; high selects full-rate (2.0 mS), low selects low-power (1.0 mS) |
-| tail   | output    | cascoded tail sink for one CML stage, 332 uA full-rate and 114 uA low-power at tt |
+| tail   | output    | cascoded tail sink for one CML stage, 332 uA full-rate and 114 uA low-power at tt (run R2) |
 | vtail  | output    | filtered tail gate line, for at most two further tails of the same sink size |
 | vcascn | output    | nMOS cascode bias that goes with vtail, for the same two further tails |
 
