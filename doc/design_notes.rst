@@ -155,7 +155,7 @@ Dead-start bench stalled at mos_fast
   other node to 0 V, and the transient stalled for over 15 CPU minutes at
   mos_fast. The dead state is now held only for the initial solution, as the
   live reference is. With the kick removed from a copy the bench still reads
-  99.96% to 100% (make kickless).
+  99.96% to 100% (make kickless, 2026-12-25).
 
 Kick held partly on at fs and -40 C
   The crossing run of the gm bench at fs, -40 C and 1.2 V printed no low-power
