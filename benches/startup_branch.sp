@@ -22,7 +22,7 @@ vd     vd    0   0
 * core and start-up with their next stages
 * the start-up's supply and kick pins go through their own ammeters,
 * because the drawn cell's devices are renumbered in its extracted netlist
-xcore    vdd vss en pg ng vcascp vcascc rmid               bias_core
+xcore    vdd vss en pg ng vcascp vcascc rmid src           bias_core
 vstartup vdd    vdd_startup    0
 vpg      pg     pg_startup     0
 vng      ng     ng_startup     0

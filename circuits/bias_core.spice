@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * bias_core.spice : K:1 beta-multiplier core, cascoded pMOS mirror
 * ----------------------------------------------------------------------------
-.subckt bias_core vdd vss en pg ng vcascp vcascc rmid
+.subckt bias_core vdd vss en pg ng vcascp vcascc rmid src
 
 * unit branch
 * W/L 6 at 2 um, 20 uA at full-rate, 24 um^2 for the K:1 matching share

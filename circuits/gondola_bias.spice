@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 .subckt gondola_bias vdd vss en range tail vtail vcascn
 
-xcore    vdd vss en pg ng vcascp vcascc rmid               bias_core
+xcore    vdd vss en pg ng vcascp vcascc rmid src           bias_core
 xstartup vdd vss en en_b pg ng vcascp bypass               bias_startup
 xcascode vdd vss en_b pg ng vcascp vcascn vcascc           bias_cascode
 xrange   rmid vss range                                    bias_range

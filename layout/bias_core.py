@@ -357,5 +357,6 @@ label(2, "ng",     NG_TRUNK_X + 1.0, NG_BUS_Y)
 label(1, "vcascp", XPC1_X + 1.5, PMOS_Y + 9.38)
 label(1, "vcascc", CASCODE_X + 5.0, CASCODE_Y + 12.38)
 label(1, "rmid",   slot_x(upper[-1]), TOP_HEAD + 0.5)
+label(3, "src",    src_x, (SRC_BUS_Y + src_level) / 2)
 
 layout.write(out)

@@ -1,0 +1,33 @@
+* ----------------------------------------------------------------------------
+* reference.sp : replica gm of the whole circuit, one range
+* ----------------------------------------------------------------------------
+.param full_rate = 1
+
+* supply and pins
+* every source ramps in 1 us, and en and range come through 1 kOhm
+vdd    vdd   0   pwl 0 0 1u {vdd}
+vload  vl    0   pwl 0 0 1u {vdd}
+ven    ens   0   pwl 0 0 1u {vdd}
+vrange rgs   0   pwl 0 0 1u {full_rate*vdd}
+ren    ens   en    1k
+rrange rgs   range 1k
+vd     vd    0   0
+
+xdut   vdd 0 en range tail vtail vcascn gondola_bias
+vtail  tail  tl  0
+xload  vl 0 tl vd outp outn ip in cml_load
+
+.save i(vtail) v(tl)
++ @n.xload.xm1a.nsg13_lv_nmos[gm] @n.xload.xm1b.nsg13_lv_nmos[gm] @n.xload.xm1c.nsg13_lv_nmos[gm] @n.xload.xm1d.nsg13_lv_nmos[gm]
++ @n.xload.xm1e.nsg13_lv_nmos[gm] @n.xload.xm1f.nsg13_lv_nmos[gm] @n.xload.xm1g.nsg13_lv_nmos[gm] @n.xload.xm1h.nsg13_lv_nmos[gm]
++ @n.xload.xm2a.nsg13_lv_nmos[gm] @n.xload.xm2b.nsg13_lv_nmos[gm] @n.xload.xm2c.nsg13_lv_nmos[gm] @n.xload.xm2d.nsg13_lv_nmos[gm]
++ @n.xload.xm2e.nsg13_lv_nmos[gm] @n.xload.xm2f.nsg13_lv_nmos[gm] @n.xload.xm2g.nsg13_lv_nmos[gm] @n.xload.xm2h.nsg13_lv_nmos[gm]
+
+.control
+tran 5n 20u
+.include ../pair_gm.control
+meas tran tail_current find i(vtail) at=19.9u
+meas tran tail_early find i(vtail) at=18u
+let settled_pct = 100*abs(tail_current-tail_early)/abs(tail_current)
+print device_gm_ms tail_current settled_pct
+.endc

@@ -1,0 +1,42 @@
+* ----------------------------------------------------------------------------
+* startup.sp : live supply and release time of the whole circuit
+* ----------------------------------------------------------------------------
+* A slow ramp finds the supply at which the tail first comes within 5% of
+* its final value. A 1 us ramp then gives the time the start-up takes from
+* there to a tail within 5%.
+.param ramp = 100u
+vdd    vdd   0   pwl 0 0 {ramp} {vdd}
+vload  vl    0   pwl 0 0 {ramp} {vdd}
+ven    ens   0   pwl 0 0 {ramp} {vdd}
+vrange rgs   0   pwl 0 0 {ramp} {vdd}
+ren    ens   en    1k
+rrange rgs   range 1k
+vd     vd    0   0
+
+xdut   vdd 0 en range tail vtail vcascn gondola_bias
+vtail  tail  tl  0
+xload  vl 0 tl vd outp outn ip in cml_load
+
+.save i(vtail) v(vdd)
+
+.control
+
+* slow ramp
+tran 20n 120u
+let tail_wave = -i(vtail)
+meas tran tail_final avg tail_wave from=110u to=120u
+let tail_low = 0.95*tail_final
+meas tran live_time when tail_wave=tail_low cross=1
+meas tran live_supply find v(vdd) at=live_time
+
+* 1 us ramp
+alterparam ramp = 1u
+reset
+tran 5n 40u
+let tail_wave = -i(vtail)
+meas tran step_final avg tail_wave from=35u to=40u
+let deviation = abs(tail_wave - step_final)/step_final
+meas tran settle_time when deviation=0.05 cross=last
+let live_supply = tran1.live_supply
+print live_supply settle_time
+.endc
