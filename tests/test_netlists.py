@@ -125,6 +125,8 @@ def test_every_bench_is_a_deck_that_feeds_the_circuit_from_vdd():
     for row in limits["spec"] + config.get("spec", []):
         varied.setdefault(row["figure"].split(".")[0], set()).update(row.get("at", {}))
     for bench in config["bench"]:
+        if "command" in bench:
+            continue
         deck = ROOT / bench["deck"]
         text = deck.read_text()
         circuit = "\n".join(line for line in cards(deck) if not line.startswith(".") and "=" not in line.split()[0])
@@ -132,6 +134,16 @@ def test_every_bench_is_a_deck_that_feeds_the_circuit_from_vdd():
         assert "{vdd}" in circuit or "{vdd*" in circuit.replace(" ", ""), deck.name
         for name in varied.get(bench["name"], set()) - {"temp", "vdd"}:
             assert "{" + name in text.replace(" ", ""), f"{deck.name} never uses {name}"
+
+
+def test_model_block_decks_feed_their_blocks_from_vdd():
+    """The model bench wraps each block deck with its own title line, so the
+    decks themselves start with their banner."""
+    decks = sorted((ROOT / "benches" / "model").glob("*.sp"))
+    assert decks
+    for deck in decks:
+        circuit = "\n".join(line for line in cards(deck) if not line.startswith("."))
+        assert "{vdd}" in circuit, deck.name
 
 
 def test_startup_branch_bench_repeats_the_top_level():
