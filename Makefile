@@ -9,7 +9,7 @@ CROSSING_CORNERS := slow_hot,slow_cold_high,fast_cold_low,sf_hot,sf_cold,fs_hot,
 CROSSING_BENCHES := gm startup startup_branch line
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all test typical layout rules plots margins crossings kickless signoff clean
+.PHONY: all test typical layout rules plots margins crossings kickless signoff curves clean
 
 all: layout
 
@@ -63,6 +63,27 @@ kickless:
 	@cd build/kickless && for bench in line noise startup_dead; do \
 		signoff sim $(CONFIG) $$bench --schematic --corner tt,mos_slow --samples 0 2>&1 | grep -E '^(row|$$bench )'; \
 	done; true
+
+# the datasheet's curves: simulations in build/curves (never committed), then
+# doc/curves.py checks every input, writes doc/plots/*.png and prints the numbers
+CURVES      := build/curves
+CURVES_JOBS ?= 2
+CURVE_RUNS  := \
+	"gm_temperature gm --corner tt,mos_slow,mos_fast --at temp=-40,0,27,65,105 --at vdd=1.2 --samples 0" \
+	"line line --corner tt,mos_slow,mos_fast --samples 0" \
+	"noise noise_spectrum --corner tt --samples 0" \
+	"gm_mismatch gm --corner tt --at temp=27 --at vdd=1.2"
+
+curves: layout
+	@mkdir -p $(CURVES)
+	@for run in $(CURVE_RUNS); do \
+		set -- $$run; out=$$1; shift; \
+		echo "signoff sim $(CONFIG) $$* -j $(CURVES_JOBS) --out $(CURVES)/$$out"; \
+		signoff sim $(CONFIG) $$* -j $(CURVES_JOBS) --out $(CURVES)/$$out > $(CURVES)/$$out.txt 2>&1 \
+			|| echo "  exit $$?, see $(CURVES)/$$out.txt; doc/curves.py judges its data"; \
+	done
+	@$(PYTHON) doc/curves.py --runs $(CURVES) --out doc/plots > $(CURVES)/curves.txt; \
+		status=$$?; cat $(CURVES)/curves.txt; exit $$status
 
 signoff:
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

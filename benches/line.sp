@@ -28,10 +28,11 @@ xload  vl 0 tl vd outp outn ip in cml_load
 .include live_hold.spice
 
 .control
-save i(vtail)
+save i(vtail) v(vdd)
 
 * full-rate sweep, then its live point at the corner supply
 tran 10n 90u
+wrdata line_full_rate.txt v(vdd) i(vtail)
 meas tran tail_start avg i(vtail) from=15u to=20u
 meas tran tail_max max i(vtail) from=35u to=90u
 meas tran tail_min min i(vtail) from=35u to=90u
@@ -47,6 +48,7 @@ alterparam full_rate = 0
 alterparam powered   = 0
 reset
 tran 10n 90u
+wrdata line_low_power.txt v(vdd) i(vtail)
 meas tran tail_start avg i(vtail) from=15u to=20u
 meas tran tail_max max i(vtail) from=35u to=90u
 meas tran tail_min min i(vtail) from=35u to=90u
