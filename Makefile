@@ -9,7 +9,7 @@ CROSSING_CORNERS := slow_hot,slow_cold_high,fast_cold_low,sf_hot,sf_cold,fs_hot,
 CROSSING_BENCHES := gm startup startup_branch line
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all test typical layout rules plots margins crossings kickless signoff clean
+.PHONY: all test typical layout rules plots margins crossings kickless ramps signoff clean
 
 all: layout
 
@@ -63,6 +63,29 @@ kickless:
 	@cd build/kickless && for bench in line noise startup_dead; do \
 		signoff sim $(CONFIG) $$bench --schematic --corner tt,mos_slow --samples 0 2>&1 | grep -E '^(row|$$bench )'; \
 	done; true
+
+# 10 ms supply ramps at the extremes and the ramp waveforms at tt, outside CI
+ramps: layout
+	@rm -rf build/ramps && mkdir -p build/ramps
+	@status=0; \
+	signoff sim $(CONFIG) startup --corner slow,fast --at ramp=10m --at full_rate=1,0 --at further=0 \
+		--samples 0 -j 2 --out build/ramps/startup > build/ramps/startup.txt 2>&1 || status=1; \
+	signoff sim $(CONFIG) startup_branch --corner slow,fast --at ramp=10m --at full_rate=1,0 \
+		--samples 0 -j 2 --out build/ramps/startup_branch > build/ramps/startup_branch.txt 2>&1 || status=1; \
+	signoff sim $(CONFIG) startup --corner tt --at ramp=1u,1m,10m --at full_rate=1 --at further=0 --at wave=1 \
+		--samples 0 -j 2 --out build/ramps/startup_tt > build/ramps/startup_tt.txt 2>&1 || status=1; \
+	signoff sim $(CONFIG) startup_branch --corner tt --at ramp=1u,1m,10m --at full_rate=1 \
+		--samples 0 -j 2 --out build/ramps/startup_branch_tt > build/ramps/startup_branch_tt.txt 2>&1 || status=1; \
+	for ramp in 1u 1m 10m; do \
+		cp build/ramps/startup_tt/spec/startup/tt_*_ramp_$${ramp}_*/startup_wave.txt build/ramps/wave_$$ramp.txt || status=1; \
+	done; \
+	$(PYTHON) doc/startup_ramps.py --title "make ramps, $$(date +%F)" --out doc/plots/startup_ramps.png \
+		1u=build/ramps/wave_1u.txt 1m=build/ramps/wave_1m.txt 10m=build/ramps/wave_10m.txt || status=1; \
+	tail -q -n +2 build/ramps/*/spec/values.csv | awk -F, '$$1 != "startup_loaded" { \
+		value = ($$3 ~ /^[-+0-9.eE]+$$/) ? sprintf("%.4g", $$3) : $$3; \
+		printf "%-16s %-52s %10s %s\n", $$1, $$2, value, $$4 }'; \
+	grep -h -E '^row startup_(settle|current)' build/ramps/*.txt; \
+	exit $$status
 
 signoff:
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

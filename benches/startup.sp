@@ -17,6 +17,13 @@ Gondola-Bias start-up from a supply ramp
 .param powered   = 0
 .param t_cross   = {ramp*min(1.08/vdd, 1)}
 .param t_stop    = {ramp + 25u}
+.param t_step    = {max(10n, ramp/1e5)}
+.param wave      = 0
+.csparam wave    = {wave}
+
+* ngspice caps the time step at the print step for the whole run, so ramps
+* beyond 1 ms print at ramp/1e5 to keep a 10 ms run to minutes
+* wave = 1 writes the ramp run to startup_wave.txt in the run folder
 
 * supply and pins
 * powered = 1 turns every ramp into its final DC value and holds a live start
@@ -41,14 +48,18 @@ xrl2   vl    t2     0 rppd w=4u l=4u m={max(further, 1)}
 * live reference, from a held start
 .include live_hold.spice
 
-.tran 10n {t_stop}
+.tran {t_step} {t_stop}
 
 * window start as a node voltage, for the control section
 vfrom  t_from 0  {t_cross+5u}
 
 .control
-save i(vtail) v(t_from)
+save i(vtail) v(t_from) v(vdd)
 run
+if wave
+  set wr_singlescale wr_vecnames
+  wrdata startup_wave.txt i(vtail) v(vdd)
+end
 let tail_wave = i(vtail)
 let window    = time ge v(t_from)[0]
 

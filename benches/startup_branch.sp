@@ -8,7 +8,10 @@ Gondola-Bias start-up branch currents after a supply ramp
 .param ramp      = 1u
 .param t_cross   = {ramp*min(1.08/vdd, 1)}
 .param t_stop    = {ramp + 25u}
+.param t_step    = {max(10n, ramp/1e5)}
 .param powered   = 0
+
+* ramps beyond 1 ms print at ramp/1e5, as in startup.sp
 
 * supply and pins
 vdd    vdd   0   pwl 0 {powered*vdd} {ramp} {vdd}
@@ -50,7 +53,7 @@ cw_en_b   en_b   vss 15f
 .ic v(pg)={powered*(vdd-live_pg_drop)} v(vcascp)={powered*(vdd-live_vcascp_drop)}
 + v(ng)={powered*live_ng} v(vtail)={powered*live_vtail} v(vcascn)={powered*live_vcascn}
 
-.tran 10n {t_stop}
+.tran {t_step} {t_stop}
 vfrom  t_from 0  {t_cross+5u}
 
 .control

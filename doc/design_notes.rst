@@ -328,3 +328,43 @@ with as and ad left at zero in the netlist, so the kit's MOS compute their own
 junction areas. A lone rppd of 0.5 um by 76 um in a .noise run gives
 25.3 nV/rtHz at 1 MHz, against 25.7 nV/rtHz for 4kTR of 40 kOhm, so the
 resistor model makes thermal noise and the tail noise figure includes it.
+
+9. Start-up at long supply ramps
+================================
+
+CI runs the start-up and start-up branch benches with supply ramps of 1 us
+and 1 ms. A 10 ms ramp is too long for CI, so `make ramps` runs it outside CI
+at the slow and fast corners in both ranges, and at tt in full-rate together
+with the 1 us and 1 ms ramps, all with the drawn cells extracted. The
+specification limits are 5% for settle_pct and 0.5 uA for the start-up branch
+current.
+
+ngspice caps the time step at the print step for a whole transient, and a
+10 ms ramp at 10 ns took 24 minutes a run. Both benches therefore print at
+ramp/1e5 for ramps beyond 1 ms, which leaves the 1 us and 1 ms decks unchanged.
+`signoff sim` of both benches at tt, 1 us and 1 ms, in both ranges (and with
+two further tails for the start-up bench) gave the same figures to every digit
+before and after the change on 2026-12-25. At tt, full-rate, 10 ms the start-up
+bench read 0.49441% at 10 ns before the change and 0.49439% at 100 ns after it.
+
+The results of `make ramps` on 2026-12-25 are given in this table. The whole
+target took 885 s at two cores.
+
+======  ==========  ======  ===============  ===================  ======
+Corner  Range       Ramp    settle_pct, %    Start-up branch, uA  Result
+======  ==========  ======  ===============  ===================  ======
+slow    full-rate   10 ms   0.000017         0.076                pass
+slow    low-power   10 ms   0.000016         0.063                pass
+fast    full-rate   10 ms   0.89             0.175                pass
+fast    low-power   10 ms   0.96             0.134                pass
+tt      full-rate   1 us    0.058            0.110                pass
+tt      full-rate   1 ms    0.47             0.110                pass
+tt      full-rate   10 ms   0.49             0.110                pass
+======  ==========  ======  ===============  ===================  ======
+
+The slow corner runs at 1.08 V, so vdd passes 1.08 V only at the end of the
+ramp and the settling window covers the last 20 us of a circuit that has long
+started. doc/plots/startup_ramps.png shows the tail current and vdd of the tt
+runs, drawn by doc/startup_ramps.py. In those waveforms the tail reaches 90%
+of its final value near 0.72 V of supply on the 1 ms and 10 ms ramps, 0.30 ms
+and 3.0 ms before vdd passes 1.08 V. On the 1 us ramp it does so 0.9 us after.
