@@ -183,7 +183,7 @@ vsat) in both ranges at the five corners, -40 C and 105 C, 1.08 V and 1.32 V.
 
 The diode-side pMOS stack (xp2 under xpc2) has a fixed room. Its two Vsd add up
 to Vsg of xp2, so the sum of the two margins is Vsg - Vdsat(xp2) - Vdsat(xpc2),
-which is close to |Vt| less the weak-inversion floor of Vdsat(xpc2) and shrinks
+which is close to the magnitude of Vt less the weak-inversion floor of Vdsat(xpc2) and shrinks
 as the threshold falls hot. At ff and 105 C that room is about 80 mV at full-rate
 and 42 mV in low-power with the mirror at L = 2 um, so both devices can never
 hold 50 mV there. The triode device of the vcascp replica sets Vsd of xp2, so
