@@ -23,7 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import gondola_bias_model as model  # noqa: E402
 
-TEMPERATURES = [-40, -15, 10, 27, 50, 80, 105]
+TEMPERATURES = [-40, 0, 27, 65, 105]
 NOISE_HZ     = 1e6
 RAMPS        = {"1us": 1e-6, "1ms": 1e-3, "10ms": 10e-3}
 DECK_MINUTES = 10

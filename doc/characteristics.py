@@ -88,7 +88,9 @@ def main(argv):
             fail(f"{path}: no value for row {row['name']}")
         numbers = [value for _, value in found]
         nominal = typical(row, found)
-        source = "model" if row["figure"].startswith("model.gm_full") else "extracted"
+        source = "extracted"
+        if row["figure"].startswith("model."):
+            source = "model" if row["figure"] == "model.gm_full_rate_ms" else "model vs extracted"
         about = row.get("about", row["name"]) + (" (stretch)" if row.get("stretch") else "")
         lines += [f"   * - {about}",
                   f"     - {limit(row)}",

@@ -67,6 +67,15 @@ def square_law_gm(k, resistance):
 # Fits to block simulations
 # ============================================================================
 
+def window(current, other, low, high, least):
+    """Points whose current lies between low and high, at least least of them."""
+    current, other = np.asarray(current, float), np.asarray(other, float)
+    inside = (current > low) & (current < high)
+    if inside.sum() < least:
+        raise ModelError(f"fewer than {least} points between {low:.3g} A and {high:.3g} A to fit")
+    return current[inside], other[inside]
+
+
 def fit_ekv(gate, current, ut, low, high):
     """Threshold, slope factor and specific current over low..high amps.
 
@@ -74,11 +83,7 @@ def fit_ekv(gate, current, ut, low, high):
     voltage, so the slope factor and threshold come from a straight line and
     the specific current from a search over a log grid.
     """
-    gate, current = np.asarray(gate, float), np.asarray(current, float)
-    inside = (current > low) & (current < high)
-    if inside.sum() < 5:
-        raise ModelError(f"fewer than 5 points between {low:.3g} A and {high:.3g} A to fit")
-    gate, current = gate[inside], current[inside]
+    current, gate = window(current, gate, low, high, 5)
     best = None
     for specific in np.geomspace(current.min() / 50, current.max(), 300):
         slope, offset = np.polyfit(gate, ekv_voltage(current / specific), 1)
@@ -95,11 +100,7 @@ def fit_ekv(gate, current, ut, low, high):
 
 def fit_gm_factor(current, gm, ut, units, low, high):
     """Slope factor and specific current of a device from its gm against Id."""
-    current, gm = np.asarray(current, float), np.asarray(gm, float)
-    inside = (current > low) & (current < high)
-    if inside.sum() < 3:
-        raise ModelError(f"fewer than 3 points between {low:.3g} A and {high:.3g} A to fit")
-    current, gm = current[inside], gm[inside]
+    current, gm = window(current, gm, low, high, 3)
     best = None
     for specific in np.geomspace(current.min() / units / 100, current.max() / units * 10, 600):
         shape = ekv_gm_factor(current / (units * specific)) * current / ut
