@@ -44,8 +44,10 @@ xndr1 dly  kick vss vss sg13_lv_nmos w=0.5u l=0.13u
 xndr2 dly  en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * bypass driver
-* long devices limit the crossing current while dly rises slowly
+* xnbs copies the sense diode and starves the pull-down, so the slow rise of dly
+* draws at most one sense current and xpbi raises bypass unopposed in a ramp
 xpbi  bypass dly vdd vdd sg13_lv_pmos w=0.15u l=10u
-xnbi  bypass dly vss vss sg13_lv_nmos w=0.15u l=10u
+xnbi  bypass dly bn1 vss sg13_lv_nmos w=0.15u l=10u
+xnbs  bn1  sense vss vss sg13_lv_nmos w=0.15u l=1u
 
 .ends bias_startup

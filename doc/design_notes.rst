@@ -174,6 +174,72 @@ Pull-up stack of eight devices
   corner with a time step too small at the kick node just after en rose. Four
   20 um devices carry the same current and run cleanly.
 
+Start-up branch current at slow_cold_high
+  The crossing at ss, -40 C and 1.32 V with wcs resistors and capacitors drew
+  0.286 uA in low-power after a 1 us ramp, against the plan's budget of
+  0.25 uA (`signoff sim crossings/crossings.toml startup_branch --corner
+  slow_cold_high --samples 0 -j 2`, 2026-12-25). A scratch copy of that run
+  with an ammeter on each supply branch of the extracted start-up put the peak
+  at 6.2 us, with 0.144 uA in the bypass driver (xpbi and xnbi), 0.104 uA in
+  the kick pull-up, 0.032 uA in the timer copy and 0.006 uA in the sense copy.
+  In low-power the timer charges dly at half the full-rate current, and the
+  kick held dly low until about 2.5 us, so dly passed the driver's switching
+  point of 0.52 V just after the window opened at 5.8 us. Both driver devices
+  conduct there, and at 1.32 V and -40 C a DC sweep of the driver alone peaks
+  at 0.154 uA. On the schematic the same crossing falls at 3.1 us, before the
+  window, and after a 1 ms ramp or at full-rate it also ends before the window.
+
+  Two attempts were made. Their figures come from `signoff sim
+  signoff/gondola_bias.toml BENCH --corner tt,mos_slow,mos_fast,slow,fast -j 2`
+  and the crossing run above, all on 2026-12-25 with the start-up extracted.
+
+  =============================  ===============  ==========================
+  Attempt                        slow_cold_high   Five CI corners
+  =============================  ===============  ==========================
+  xpbi and xnbi at 20 um         0.213 uA         startup_loaded 7.01% at
+                                                  mos_fast, failed
+  xnbi starved by xnbs (kept)    0.145 uA         every row met
+  =============================  ===============  ==========================
+
+  The longer pMOS raised bypass more slowly during the ramp. At mos_fast it
+  reached only 0.16 V, so the tail filter was never shorted and the tail with
+  two further tails settled through the 40 kOhm resistor. The first cell
+  reached only 0.45 V there, because xnbi pulled against xpbi as soon as dly
+  began to rise. The longer pair also raised the full-rate figure at
+  slow_cold_high from 0.140 uA to 0.204 uA and the worst CI figure to 0.188 uA
+  (fast, full-rate, 1 ms ramp). It was not kept.
+
+  The kept cell puts xnbs, a 0.15 um by 1 um copy of the sense diode, under
+  xnbi. The pull-down then carries at most one sense current, and none while
+  the core is dead, so bypass reaches 1.17 V during the ramp at mos_fast. In
+  low-power at slow it falls later, through half the supply at 11.3 us instead
+  of 6.4 us at slow_cold_high (scratch copy with xnbs added to the extracted
+  netlist). The cell grows to 193.5 um x 18.3 um.
+
+  The kept cell's figures are listed in this table.
+
+  ==========================  ==========  ==================================
+  Row                         Worst       Where
+  ==========================  ==========  ==================================
+  startup_current             0.175 uA    fast, full-rate, 1 ms ramp
+  startup_settle              0.98%       mos_fast, low-power, 1 ms ramp
+  startup_loaded              0.092%      mos_slow, full-rate
+  en_toggle                   0.049%      slow
+  dead_start                  0.023%      slow
+  range_change                3.22%       slow
+  tail_line                   1.04%       mos_fast
+  supply_overhead             83.6 uA     tt
+  ==========================  ==========  ==================================
+
+  Over the nine crossings the worst start-up branch figure is now 0.164 uA,
+  at mos_fast_res_slow in low-power after a 1 us ramp, and slow_cold_high
+  reads 0.145 uA (`signoff sim crossings/crossings.toml startup_branch
+  --corner slow_cold_high,slow_hot,fast_cold_low,fs_cold,sf_cold -j 2`, then
+  the other four crossings with --samples 0, 2026-12-25). `signoff run
+  signoff/bias_startup.toml -j 2` passes, with DRC clean, LVS matched and
+  startup_cell_settle at 0.043% (slow, full-rate). Mismatch samples of the
+  start-up branch were not run on the kept cell.
+
 4. Saturation margins
 =====================
 
@@ -247,7 +313,7 @@ The drawn cells are listed in this table.
 Cell          Size                 Area           Matching
 ============  ===================  =============  ================================
 bias_core     51.5 um x 76.1 um    3919 um^2      5 x 5 array, ABBA mirror, string
-bias_startup  190.1 um x 18.3 um   3469 um^2      none needed
+bias_startup  193.5 um x 18.3 um   3532 um^2      none needed
 ============  ===================  =============  ================================
 
 The K:1 array is a 5 x 5 grid of 12 um / 2 um units at a 6.5 um by 8 um pitch.
@@ -263,7 +329,9 @@ five in the odd slots and the grounded six in the even slots so that both parts
 centre on the middle slot, with a dummy segment at each end. Extracted gm and
 ratio at tt equal the schematic's to five digits, from `signoff sim` of the gm
 bench at tt, 27 C and 1.2 V with and without --schematic on 2026-12-25. The
-sizes and areas in the table are those of run R2.
+sizes and areas in the table are those of run R2, except bias_startup, which
+is from `signoff run signoff/bias_startup.toml` on 2026-12-25 after the
+bypass driver gained xnbs (section 3).
 
 layout/rules.py measures LU.b and the wide-metal spacing of the kit on both
 cells, and CI fails on any violation (make rules). Its tests build shapes in
@@ -305,10 +373,10 @@ Full-rate gm follows the resistor corner, as a constant-gm loop must, and the
 12% row binds only at the MOS corners with typical resistors. Every crossing
 keeps the ratio within 1.988 to 2.019 and the gain within 3.2% of typical.
 The start column is the worst tail settling after a 1 us or 1 ms ramp, in both
-ranges and with two further tails, at that crossing. The start-up
-branch draws at most 0.286 uA, in low-power at slow_cold_high after a 1 us ramp,
-which is inside the specification's 0.5 uA but above the 0.25 uA budget of the
-plan. The margins bench finds the same hot shortfall as section 4, worst at
+ranges and with two further tails, at that crossing, and was taken before the
+bypass driver gained xnbs. The start-up branch then drew at most 0.286 uA, in
+low-power at slow_cold_high after a 1 us ramp, above the 0.25 uA budget of the
+plan. With xnbs it draws at most 0.164 uA at any crossing (section 3). The margins bench finds the same hot shortfall as section 4, worst at
 mos_fast_res_slow (tail diode -28 mV, xm2a -16 mV, xpc2 +0.4 mV).
 
 The first failure was the kick held partly on at fs, -40 C and 1.2 V (section
@@ -368,3 +436,96 @@ started. doc/plots/startup_ramps.png shows the tail current and vdd of the tt
 runs, drawn by doc/startup_ramps.py. In those waveforms the tail reaches 90%
 of its final value near 0.72 V of supply on the 1 ms and 10 ms ramps, 0.30 ms
 and 3.0 ms before vdd passes 1.08 V. On the 1 us ramp it does so 0.9 us after.
+
+10. Model
+=========
+
+model/gondola_bias_model.py predicts replica gm in both ranges, the tail noise
+at 1 MHz and the start-up time. Its parameters come from block simulations at
+the same corner, made by the model bench (benches/model.py) through the
+sign-off's header and cell netlists, so the core and start-up are simulated
+extracted. The bench then runs the whole circuit at the same temperatures and
+prints the worst difference in replica gm as gm_error_pct.
+
+The block decks in benches/model/ are listed in this table.
+
+============  ==========================================================  ==============================
+Deck          Circuit                                                     Parameters
+============  ==========================================================  ==============================
+core.sp       drawn core, mirror off, src and rmid held                   R of both string parts, unit
+                                                                          and wide-branch currents
+                                                                          against gate at four source
+                                                                          levels
+range.sp      bias_range on at 20 uA, and off with its tap swept          on-resistance, leakage
+tail.sp       bias_tail and bias_cascode fed by copies of xp2, xpc2, xm1  mirror gain, gm of the sink,
+                                                                          diode and copy, filter R and
+                                                                          pole
+pair.sp       bench pair with an ideal tail sink                          pair gm against tail current
+startup.sp    whole circuit, 100 us ramp, then 1 us ramp                  live supply, release time
+reference.sp  whole circuit, powered transient                            transistor replica gm
+============  ==========================================================  ==============================
+
+The core current solves (1 + m) I R = n Ut [v(I/Is) - v(I/(K Is))], where v is
+the inverse of the EKV forward current, n and Is come from an EKV fit of the
+unit device over the currents the loop spans, m is the wide branch's gate
+shift per volt of source (less one) at its own source voltage, and K is the
+ratio of the wide branch to the unit at equal gate voltage. In strong
+inversion this reduces to gm = 2(1 - 1/sqrt(K))/((1 + m) R), and in weak
+inversion to gm = ln K/((1 + m) R). R(T) is the fitted string with its TC1 and
+TC2, plus the switch's on-resistance at full-rate, or less the share of the
+grounded part's current that the off switch leaks in low-power. The delivered
+tail is 16 core currents times the mirror chain's gain, and replica gm is the
+bench pair's EKV gm at half that tail.
+
+K read 7.76 at tt, not 8, because the wide branch's drain sits about 0.1 V
+below the unit's and its current depends on it. A first core deck held vcascc
+0.55 V above the source, read K between 7.50 and 7.67, and left the model's
+core current 3% to 4% low. The deck now makes vcascc with a copy of the diode
+pair of bias_cascode fed a quarter of the unit current, as the circuit does.
+
+The terms at tt, 27 C, in run R3 of the README are given in this table. The
+inversion term is the unit's gm times (1 + m)R over the square law.
+
+==========================  =============  =============
+Term                        Full-rate      Low-power
+==========================  =============  =============
+R                           5193 Ohm       11401 Ohm
+Square law, unit gm         0.2469 mS      0.1125 mS
+Body term, 1/(1 + m)        0.904          0.906
+Inversion term              1.144          1.249
+Mirror chain gain           1.0042         1.0078
+Delivered tail, model       333.9 uA       114.0 uA
+Delivered tail, transistor  332.1 uA       113.7 uA
+Replica gm, model           2.0063 mS      0.9956 mS
+Replica gm, transistor      1.9986 mS      0.9933 mS
+==========================  =============  =============
+
+The string reads 5182 Ohm and 6219 Ohm at 27 C with TC1 of 137 ppm/K and
+132 ppm/K. The switch adds 10.4 Ohm at 27 C and 12.1 Ohm at 105 C.
+
+In run R3 the worst error over -40 C to 105 C in both ranges was 0.89% at tt
+(105 C, low-power), 0.88% at mos_slow, 0.60% at mos_fast, 0.85% at slow and
+0.60% at fast, against the 3% limit. The model reads high at all but two
+points of the five sweeps, and its error grows with temperature. The cause of
+that trend was not traced.
+Under the string fault the model predicts 1.703 mS at tt and still agrees
+with the transistors within 0.87% (`signoff sim ... model --corner tt` on a
+patched copy, 2026-12-25), so the fault fails the model's own typical row.
+
+The noise estimate in run R3 is 24.8 pA/rtHz at tt against 27.6 pA/rtHz from
+.noise. The .noise contributions at tt put 19.6 pA/rtHz in the filter
+resistor, 11.5 pA/rtHz of channel noise in the core's pMOS diode xp2 and
+8.1 pA/rtHz in the sink. The model carries those three, the reference branch,
+and the core as a loop of gain Gw/gm1 of about 0.5. It leaves out flicker
+noise, gate noise and the copies in the cascode generator, which account for
+the 10% it reads low.
+
+The start-up model takes the supply at which the tail first comes within 5% of
+its final value on a 100 us ramp (0.80 V at tt in R3) and the time from there
+to a tail within 5% on a 1 us ramp (1.2 us at tt). The start-up time after vdd
+passes 1.08 V is then 0.96 us for a 1 us ramp at tt, 1.3 us to 2.2 us at the
+other corners, and zero for 1 ms and 10 ms ramps, where the tail is within 5%
+before vdd reaches 1.08 V. `make ramps` (section 9) agrees for 10 ms: the tail
+reached 90% of its final value near 0.72 V of supply at tt, and settle_pct was
+below 1% at slow and fast. The 1 us figure is partly the block simulation's own
+figure, so only the longer ramps are predictions.

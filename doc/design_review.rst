@@ -7,9 +7,10 @@ Gondola-Bias design review
 
 The plan was reviewed before design work by reviewers who had no part in it.
 Each finding is kept below with its failing case, its severity, the fix that
-the first cut carries, the row or run that covers it, and its status after run
-R1 of the README. The figures of a failing case are the review's own hand
-estimates on the plan, and the figures of a status come from R1.
+the first cut carries, the row or run that covers it, and its final status. The
+figures of a failing case are the review's own hand estimates on the plan, and
+the figures of a status come from run R3 of the README unless the status names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +29,7 @@ estimates on the plan, and the figures of a status come from R1.
      - A MOS bypass across the filter resistor, held on by the start-up timer
        until the reference has settled.
      - startup_settle at every corner, 1 us and 1 ms ramps, both ranges
-     - met on the schematic
+     - closed, met; worst 0.98% at mos_fast, low-power, 1 ms
    * - DR2
      - Zero current with vcascp near vdd: a kick on pg alone leaves the pMOS
        cascodes off.
@@ -37,7 +38,7 @@ estimates on the plan, and the figures of a status come from R1.
        copy runs through its own cascode, so it moves only with cascode
        current.
      - startup_settle; own rows dead_start and en_toggle at every corner
-     - met, extracted start-up
+     - closed, met; dead_start 0.014% and en_toggle 0.045% at worst
    * - DR3
      - tt, full-rate: full-current cascode diodes put the overhead at 190 uA to
        270 uA.
@@ -45,7 +46,7 @@ estimates on the plan, and the figures of a status come from R1.
      - Half- and quarter-current cascode branches, N = 8 for a lower core
        current.
      - supply_overhead
-     - met, 90 uA
+     - closed, met; 83.6 uA
    * - DR4
      - Wide-swing diodes set for Vt + 2 Vov leave the cascoded devices no
        saturation margin.
@@ -54,7 +55,8 @@ estimates on the plan, and the figures of a status come from R1.
        from two diodes at the tail density.
      - tail_line, gm_full_rate_corners; minimum Vds - Vdsat printed by the
        margins bench (make margins)
-     - rows met; margins below 50 mV hot, see R3.3, listed as pending
+     - open; every row is met, but the 50 mV budget is missed hot after
+       three attempts (see R3.3) and stands in signoff/pending
    * - DR5
      - mos_slow, 105 C, 1.08 V: the cascoded tail runs out of headroom and
        replica gm drops 8% to 19%.
@@ -62,22 +64,23 @@ estimates on the plan, and the figures of a status come from R1.
      - Wide tail devices near weak inversion, vcascn at the tail density,
        RL of about 800 Ohm, bench common mode that follows the tail current.
      - gm_full_rate_corners at mos_slow, 105 C, 1.08 V
-     - met, 1.887 mS there
+     - closed, met; 1.904 mS there, the worst point of the row
    * - DR6
      - tt, gm_ratio: a half split gives a ratio of 1.77 to 1.81.
      - medium
      - Grounded part 1.2 times the upper part (six segments to five), set at
        tt.
      - gm_ratio at every corner
-     - met, see R3.1
+     - closed, met; 1.995 to 2.012
    * - DR7
      - Range switch sized slow and cold at L = 1 um leaks and loses
        on-conductance hot.
      - medium
      - Minimum-length switch, 60 um wide.
      - gm_ratio at mos_fast and fast, gm_full_rate_corners at mos_slow;
-       the model's switch term is not built yet
-     - rows met; Ron 0.25%, leakage 0.8% within the revised 1% budget (R3.4)
+       the model's switch terms at every temperature of its sweep
+     - closed, met; ratio 1.995 at mos_fast, Ron 10.4 Ohm to 12.1 Ohm at tt
+       in the model, leakage within the revised 1% budget (R3.4)
    * - DR8
      - tt, gm_mismatch: a 20 uA reference diode at L = 1 um uses most of the
        2% budget.
@@ -85,14 +88,14 @@ estimates on the plan, and the figures of a status come from R1.
      - Reference diode and sink at L = 2 um, a whole unit current into a
        40 um reference diode, pMOS copies of 72 um^2.
      - gm_mismatch, 50 samples
-     - met, 0.83%
+     - closed, met; 0.90%
    * - DR9
      - tt, tail_noise: the filter resistor's own noise makes the plan's
        25 pA/rtHz estimate optimistic.
      - low
      - About 40 kOhm and 21.6 pF of cap_cmim plus the sink gate.
-     - tail_noise (stretch); the model's noise term is not built yet
-     - met, 28.9 pA/rtHz
+     - tail_noise (stretch); the model's noise term
+     - closed, met; 27.6 pA/rtHz from .noise, 24.8 pA/rtHz from the model
 
 2. Second review
 ================
@@ -121,7 +124,7 @@ hand estimates on the plan. Both were run. The kick-removed figures come from
      - startup_settle, startup_loaded, dead_start, supply_overhead.
        With the kick removed from a copy, startup_settle reads 99.999% at
        mos_slow and dead_start 99.94% at tt.
-     - fixed
+     - closed, fixed
    * - R2.2
      - vtail is offered to further stages with no load limit, and a user's
        three further tails would slow the start-up past the window.
@@ -130,13 +133,13 @@ hand estimates on the plan. Both were run. The kick-removed figures come from
        start-up bench runs with them.
      - own row startup_loaded on the start-up bench, 1 us ramp, both ranges,
        every corner
-     - met, 2.6% at fast
+     - closed, met; 2.8% at fast, full-rate
 
 3. Review of the first circuit
 ==============================
 
 The first circuit was read as netlists and run at its corners. Each finding was
-shown by a run of that circuit. The status figures come from run R2 of the
+shown by a run of that circuit. The status figures come from run R3 of the
 README and from the runs that the design notes name.
 
 .. list-table::
@@ -159,7 +162,8 @@ README and from the runs that the design notes name.
        re-taken.
      - every gm row; tests/test_differential_gm.py on a pair of known gm and
        gds
-     - fixed; 1.9986 mS and ratio 2.012 at tt, held-drain agreement 0.013%
+     - closed, fixed; 1.9986 mS and ratio 2.012 at tt, held-drain agreement
+       0.013% (run R2)
    * - R3.2
      - fast, full-rate, 1 ms ramp: start-up branch 0.45 uA against 0.5 uA.
      - medium
@@ -169,8 +173,9 @@ README and from the runs that the design notes name.
        while disabled (design notes, section 3).
      - startup_current at every corner; 20 mismatch samples at fast, outside
        CI
-     - met, 0.176 uA at fast; samples 0.174 to 0.187 uA (sigma 0.0033 uA,
-       before the last start-up changes); 0.286 uA at one crossing, listed
+     - closed, met; 0.176 uA at fast in R3. The crossing slow_cold_high read
+       0.286 uA against the plan's 0.25 uA and reads 0.145 uA with the bypass
+       pull-down starved by a sense copy (design notes, section 3)
    * - R3.3
      - The diode-side pMOS cascode xpc2 sat 83 mV into triode at fast.
      - medium
@@ -178,8 +183,8 @@ README and from the runs that the design notes name.
        split of a room that is below 100 mV hot for this topology. Analysis
        and three attempts are in the design notes.
      - make margins at the five corners, -40 C and 105 C, 1.08 V and 1.32 V
-     - improved, xp2 and xpc2 at least +2.7 mV; the 50 mV budget is listed as
-       pending
+     - open; xp2 and xpc2 at least +2.7 mV, the 50 mV budget missed hot
+       after three attempts and listed in signoff/pending
    * - R3.4
      - ff, 105 C, 1.32 V: the range switch leaks 0.8% of the low-power branch
        against 0.1%.
@@ -196,7 +201,7 @@ README and from the runs that the design notes name.
        the same corner, range and supply, and prints an error and no figure
        beyond 5%.
      - make kickless runs line, noise and dead_start on a kick-removed copy
-     - fixed; in make kickless of 2026-12-25 line and noise print their
+     - closed, fixed; in make kickless of 2026-12-25 line and noise print their
        errors at mos_slow, dead_start reads 99.96% to 100%, and at tt the
        core still starts from the ramp
    * - R3.6
@@ -204,7 +209,7 @@ README and from the runs that the design notes name.
      - low
      - All three rows run at every corner.
      - dead_start, en_toggle, range_change
-     - met; worst 0.014%, 0.045% and 3.2%, all at slow
+     - closed, met; worst 0.014%, 0.045% and 3.2%, all at slow
 
 4. Review of the layout plan
 ============================
@@ -230,28 +235,29 @@ arithmetic. None of its cases was simulated before the fix.
        sources on the drawn cells' pins. The core margins moved to a bench of
        their own that runs on the schematic and judges no row.
      - every row bench on the extracted cells in CI
-     - fixed
+     - closed, fixed
    * - L2
      - Faults that patch only a drawn cell's schematic move no figure.
      - high
      - The string and pull-up faults patch the layout script and the
        schematic together, with the cell's GDS rebuilt.
      - the [[fault]] entries in CI
-     - fixed, each fault caught
+     - closed, fixed; each of the four faults caught in R3
    * - L3
      - One segment 20% long moves gm by about 4%, inside the typical window.
      - high
      - The planted slip taps rmid one segment low, six upper segments to five
        grounded.
      - gm_full_rate_typical and gm_ratio under the fault
-     - caught; 1.70 mS at tt and ratio 1.70 to 1.71
+     - closed; the fault reads 1.70 mS at tt, ratio 1.70 to 1.71, and the
+       model's own typical row 1.703 mS
    * - L4
      - A row of units with shared diffusion forces breaks beside xm1 only.
      - medium
      - Every unit and dummy on its own island in a 5 x 5 array with a ring of
        dummies, sources outside in every unit.
      - lvs of bias_core; the open-unit fault
-     - fixed, LVS matches and the open unit is caught
+     - closed, fixed; LVS matches and the open unit is caught
    * - L5
      - One long resistor in the schematic reads about 2% low in R against the
        drawn segments.
@@ -259,4 +265,64 @@ arithmetic. None of its cases was simulated before the fix.
      - The schematic writes the drawn segments, and the design is centred on
        them.
      - gm_full_rate_typical on the extracted core
-     - fixed, extracted and schematic gm agree to five digits
+     - closed, fixed; extracted and schematic gm agree to five digits
+
+5. Review of the model
+======================
+
+The model bench was run at every corner while it was built, and each finding
+below was shown by one of those runs (`signoff sim signoff/gondola_bias.toml
+model`, 2026-12-25, unless the row says otherwise). One finding changed a drawn
+cell, so it was read against the layout and LVS as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 18 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - M1
+     - The string's upper part is reached by no pin of the drawn core, so a
+       model that takes R from one kit segment times five cannot see the
+       string fault.
+     - high
+     - bias_core brings out src, the top of its string. The model bench
+       measures both parts on the extracted core with the devices off. src has
+       no connection at the top level.
+     - LVS of bias_core with the new port; the string fault on
+       model_gm_typical
+     - closed, fixed; LVS matches, and under the fault the model predicts 1.703 mS at
+       tt while agreeing with the transistors within 0.87%
+   * - M2
+     - tt and -40 C, full-rate: with vcascc held 0.55 V above the wide
+       branch's source, K read 7.50 to 7.67 and the model's core current came
+       out 3% to 4% low, a worst gm error of 2.68% against the 3% limit (model
+       bench run by hand with the tt header).
+     - high
+     - vcascc in the core block comes from a copy of the diode pair of
+       bias_cascode fed a quarter of the unit current, as in the circuit.
+     - model_agreement at every corner
+     - closed, fixed; worst error 0.89% (tt) in R3
+   * - M3
+     - mos_fast: the wide-branch sweep started at 0.1 V of gate, where the K
+       units already carry 9.7 uA at 105 C, so the model stopped with an error
+       and printed no figure.
+     - medium
+     - The device sweeps start at 0 V.
+     - model_agreement at mos_fast
+     - closed, fixed
+   * - M4
+     - tt: the first noise estimate took the core as twice its unit branch's
+       channel noise and read 23.6 pA/rtHz against 27.6 pA/rtHz from .noise.
+       The .noise contributions put the core's pMOS diode second after the
+       filter resistor.
+     - low
+     - The core is taken as a loop of gain Gw/gm1, about 0.5, which raises its
+       diode's noise by 1/(1 - T). Flicker noise, gate noise and the cascode
+       generator's copies stay out.
+     - the model's tail_noise_pa beside the noise row; no row of its own
+     - closed; 24.8 pA/rtHz in R3, 10% below .noise, an estimate

@@ -10,7 +10,8 @@ CELL = "bias_startup"
 # ----------------------------------------------------------------------------
 # name, w, l, left net, gate net, right net (um)
 NMOS = [
-    ("xnbi",  0.15, 10.0, "vss",    "dly",    "bypass"),
+    ("xnbs",  0.15, 1.0,  "vss",    "sense",  "bn1"),
+    ("xnbi",  0.15, 10.0, "bn1",    "dly",    "bypass"),
     ("xndr2", 0.5,  0.13, "vss",    "en_b",   "dly"),
     ("xndr1", 0.5,  0.13, "dly",    "kick",   "vss"),
     ("xnsd",  0.15, 1.0,  "vss",    "sense",  "sense"),
