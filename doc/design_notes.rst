@@ -124,7 +124,9 @@ Start-up branch current at the fast corner
   signoff/gondola_bias.toml startup_branch --corner
   tt,mos_slow,mos_fast,slow,fast` on 2026-12-25 with the start-up extracted.
   Its 20 mismatch samples at fast (`--corner fast --samples 20`, full-rate,
-  1 us ramp) range from 0.174 uA to 0.187 uA, with a sigma of 0.0033 uA.
+  1 us ramp) range from 0.174 uA to 0.187 uA, with a sigma of 0.0033 uA. On
+  the start-up with the starved bypass pull-down (below), the same samples
+  on commit c96271b read 0.169 uA to 0.180 uA, with a sigma of 0.0028 uA.
 
 Restart after an en toggle at the slow corner
   With the longer pull-up and the retuned cascode generator together, the tail
@@ -415,17 +417,19 @@ two further tails for the start-up bench) gave the same figures to every digit
 before and after the change on 2026-12-25. At tt, full-rate, 10 ms the start-up
 bench read 0.49441% at 10 ns before the change and 0.49439% at 100 ns after it.
 
-The results of `make ramps` on 2026-12-25 are given in this table. The whole
-target took 885 s at two cores.
+The results of `make ramps` on 2026-12-25, rerun on the start-up with the
+starved bypass pull-down (section 3), are given in this table. The first run,
+on the start-up before that change, gave the same figures within 0.02 points
+except 0.058% at tt, 1 us.
 
 ======  ==========  ======  ===============  ===================  ======
 Corner  Range       Ramp    settle_pct, %    Start-up branch, uA  Result
 ======  ==========  ======  ===============  ===================  ======
 slow    full-rate   10 ms   0.000017         0.076                pass
-slow    low-power   10 ms   0.000016         0.063                pass
+slow    low-power   10 ms   0.000015         0.063                pass
 fast    full-rate   10 ms   0.89             0.175                pass
-fast    low-power   10 ms   0.96             0.134                pass
-tt      full-rate   1 us    0.058            0.110                pass
+fast    low-power   10 ms   0.96             0.133                pass
+tt      full-rate   1 us    0.0065           0.110                pass
 tt      full-rate   1 ms    0.47             0.110                pass
 tt      full-rate   10 ms   0.49             0.110                pass
 ======  ==========  ======  ===============  ===================  ======
@@ -483,7 +487,7 @@ below the unit's and its current depends on it. A first core deck held vcascc
 core current 3% to 4% low. The deck now makes vcascc with a copy of the diode
 pair of bias_cascode fed a quarter of the unit current, as the circuit does.
 
-The terms at tt, 27 C, in run R3 of the README are given in this table. The
+The terms at tt, 27 C, in run R4 of the README are given in this table. The
 inversion term is the unit's gm times (1 + m)R over the square law.
 
 ==========================  =============  =============
@@ -503,16 +507,19 @@ Replica gm, transistor      1.9986 mS      0.9933 mS
 The string reads 5182 Ohm and 6219 Ohm at 27 C with TC1 of 137 ppm/K and
 132 ppm/K. The switch adds 10.4 Ohm at 27 C and 12.1 Ohm at 105 C.
 
-In run R3 the worst error over -40 C to 105 C in both ranges was 0.89% at tt
-(105 C, low-power), 0.88% at mos_slow, 0.60% at mos_fast, 0.85% at slow and
-0.60% at fast, against the 3% limit. The model reads high at all but two
-points of the five sweeps, and its error grows with temperature. The cause of
+In run R4 the worst error over -40 C to 105 C in both ranges was 0.89% at tt
+(105 C, low-power), 0.88% at mos_slow, 0.49% at mos_fast, 0.85% at slow and
+0.45% at fast, against the 3% limit. Run R3, before the sweep was cut to five
+temperatures, the fit window of the unit device was shared and the start-up
+changed, gave the same at tt, mos_slow and slow and 0.60% at mos_fast and
+fast. At tt the model reads high
+at every point of the sweep, and its error grows with temperature. The cause of
 that trend was not traced.
 Under the string fault the model predicts 1.703 mS at tt and still agrees
 with the transistors within 0.87% (`signoff sim ... model --corner tt` on a
 patched copy, 2026-12-25), so the fault fails the model's own typical row.
 
-The noise estimate in run R3 is 24.8 pA/rtHz at tt against 27.6 pA/rtHz from
+The noise estimate in run R4 is 24.8 pA/rtHz at tt against 27.6 pA/rtHz from
 .noise. The .noise contributions at tt put 19.6 pA/rtHz in the filter
 resistor, 11.5 pA/rtHz of channel noise in the core's pMOS diode xp2 and
 8.1 pA/rtHz in the sink. The model carries those three, the reference branch,
@@ -521,10 +528,10 @@ noise, gate noise and the copies in the cascode generator, which account for
 the 10% it reads low.
 
 The start-up model takes the supply at which the tail first comes within 5% of
-its final value on a 100 us ramp (0.80 V at tt in R3) and the time from there
+its final value on a 100 us ramp (0.80 V at tt in R4) and the time from there
 to a tail within 5% on a 1 us ramp (1.2 us at tt). The start-up time after vdd
-passes 1.08 V is then 0.96 us for a 1 us ramp at tt, 1.3 us to 2.2 us at the
-other corners, and zero for 1 ms and 10 ms ramps, where the tail is within 5%
+passes 1.08 V is then 0.96 us for a 1 us ramp at tt, 0.10 us to 1.93 us at
+the other corners, and zero for 1 ms and 10 ms ramps, where the tail is within 5%
 before vdd reaches 1.08 V. `make ramps` (section 9) agrees for 10 ms: the tail
 reached 90% of its final value near 0.72 V of supply at tt, and settle_pct was
 below 1% at slow and fast. The 1 us figure is partly the block simulation's own

@@ -9,7 +9,7 @@ The plan was reviewed before design work by reviewers who had no part in it.
 Each finding is kept below with its failing case, its severity, the fix that
 the first cut carries, the row or run that covers it, and its final status. The
 figures of a failing case are the review's own hand estimates on the plan, and
-the figures of a status come from run R3 of the README unless the status names
+the figures of a status come from run R4 of the README unless the status names
 another run.
 
 .. list-table::
@@ -38,7 +38,7 @@ another run.
        copy runs through its own cascode, so it moves only with cascode
        current.
      - startup_settle; own rows dead_start and en_toggle at every corner
-     - closed, met; dead_start 0.014% and en_toggle 0.045% at worst
+     - closed, met; dead_start 0.023% and en_toggle 0.049% at worst
    * - DR3
      - tt, full-rate: full-current cascode diodes put the overhead at 190 uA to
        270 uA.
@@ -88,7 +88,7 @@ another run.
      - Reference diode and sink at L = 2 um, a whole unit current into a
        40 um reference diode, pMOS copies of 72 um^2.
      - gm_mismatch, 50 samples
-     - closed, met; 0.90%
+     - closed, met; 0.92%
    * - DR9
      - tt, tail_noise: the filter resistor's own noise makes the plan's
        25 pA/rtHz estimate optimistic.
@@ -133,13 +133,14 @@ hand estimates on the plan. Both were run. The kick-removed figures come from
        start-up bench runs with them.
      - own row startup_loaded on the start-up bench, 1 us ramp, both ranges,
        every corner
-     - closed, met; 2.8% at fast, full-rate
+     - closed, met; 0.092% at mos_slow, full-rate (2.8% at fast before the
+       start-up's last change, run R3)
 
 3. Review of the first circuit
 ==============================
 
 The first circuit was read as netlists and run at its corners. Each finding was
-shown by a run of that circuit. The status figures come from run R3 of the
+shown by a run of that circuit. The status figures come from run R4 of the
 README and from the runs that the design notes name.
 
 .. list-table::
@@ -173,7 +174,7 @@ README and from the runs that the design notes name.
        while disabled (design notes, section 3).
      - startup_current at every corner; 20 mismatch samples at fast, outside
        CI
-     - closed, met; 0.176 uA at fast in R3. The crossing slow_cold_high read
+     - closed, met; 0.175 uA at fast in R4. The crossing slow_cold_high read
        0.286 uA against the plan's 0.25 uA and reads 0.145 uA with the bypass
        pull-down starved by a sense copy (design notes, section 3)
    * - R3.3
@@ -209,7 +210,7 @@ README and from the runs that the design notes name.
      - low
      - All three rows run at every corner.
      - dead_start, en_toggle, range_change
-     - closed, met; worst 0.014%, 0.045% and 3.2%, all at slow
+     - closed, met; worst 0.023%, 0.049% and 3.2%, all at slow
 
 4. Review of the layout plan
 ============================
@@ -242,7 +243,7 @@ arithmetic. None of its cases was simulated before the fix.
      - The string and pull-up faults patch the layout script and the
        schematic together, with the cell's GDS rebuilt.
      - the [[fault]] entries in CI
-     - closed, fixed; each of the four faults caught in R3
+     - closed, fixed; each of the five fault entries caught in R4
    * - L3
      - One segment 20% long moves gm by about 4%, inside the typical window.
      - high
@@ -306,7 +307,7 @@ cell, so it was read against the layout and LVS as well.
      - vcascc in the core block comes from a copy of the diode pair of
        bias_cascode fed a quarter of the unit current, as in the circuit.
      - model_agreement at every corner
-     - closed, fixed; worst error 0.89% (tt) in R3
+     - closed, fixed; worst error 0.89% (tt) in R4
    * - M3
      - mos_fast: the wide-branch sweep started at 0.1 V of gate, where the K
        units already carry 9.7 uA at 105 C, so the model stopped with an error
@@ -325,4 +326,4 @@ cell, so it was read against the layout and LVS as well.
        diode's noise by 1/(1 - T). Flicker noise, gate noise and the cascode
        generator's copies stay out.
      - the model's tail_noise_pa beside the noise row; no row of its own
-     - closed; 24.8 pA/rtHz in R3, 10% below .noise, an estimate
+     - closed; 24.8 pA/rtHz in R4, 10% below .noise, an estimate

@@ -47,56 +47,73 @@ The signal flow is shown below.
 
 ## 2. Results
 
-The figures below come from run R2, the `bash .ci/run` of 2026-12-25 in a clean
-clone of this revision, at the corners tt, mos_slow, mos_fast, slow and fast,
-with 50 fixed-seed mismatch samples. In every bench of that run bias_core and
-bias_startup are simulated from the netlists extracted from their drawn
-layouts (capacitance only), and bias_cascode, bias_range and bias_tail, which
-are not drawn, from their schematics. signoff therefore labels each row "met on
-the schematic". Replica gm is the mean of the two bench-pair devices' own gm at
-balance.
+The datasheet, doc/datasheet.rst, gives every row with its minimum, typical and
+maximum over the corners, the curves and the limits of use. The figures below
+come from run R4, the `bash .ci/run` of 2026-12-25 in a clean clone of commit
+c96271b with an empty HOME, at the corners tt, mos_slow, mos_fast, slow and
+fast, with 50 fixed-seed mismatch samples. In every bench of that run
+bias_core and bias_startup are simulated from the netlists extracted from their
+drawn layouts (capacitance only), and bias_cascode, bias_range and bias_tail,
+which are not drawn, from their schematics. signoff therefore labels each row
+"met on the schematic". Replica gm is the mean of the two bench-pair devices'
+own gm at balance.
 
-| Row | Limit | Worst in R2 | Where | Netlists |
-|-----|-------|-------------|-------|----------|
+| Row | Limit | Worst in R4 | Where | From |
+|-----|-------|-------------|-------|------|
 | Replica gm, full-rate, typical | 1.90 mS to 2.10 mS | 1.9986 mS | tt | drawn cells extracted |
 | Replica gm, full-rate, MOS corners, supply and temperature | 1.76 mS to 2.24 mS | 1.904 mS (1.904 to 2.076) | mos_slow, 105 C, 1.08 V | drawn cells extracted |
-| Ratio of full-rate to low-power gm | 1.84 to 2.16 | 2.012 (1.995 to 2.012) | tt | drawn cells extracted |
-| Sigma of replica gm under mismatch | 2% | 0.90% | tt, 50 samples | drawn cells extracted |
+| Ratio of full-rate to low-power gm | 1.84 to 2.16 | 1.995 (1.995 to 2.012) | mos_fast | drawn cells extracted |
+| Sigma of replica gm under mismatch | 2% | 0.92% | tt, 50 samples | drawn cells extracted |
 | Tail settling from 5 us after 1.08 V | 5% | 0.98% | mos_fast, low-power, 1 ms ramp | drawn cells extracted |
-| Start-up branch current | 0.5 uA | 0.176 uA | fast, full-rate, 1 ms ramp | drawn cells extracted |
+| Start-up branch current | 0.5 uA | 0.175 uA | fast, full-rate, 1 ms ramp | drawn cells extracted |
 | Tail change over 1.08 V to 1.32 V | 3% | 1.04% | mos_fast | drawn cells extracted |
 | Supply current apart from the tail | 200 uA | 83.6 uA | tt | drawn cells extracted |
-| Model against transistors | 3% | not measured, the model is not built | | |
+| Model against transistors, worst over -40 C to 105 C, both ranges | 3% | 0.89% (0.45 to 0.89) | tt, 105 C, low-power | model against drawn cells extracted |
+| Replica gm predicted by the model (own row) | 1.90 mS to 2.10 mS | 2.006 mS | tt | model |
 | Gain gm*RL over its typical value (stretch) | 0.92 to 1.08 | 0.969 | fast | drawn cells extracted |
 | Tail current noise at 1 MHz (stretch, from .noise) | 60 pA/rtHz | 27.6 pA/rtHz | tt | drawn cells extracted |
-| Start with vcascp at vdd, 5 us after | 5% | 0.014% | slow | drawn cells extracted |
-| en toggle, 5 us after en rises | 5% | 0.045% | slow | drawn cells extracted |
+| Start with vcascp at vdd, 5 us after | 5% | 0.023% | slow | drawn cells extracted |
+| en toggle, 5 us after en rises | 5% | 0.049% | slow | drawn cells extracted |
 | Range change, 5 us after | 5% | 3.2% | slow | drawn cells extracted |
-| Start-up with two further tails on vtail | 5% | 2.8% | fast, full-rate | drawn cells extracted |
+| Start-up with two further tails on vtail | 5% | 0.092% | mos_slow, full-rate | drawn cells extracted |
 | Ratio at fs, -40 C, 1.2 V (kept from the crossings) | 1.84 to 2.16 | 2.002 | fs_cold | drawn cells extracted |
 
-Each drawn cell also passes its own configuration of kind analog in R2, with
+Each drawn cell also passes its own configuration of kind analog in R4, with
 zero DRC errors, an LVS match and one row on the extracted cell at tt, slow and
 fast. The project's own measurement of the kit's LU.b and wide-metal spacing
 rules (layout/rules.py) finds no violation in either cell.
 
-| Cell | Size | Area | Own row | Worst in R2 |
+| Cell | Size | Area | Own row | Worst in R4 |
 |------|------|------|---------|-------------|
-| bias_core | 51.5 um x 76.1 um | 3919 um^2 | range ratio, 1.84 to 2.16 | 2.012 (2.002 to 2.012) at tt |
-| bias_startup | 190.1 um x 18.3 um | 3469 um^2 | tail settling after a 1 us ramp, 5% | 0.34% at fast, full-rate |
+| bias_core | 51.5 um x 76.1 um | 3919 um^2 | range ratio, 1.84 to 2.16 | 2.002 at fast (2.002 to 2.012) |
+| bias_startup | 193.5 um x 18.3 um | 3532 um^2 | tail settling after a 1 us ramp, 5% | 0.043% at slow, full-rate |
 
-The three planted faults are caught in R2: the string tapped one segment low
-fails gm_full_rate_typical and gm_ratio, the start-up pull-up typed at a tenth
-of its length fails startup_current, and a unit of the K array without its drain
+The three planted faults, in five fault entries, are caught in R4. The string
+tapped one segment low fails gm_full_rate_typical (1.697 mS at tt), gm_ratio
+(1.696 to 1.709) and the model's own typical row (the model then predicts
+1.703 mS). The start-up pull-up typed at a tenth of its length fails
+startup_current (up to 57.8 uA), and a unit of the K array without its drain
 strap fails the LVS of bias_core.
 
-Every item that is not met or not built yet stands in signoff/pending, which CI
-prints. The saturation margins of the plan are missed hot by every sizing that
-was tried, with every row met there, and the analysis is in the design notes.
-The design choices, the corner crossings and the failures met on the way are in
-doc/design_notes.rst, and the review findings in doc/design_review.rst. The
-layout plots are doc/plots/bias_core.png and doc/plots/bias_startup.png, written
-by `make plots` (layout/plot.py) from the built GDS.
+The Python model (model/gondola_bias_model.py) predicts replica gm from block
+simulations of the drawn core, the range switch, the tail mirror and the bench
+pair at the same corner, and agrees with the whole extracted circuit within
+0.89% over -40 C to 105 C in both ranges at every corner. It also predicts the
+tail noise (24.8 pA/rtHz at tt against 27.6 pA/rtHz from .noise) and the
+start-up time, which is zero after vdd passes 1.08 V for 1 ms and 10 ms ramps.
+
+Every item that is not met stands in signoff/pending, which CI prints. The
+saturation margins of the plan are missed hot by every sizing that was tried,
+with every row met there, and the analysis is in the design notes.
+The start-up branch budget of the plan (0.25 uA), once missed at one corner
+crossing, is met since the bypass pull-down was starved (design notes, section 3).
+The design choices, the corner crossings, the model and the failures met on the
+way are in doc/design_notes.rst, and the review findings with their final
+status in doc/design_review.rst.
+
+The IP has no clocked or synthesised logic. en and range are static pins
+decoded by transistor-level gates inside the blocks, so there is no logic
+bench, logic flow or logic fault.
 
 ## 3. Ports
 
@@ -108,9 +125,13 @@ The top level circuits/gondola_bias.spice has these ports.
 | vss    | ground    | substrate and return |
 | en     | input     | static, high at vdd; high enables the generator, low turns every branch off |
 | range  | input     | static, high at vdd; high selects full-rate (2.0 mS), low selects low-power (1.0 mS) |
-| tail   | output    | cascoded tail sink for one CML stage, 332 uA full-rate and 114 uA low-power at tt (run R2) |
+| tail   | output    | cascoded tail sink for one CML stage, 332 uA full-rate and 114 uA low-power at tt (run R4) |
 | vtail  | output    | filtered tail gate line, for at most two further tails of the same sink size |
 | vcascn | output    | nMOS cascode bias that goes with vtail, for the same two further tails |
+
+bias_core also brings out src, the top of its source string, so that the
+model's block simulation can measure the string on the drawn cell. It has no
+connection at the top level.
 
 ## 4. Use
 
@@ -120,25 +141,28 @@ The tools needed are:
   signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 with the IHP SG13G2 OSDI models under `$PDK_ROOT/ihp-sg13g2`.
 - KLayout 0.30 and the Python module klayout, for the drawn cells.
-- Python 3.11 with pytest, GNU make and patch.
+- Python 3.11 with pytest and numpy, GNU make and patch. `make curves` and
+  `make ramps` also need matplotlib.
 
 The make targets are listed in this table.
 
 | Target | What it does |
 |--------|--------------|
 | `make layout` | draws bias_core and bias_startup into build/gds/ (never committed) |
-| `make test` | structure tests, the known-answer test of the gm measurement, and the tests of the rule script |
+| `make test` | structure tests, the known-answer tests of the gm measurement and of the model, and the tests of the rule script |
 | `make rules` | LU.b and wide-metal spacing of the drawn cells, by layout/rules.py |
 | `make typical` | every bench once at the typical corner, without mismatch samples |
 | `make margins` | Vds - Vdsat of the core and tail devices on the schematic, at the five corners, -40 C and 105 C, 1.08 V and 1.32 V |
 | `make crossings` | each block's shortest bench at the corner crossings, outside CI |
 | `make kickless` | the line, noise and dead-start benches on a copy with the kick removed |
 | `make plots` | the layout plots in doc/plots/ |
+| `make curves` | the datasheet's curves (gm against temperature, tail against supply, noise spectrum, mismatch histogram), outside CI |
+| `make ramps` | start-up after 10 ms ramps at slow and fast, and the 1 us, 1 ms and 10 ms waveforms at tt, outside CI |
 
 CI runs `bash .ci/run`, which draws the cells, runs the tests and the rule
 script, and then `signoff run` whole on each configuration in signoff/. On 8
-cores the whole of .ci/run took 1961 s (run R2) in a clean clone on 2026-12-25.
-The fault check of signoff/gondola_bias.toml took 904 s of that, because it
+cores the whole of .ci/run took 1885 s (run R4) in a clean clone on 2026-12-25.
+The fault check of signoff/gondola_bias.toml took 840 s of that, because it
 first reruns the whole specification on a clean copy.
 
 ## 5. Files
@@ -147,8 +171,9 @@ first reruns the whole specification on a clean copy.
 |--------|----------|
 | circuits/ | one subcircuit a leaf cell, and the top level with its wire loads |
 | layout/ | one klayout.db script a drawn cell, the rule script and the plot script |
-| benches/ | ngspice decks, their shared control lines, and the CML bench load |
+| benches/ | ngspice decks, their shared control lines, the CML bench load, and the model bench with its block decks in benches/model/ |
+| model/ | the Python model of replica gm, tail noise and start-up time |
 | signoff/ | the configurations, the locked limits and the pending list |
 | crossings/ | the corner crossings, a configuration run by `make crossings` only |
 | tests/ | tests, their own inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | design notes, the design review and the layout plots |
+| doc/ | datasheet, design notes, design review, plots and the scripts that draw them |
