@@ -178,7 +178,8 @@ current after ramps of 1 us, 1 ms and 10 ms at tt is plotted below, from the
 With en low, the enable inverter drives en_b high, which clamps ng, vcascc,
 vcascn and vtail to vss and pulls pg to vdd, so every branch is off. The
 currents with en low are listed in this table, from `signoff sim
-signoff/gondola_bias.toml powerdown` at the five corners on 2026-12-25.
+signoff/gondola_bias.toml powerdown` at the five corners on commit c96271b,
+2026-12-25.
 
 ==========  ====================  ===================
 Corner      Supply current        Tail pin current
