@@ -296,9 +296,11 @@ layout` drew on commit c96271b.
 One item stands open in signoff/pending. The plan asks for 50 mV of Vds - Vdsat
 on every core and tail device, and at ff and 105 C the diode-side pMOS stack of
 the core has less than 100 mV of room in this topology. The best sizing of
-three leaves xpc2 at +2.7 mV (mos_fast, 105 C, 1.32 V), xm2a at -18 mV
-(mos_fast, 105 C, 1.08 V) and xmc2 at -15 mV (mos_slow, 105 C, 1.08 V), from
-`make margins` of 2026-12-25 on the schematic. Every row of section 4 is met at
+three leaves xpc2 at +2.4 mV (mos_fast, 105 C, 1.32 V), xm2a at -18 mV
+(mos_fast, 105 C, 1.08 V) and xmc2 at -11 mV (mos_slow, 105 C, 1.08 V), and the
+tail diode and sink at -23 mV and -7 mV (mos_fast, 105 C, 1.08 V), from
+`make margins` on commit a0f9601. The margins are taken on the schematic only,
+because extraction renumbers the drawn core's devices. Every row of section 4 is met at
 those points. The analysis and the three attempts are in the design notes,
 section 4.
 

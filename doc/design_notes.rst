@@ -272,10 +272,11 @@ low-power at ff and 105 C, took about 100 mV from the wide-branch cascode, and
 would have changed every copy of the mirror. It was not adopted. The adopted
 width keeps both devices in saturation at every point. The nMOS stack of the
 wide branch (xm2 under xmc2) shares vdd - Vsg(xp2) - I*R in the same way, and
-the vcascc diode (3.5 um) was set for the best split. In `make margins` of
-2026-12-25 xm2a reads -18 mV at
-mos_fast, 105 C, 1.08 V and xmc2 -15 mV at mos_slow, 105 C, 1.08 V. The tail
-diode and sink read -23 mV and -6 mV at mos_fast hot, where PSP puts Vdsat of a
+the vcascc diode (3.5 um) was set for the best split. In `make margins` on
+commit a0f9601, with the final start-up, xpc2 reads +2.4 mV at mos_fast,
+105 C, 1.32 V, xm2a -18 mV at mos_fast, 105 C, 1.08 V and xmc2 -11 mV at
+mos_slow, 105 C, 1.08 V. The tail diode and sink read -23 mV and -7 mV at
+mos_fast hot, where PSP puts Vdsat of a
 weak-inversion device above its own Vgs, and the sink runs at the reference's
 Vds by design. Every row is met at those points, and the budget stands in
 signoff/pending as missed.

@@ -184,8 +184,9 @@ README and from the runs that the design notes name.
        split of a room that is below 100 mV hot for this topology. Analysis
        and three attempts are in the design notes.
      - make margins at the five corners, -40 C and 105 C, 1.08 V and 1.32 V
-     - open; xp2 and xpc2 at least +2.7 mV, the 50 mV budget missed hot
-       after three attempts and listed in signoff/pending
+     - open; xp2 and xpc2 at least +2.4 mV (make margins on a0f9601), the
+       50 mV budget missed hot after three attempts and listed in
+       signoff/pending
    * - R3.4
      - ff, 105 C, 1.32 V: the range switch leaks 0.8% of the low-power branch
        against 0.1%.
