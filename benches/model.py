@@ -1,14 +1,8 @@
 # ----------------------------------------------------------------------------
 # model.py : model bench, block simulations against the transistors
 # ----------------------------------------------------------------------------
-"""Command bench of the model.
-
-Runs the block decks of benches/model/ at every temperature of the sweep,
-writes the parameter file, runs the whole circuit at the same temperatures,
-and prints the model's figures with its worst error against the transistors.
-Every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the drawn cells
-are simulated extracted.
-"""
+# Every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the drawn cells
+# are simulated extracted, as in the row benches.
 import json
 import math
 import os
@@ -200,6 +194,9 @@ def reference(env, temp_c, full_rate):
 def main():
     try:
         env = environment()
+        own_temp = float(env["SIGNOFF_TEMP"])
+        if own_temp not in TEMPERATURES:
+            raise BenchError(f"the corner's temperature {own_temp:g} C is not in the sweep")
         folder = Path(env["SIGNOFF_DIR"])
         params = parameters(env)
         (folder / "model_parameters.json").write_text(json.dumps(params, indent=1))
@@ -227,12 +224,7 @@ def main():
                 print(f"sweep {temp:5g} C {mode:9s} model {predicted['gm_ms']:.4f} mS "
                       f"transistors {measured_gm:.4f} mS")
 
-        own_temp = float(env["SIGNOFF_TEMP"])
-        own = {True: None, False: None}
-        if f"{own_temp:g}" in params["temperatures"]:
-            own = {mode: model.replica_gm(params, own_temp, mode) for mode in (True, False)}
-        else:
-            raise BenchError(f"the corner's temperature {own_temp:g} C is not in the sweep")
+        own = {mode: model.replica_gm(params, own_temp, mode) for mode in (True, False)}
         noise = model.tail_noise(params, own_temp, NOISE_HZ)
 
         worst_temp, worst_mode = rows[index][0], rows[index][1]

@@ -9,6 +9,7 @@ import csv
 import datetime
 import math
 import re
+import statistics
 import sys
 import tomllib
 from pathlib import Path
@@ -187,8 +188,7 @@ def read_mismatch(runs):
         values.append(figure(log, "gm_full_rate_ms"))
     statistic = [value for name, where, value in values_csv(spec) if name == "gm_mismatch"]
     need(len(statistic) == 1, f"{spec / 'values.csv'}: {len(statistic)} gm_mismatch values, not one")
-    mean = sum(values) / len(values)
-    sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+    mean, sigma = sigma_over_mean(values)
     need(abs(sigma / mean - statistic[0]) <= 1e-6 * statistic[0],
          f"{spec}: sigma/mean of the samples' logs {sigma / mean} differs from values.csv {statistic[0]}")
     nominal_log = spec / "gm" / "tt_temp_27.0_vdd_1.2" / "run.log"
@@ -223,15 +223,9 @@ COLOURS = {"tt": "tab:blue", "mos_slow": "tab:red", "mos_fast": "tab:green"}
 CORNER_TEMPS = {"tt": "27 C", "mos_slow": "-40 C", "mos_fast": "105 C"}
 
 
-def new_figure():
+def new_figure(columns=1):
     import matplotlib.pyplot as plt
-    figure_, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    return plt, figure_, axes
-
-
-def plt_pair():
-    import matplotlib.pyplot as plt
-    figure_, axes = plt.subplots(1, 2, figsize=(6, 4), dpi=100)
+    figure_, axes = plt.subplots(1, columns, figsize=(6, 4), dpi=100)
     return plt, figure_, axes
 
 
@@ -244,20 +238,33 @@ def save(plt, figure_, path):
     return path
 
 
+def finish_pair(plt, figure_, axes_pair, ylabel, title, path):
+    """Shared look of the two-range figures: full-rate left, low-power right."""
+    for axes, (_, label) in zip(axes_pair, RANGES):
+        axes.set_title(label, fontsize=9)
+        axes.grid(True, alpha=0.3)
+    axes_pair[0].set_ylabel(ylabel)
+    axes_pair[0].legend(fontsize=8)
+    figure_.suptitle(title, fontsize=10)
+    save(plt, figure_, path)
+
+
+def sigma_over_mean(values):
+    """Mean and sample sigma, with n - 1."""
+    mean = statistics.fmean(values)
+    return mean, statistics.stdev(values, mean)
+
+
 def plot_gm_temperature(gm, caption, out):
-    plt, figure_, axes_pair = plt_pair()
-    for axes, (index, (key, label)) in zip(axes_pair, enumerate(RANGES)):
+    plt, figure_, axes_pair = new_figure(2)
+    for index, axes in enumerate(axes_pair):
         for corner in CORNERS:
             axes.plot(TEMPS, [gm[corner, temp][index] for temp in TEMPS],
                       marker="o", color=COLOURS[corner], label=corner)
-        axes.set_title(label, fontsize=9)
         axes.set_xlabel("temperature (C)")
         axes.set_xticks(TEMPS)
-        axes.grid(True, alpha=0.3)
-    axes_pair[0].set_ylabel("replica gm (mS)")
-    axes_pair[0].legend(fontsize=8)
-    figure_.suptitle(f"Replica gm against temperature, 1.2 V\n{caption}", fontsize=10)
-    save(plt, figure_, out / "gm_temperature.png")
+    finish_pair(plt, figure_, axes_pair, "replica gm (mS)",
+                f"Replica gm against temperature, 1.2 V\n{caption}", out / "gm_temperature.png")
 
     rows = []
     for corner in CORNERS:
@@ -269,18 +276,14 @@ def plot_gm_temperature(gm, caption, out):
 
 
 def plot_tail_supply(curves, changes, caption, out):
-    plt, figure_, axes_pair = plt_pair()
-    for axes, (key, label) in zip(axes_pair, RANGES):
+    plt, figure_, axes_pair = new_figure(2)
+    for axes, (key, _) in zip(axes_pair, RANGES):
         for corner in CORNERS:
             vdd, tail = curves[corner, key]
             axes.plot(vdd, tail, color=COLOURS[corner], label=f"{corner} ({CORNER_TEMPS[corner]})")
-        axes.set_title(label, fontsize=9)
         axes.set_xlabel("supply (V)")
-        axes.grid(True, alpha=0.3)
-    axes_pair[0].set_ylabel("delivered tail current (uA)")
-    axes_pair[0].legend(fontsize=8)
-    figure_.suptitle(f"Tail current against supply\n{caption}", fontsize=10)
-    save(plt, figure_, out / "tail_supply.png")
+    finish_pair(plt, figure_, axes_pair, "delivered tail current (uA)",
+                f"Tail current against supply\n{caption}", out / "tail_supply.png")
 
     rows = []
     for key, label in RANGES:
@@ -312,8 +315,7 @@ def plot_noise(freq, density, tail_ua, caption, out):
 
 def plot_mismatch(values, nominal, caption, out):
     plt, figure_, axes = new_figure()
-    mean = sum(values) / len(values)
-    sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+    mean, sigma = sigma_over_mean(values)
     axes.hist(values, bins=12, color="tab:blue", edgecolor="white")
     axes.axvline(mean, color="black", linewidth=1, label=f"mean {mean:.4f} mS")
     axes.axvline(nominal, color="tab:red", linewidth=1, linestyle="--", label=f"no mismatch {nominal:.4f} mS")

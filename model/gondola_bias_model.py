@@ -209,15 +209,11 @@ def replica_gm(parameters, temp_c, full_rate):
         device = fit_ekv(unit["gate"], unit["current"], ut, current / k / 1.4, current * 1.4)
         gate = device["threshold"] + device["slope"] * ut * float(ekv_voltage(current / device["specific"]))
         k = ratio_k(point, gate)
-        if full_rate:
-            resistance = upper + switch_on
-            source = current * resistance
-        else:
+        if not full_rate:
             tap = (current - leakage) * lower
             leakage = interpolate(tap, point["leakage"]["tap"], point["leakage"]["current"], "switch leakage")
             resistance = upper + lower * (1.0 - leakage / current)
-            source = current * resistance
-        body = body_coefficient(point, current, source)
+        body = body_coefficient(point, current, current * resistance)
     current, ic = solve_core(device, k, body, resistance, ut)
     unit_gm = current * float(ekv_gm_factor(ic)) / (device["slope"] * ut)
     wide_gm = current * float(ekv_gm_factor(ic / k)) / (device["slope"] * ut)
