@@ -9,6 +9,11 @@ CROSSING_CORNERS := slow_hot,slow_cold_high,fast_cold_low,sf_hot,sf_cold,fs_hot,
 CROSSING_BENCHES := gm startup startup_branch line
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
+# IHP's PCell library writes its modules under fixed names in the temporary
+# folder, so KLayout runs that start together (the fault builds) overwrite each
+# other's files. Every KLayout run therefore gets a folder of its own.
+OWN_TMPDIR = mkdir -p $(CURDIR)/build/tmp && TMPDIR=$$(mktemp -d $(CURDIR)/build/tmp/klayout.XXXXXX)
+
 .PHONY: all test typical layout rules plots margins crossings kickless ramps curves signoff clean
 
 all: layout
@@ -18,22 +23,24 @@ layout: $(CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
-	$(KLAYOUT) -r $< -rd out=$@
+	$(OWN_TMPDIR) $(KLAYOUT) -r $< -rd out=$@
 
 # the kit's LU.b and wide-metal spacing, measured by the project's own script
 rules: layout
-	$(PYTHON) layout/rules.py $(CELLS:%=build/gds/%.gds)
+	$(OWN_TMPDIR) $(PYTHON) layout/rules.py $(CELLS:%=build/gds/%.gds)
 
 # cell pictures for the README and the datasheet
 plots: layout
 	@mkdir -p doc/plots
-	@for cell in $(CELLS); do $(PYTHON) layout/plot.py build/gds/$$cell.gds doc/plots/$$cell.png || exit 1; done
+	@for cell in $(CELLS); do \
+		$(OWN_TMPDIR) $(PYTHON) layout/plot.py build/gds/$$cell.gds doc/plots/$$cell.png || exit 1; \
+	done
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 # every bench once at the typical corner, without the mismatch samples
-typical:
+typical: layout
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done

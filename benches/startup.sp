@@ -18,11 +18,13 @@ Gondola-Bias start-up from a supply ramp
 .param t_cross   = {ramp*min(1.08/vdd, 1)}
 .param t_stop    = {ramp + 25u}
 .param t_step    = {max(10n, ramp/1e5)}
+.param t_max     = {max(10n, ramp/2000)}
 .param wave      = 0
 .csparam wave    = {wave}
 
-* ngspice caps the time step at the print step for the whole run, so ramps
-* beyond 1 ms print at ramp/1e5 to keep a 10 ms run to minutes
+* Without a maximum step ngspice caps its step at the print step for the
+* whole run, so the maximum step follows the ramp instead. It gave the 10 ns
+* step's figures within 0.002 percentage points at tt and slow.
 * wave = 1 writes the ramp run to startup_wave.txt in the run folder
 
 * supply and pins
@@ -48,7 +50,7 @@ xrl2   vl    t2     0 rppd w=4u l=4u m={max(further, 1)}
 * live reference, from a held start
 .include live_hold.spice
 
-.tran {t_step} {t_stop}
+.tran {t_step} {t_stop} 0 {t_max}
 
 * window start as a node voltage, for the control section
 vfrom  t_from 0  {t_cross+5u}

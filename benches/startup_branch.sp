@@ -2,6 +2,12 @@ Gondola-Bias start-up branch currents after a supply ramp
 * ----------------------------------------------------------------------------
 * startup_branch.sp : start-up supply and kick currents once running
 * ----------------------------------------------------------------------------
+* the leaf cells that a configuration supplies are dropped from these includes
+.include ../circuits/bias_core.spice
+.include ../circuits/bias_startup.spice
+.include ../circuits/bias_cascode.spice
+.include ../circuits/bias_range.spice
+.include ../circuits/bias_tail.spice
 .include cml_load.spice
 
 .param full_rate = 1
@@ -9,9 +15,10 @@ Gondola-Bias start-up branch currents after a supply ramp
 .param t_cross   = {ramp*min(1.08/vdd, 1)}
 .param t_stop    = {ramp + 25u}
 .param t_step    = {max(10n, ramp/1e5)}
+.param t_max     = {max(10n, ramp/2000)}
 .param powered   = 0
 
-* ramps beyond 1 ms print at ramp/1e5, as in startup.sp
+* the maximum step follows the ramp, as in startup.sp
 
 * supply and pins
 vdd    vdd   0   pwl 0 {powered*vdd} {ramp} {vdd}
@@ -53,7 +60,7 @@ cw_en_b   en_b   vss 15f
 .ic v(pg)={powered*(vdd-live_pg_drop)} v(vcascp)={powered*(vdd-live_vcascp_drop)}
 + v(ng)={powered*live_ng} v(vtail)={powered*live_vtail} v(vcascn)={powered*live_vcascn}
 
-.tran {t_step} {t_stop}
+.tran {t_step} {t_stop} 0 {t_max}
 vfrom  t_from 0  {t_cross+5u}
 
 .control

@@ -328,3 +328,177 @@ cell, so it was read against the layout and LVS as well.
        generator's copies stay out.
      - the model's tail_noise_pa beside the noise row; no row of its own
      - closed; 24.8 pA/rtHz in R4, 10% below .noise, an estimate
+
+6. Review of the drawn core and the model
+=========================================
+
+The landed design was cloned afresh and run as a new user would. Each finding
+names the run that showed it. The status figures come from the runs of the
+design notes, section 11, and from runs R7 and R8 of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 18 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R7.1
+     - Clean-clone .ci/run with an empty HOME: 14 of 14 rows met, then three
+       of the four fault builds failed inside IHP's PCell library (a missing
+       via_stack_code_pre.py), because the builds start together and the
+       library writes its modules under fixed names in the temporary folder.
+     - high
+     - Every KLayout run of the Makefile gets a new folder under build/tmp as
+       its TMPDIR.
+     - tests/test_layout_builds.py draws bias_core in eight copies at once,
+       three rounds; two clean-clone CI runs in a row
+     - STATUS_R71
+   * - R7.2
+     - tt, full-rate: the bench stage at the unit's 2 um length, driving a
+       copy of its own input, has a gain-bandwidth of 0.22 GHz.
+     - high
+     - The unit and the bench pair move to the shortest length at which every
+       locked row holds, with rows of the project's own for the stage's
+       gain-bandwidth (section 10 of the plan).
+     - stage_gbw_typical, stage_gbw_corners and every locked row on the new
+       unit
+     - open, comes with section 10 of the plan
+   * - R7.3
+     - `make typical` in a fresh clone stopped at once, because the benches
+       simulate the drawn cells and the target did not draw them.
+     - medium
+     - make typical depends on the layout. The README gives `make typical`
+       and `make test` right after its diagram.
+     - both commands run in a fresh clone
+     - STATUS_R73
+   * - R7.4
+     - The README said that the fault check reran the whole specification
+       first. Each fault reruns only the rows that it names, at every corner.
+     - low
+     - The sentence is corrected, and the fault check is cut by the faster
+       step and the move of the pull-up fault (X5).
+     - the phase times that .ci/run prints
+     - STATUS_R74
+
+7. Review of the extensions
+===========================
+
+Sections 9 to 14 of the plan, Gondola-Bias Architecture, were read against the specification and the
+landed netlists, benches and datasheet. X1 to X5 are hand arithmetic on those
+files, and X6 compares the plan with a published laser-driver datasheet. Y1 to
+Y5 were worked with small decks of single devices, of the core with an ideal
+mirror and of the bench stage with ideal currents. A finding whose parts come
+with later work stays open here with the section of the plan that holds its
+fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 18 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - X1
+     - Any corner, the first run after bias_tail is drawn: the model's tail
+       deck reads the gm of xnt, xnr and xpr, which extraction renumbers, so
+       model_agreement and model_gm_typical fail everywhere.
+     - high
+     - The block decks take those figures by finite differences at the pins
+       of bias_tail, shown within 0.5% of the schematic's before the layout
+       key is added.
+     - the model bench on the extracted bias_tail
+     - open, comes with section 11 of the plan
+   * - X2
+     - Any corner, setting 11, 1.08 V to 1.32 V: an uncascoded PTAT loop and
+       blend move the laser current by several percent against a 1% row.
+     - high
+     - A wide-branch nMOS cascode in the PTAT loop, cascoded blend units
+       switched at their gates, and the 1% split over the parts, each checked
+       at mos_fast.
+     - laser_line at every corner
+     - open, comes with section 13 of the plan
+   * - X3
+     - tt, quarter-rate, 50 samples: in weak inversion the K:1 offset moves gm
+       by about 1.4% per mV, so the sigma reaches 1.8% to 3%.
+     - medium
+     - The quarter-rate mismatch row is the project's own at 5% with a goal of
+       3%, checked with 50 schematic samples before it lands.
+     - gm_mismatch_quarter
+     - open, comes with section 12 of the plan
+   * - X4
+     - slow, quarter-rate, 1 us ramp: only the reference copy charges the
+       filter while the bypass is on, and the tail settles about 5.2 us after
+       the supply passes 1.08 V.
+     - medium
+     - A pMOS boost copy of about eight unit currents into vref, gated by the
+       bypass and ended at half the timer period.
+     - startup_settle_quarter, startup_loaded_quarter
+     - open, comes with section 12 of the plan
+   * - X5
+     - Run R4: the pull-up fault's row ran the 1 ms ramps of
+       startup_branch.sp at a 10 ns step for the whole millisecond, so the
+       fault check took 840 s, and a change to startup.sp alone would have
+       left it there.
+     - medium
+     - Both ramp decks take a maximum step of ramp/2000 (at least 10 ns). The
+       pull-up fault moves to a 1 us start-up current row of
+       signoff/bias_startup.toml. The whole extracted top level is timed
+       before further rows are added.
+     - the step comparison of the design notes, section 11; the phase times
+       that .ci/run prints
+     - STATUS_X5
+   * - X6
+     - Setting 11 at +3000 ppm/K cannot follow a typical laser at 4167 ppm/K,
+       and a sum of PTAT and CTAT currents cannot exceed about +3200 ppm/K.
+     - medium
+     - Settings of 0, +2000, +4000 and +6000 ppm/K, the upper two subtracting
+       the CTAT current, with a TC row for each setting.
+     - laser_tc_0, laser_tc_2000, laser_tc_4000, laser_tc_6000
+     - open, comes with section 13 of the plan
+   * - Y1
+     - tt, full-rate: a 3 um / 0.35 um unit gives a replica gm sigma of 2.95%
+       at 20 uA, against the 2% row.
+     - high
+     - The unit's length is chosen from the mismatch row first, about 0.6 um
+       at N = 4, and the gain-bandwidth row is set from it at 1.4 GHz with a
+       goal of 2.5 GHz.
+     - gm_mismatch, stage_gbw_typical on the new unit
+     - open, comes with section 10 of the plan
+   * - Y2
+     - tt, N = 4: a tail that still delivers 16 unit currents puts the pair
+       device near 3.1 mS.
+     - medium
+     - The tail delivers 2N unit currents, and the reference diode and its
+       sink-row fingers follow N.
+     - gm_full_rate_typical; the drawn tail's finger count
+     - open, comes with section 10 of the plan
+   * - Y3
+     - mos_fast, 105 C, 1.32 V, 0.35 um unit: the 2 um ng copy of the cascode
+       generator carries 0.38 to 1.57 of its share, and xpc2 goes to -48 mV
+       of saturation margin.
+     - medium
+     - Every ng copy is at the unit's length and finger width.
+     - make margins, tail_line at mos_fast
+     - open, comes with section 10 of the plan
+   * - Y4
+     - mos_slow: an .ac of the bench stage needs a DC operating point that
+       may be the dead one or may not converge.
+     - medium
+     - The figure comes from a 2 mV step inside the powered, held-start
+       transient, with a known-answer test on an RC of known pole.
+     - stage_gbw_typical, stage_gbw_corners, the step test
+     - open, comes with section 10 of the plan
+   * - Y5
+     - fast: gain_rel divides by the typical gain of the 2 um unit and reads
+       about 0.916 on the new unit.
+     - low
+     - The typical gain is retaken at tt on the new unit.
+     - gain_tracking (stretch)
+     - open, comes with section 10 of the plan

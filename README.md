@@ -45,6 +45,13 @@ The signal flow is shown below.
    +--------------------------------------------------------+
 ```
 
+Two commands serve a new user, from the project's root in a fresh clone.
+
+| Command | What it does |
+|---------|--------------|
+| `make typical` | draws the cells, then runs every bench once at the typical corner, printing each row's figure |
+| `make test` | the project's tests, as .ci/run calls them before the sign-off |
+
 ## 2. Results
 
 The datasheet, doc/datasheet.rst, gives every row with its minimum, typical and
@@ -149,9 +156,9 @@ The make targets are listed in this table.
 | Target | What it does |
 |--------|--------------|
 | `make layout` | draws bias_core and bias_startup into build/gds/ (never committed) |
-| `make test` | structure tests, the known-answer tests of the gm measurement and of the model, and the tests of the rule script |
+| `make test` | structure tests, the known-answer tests of the gm measurement and of the model, the tests of the rule script, and bias_core drawn in eight copies at once |
 | `make rules` | LU.b and wide-metal spacing of the drawn cells, by layout/rules.py |
-| `make typical` | every bench once at the typical corner, without mismatch samples |
+| `make typical` | draws the cells, then every bench once at the typical corner, without mismatch samples |
 | `make margins` | Vds - Vdsat of the core and tail devices on the schematic, at the five corners, -40 C and 105 C, 1.08 V and 1.32 V |
 | `make crossings` | each block's shortest bench at the corner crossings, outside CI |
 | `make kickless` | the line, noise and dead-start benches on a copy with the kick removed |
