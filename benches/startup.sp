@@ -18,13 +18,14 @@ Gondola-Bias start-up from a supply ramp
 .param t_cross   = {ramp*min(1.08/vdd, 1)}
 .param t_stop    = {ramp + 25u}
 .param t_step    = {max(10n, ramp/1e5)}
-.param t_max     = {max(10n, ramp/2000)}
+.param t_max     = {max(10n, ramp/10000)}
 .param wave      = 0
 .csparam wave    = {wave}
 
 * Without a maximum step ngspice caps its step at the print step for the
-* whole run, so the maximum step follows the ramp instead. It gave the 10 ns
-* step's figures within 0.002 percentage points at tt and slow.
+* whole run, so the maximum step follows the ramp instead. ramp/2000 stopped
+* once with 'timestep too small' (mos_slow, low-power, 1 ms), so it is held
+* at ramp/10000, which matched the 10 ns figures at the five corners.
 * wave = 1 writes the ramp run to startup_wave.txt in the run folder
 
 * supply and pins

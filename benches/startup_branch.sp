@@ -15,7 +15,7 @@ Gondola-Bias start-up branch currents after a supply ramp
 .param t_cross   = {ramp*min(1.08/vdd, 1)}
 .param t_stop    = {ramp + 25u}
 .param t_step    = {max(10n, ramp/1e5)}
-.param t_max     = {max(10n, ramp/2000)}
+.param t_max     = {max(10n, ramp/10000)}
 .param powered   = 0
 
 * the maximum step follows the ramp, as in startup.sp

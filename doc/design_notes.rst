@@ -417,6 +417,9 @@ ramp/1e5 for ramps beyond 1 ms, which leaves the 1 us and 1 ms decks unchanged.
 two further tails for the start-up bench) gave the same figures to every digit
 before and after the change on 2026-12-25. At tt, full-rate, 10 ms the start-up
 bench read 0.49441% at 10 ns before the change and 0.49439% at 100 ns after it.
+Both benches have since taken a maximum step that follows the ramp (section
+11). The table below was made before that change, and `make ramps` has not
+been rerun with it.
 
 The results of `make ramps` on 2026-12-25, rerun on the start-up with the
 starved bypass pull-down (section 3), are given in this table. The first run,
@@ -537,3 +540,76 @@ before vdd reaches 1.08 V. `make ramps` (section 9) agrees for 10 ms: the tail
 reached 90% of its final value near 0.72 V of supply at tt, and settle_pct was
 below 1% at slow and fast. The 1 us figure is partly the block simulation's own
 figure, so only the longer ramps are predictions.
+
+11. CI time
+===========
+
+Run R4 took 1885 s, and 840 s of it was the fault check of
+signoff/gondola_bias.toml. The faults run side by side, each in a copy of the
+project that rebuilds its cell and reruns only the rows that the fault names,
+at every corner. The pull-up fault named startup_current, whose twenty runs of
+the start-up branch bench include ten 1 ms ramps. Without a maximum step,
+ngspice caps its step at the print step of .tran, 10 ns, for the whole
+millisecond, so each of those runs took up to 158 s.
+
+Both ramp decks (benches/startup.sp and benches/startup_branch.sp) now give
+.tran a maximum step of ramp/10000, at least 10 ns. The figures of each step
+were taken with `signoff sim signoff/gondola_bias.toml BENCH --corner CORNERS
+--at ramp=RAMPS --at full_rate=1,0 -j 2` (with further=0 for the start-up
+bench), with the drawn cells extracted. The 10 ns step ran on a copy of commit
+f356599 at the five corners, ramp/2000 on another copy of it at tt and slow
+with both ramps, and ramp/5000 and ramp/10000 on copies of commit 21daa0e at
+the five corners with 1 ms ramps. Apart from the step, the two commits differ
+in nothing that the two decks simulate. On a 1 us ramp every one of these steps
+is held at 10 ns, and ramp/2000 gave the 10 ns figures there to every digit, so
+only the 1 ms ramps are listed in this table.
+
+========  ==========  ===========  ===========  ==============  ==============
+Corner    Range       settle_pct   settle_pct   Start-up        Start-up
+                      10 ns, %     ramp/10000   branch 10 ns    branch
+                                                uA              ramp/10000 uA
+========  ==========  ===========  ===========  ==============  ==============
+tt        full-rate   0.470164     0.470166     0.110144        0.110144
+tt        low-power   0.387412     0.387413     0.086125        0.086125
+mos_slow  full-rate   0.0000065    0.0000080    0.079044        0.079044
+mos_slow  low-power   0.0000516    0.0000529    0.063375        0.063375
+mos_fast  full-rate   0.867469     0.867357     0.166751        0.166751
+mos_fast  low-power   0.978242     0.978114     0.130693        0.130693
+slow      full-rate   0.0000172    0.0000170    0.075981        0.075981
+slow      low-power   0.000119     0.000111     0.062547        0.062547
+fast      full-rate   0.867094     0.866981     0.175215        0.175215
+fast      low-power   0.926444     0.926323     0.133474        0.133474
+========  ==========  ===========  ===========  ==============  ==============
+
+settle_pct moves by at most 0.00013 percentage points against the 0.05
+allowed for the change, and the start-up branch current by less than 1 nA
+against 0.01 uA, so the ramp step is used in every case. A 1 ms run took 116 s
+to 135 s at the 10 ns step and 13 s to 22 s at ramp/10000, on a machine that
+was running other simulations too.
+
+The first choice was ramp/2000. At tt and slow it matched the 10 ns step
+within 0.0017 percentage points and 1 nA, but in clean-clone run R7 the
+start-up bench stopped at mos_slow, low-power, 1 ms with 'timestep too small'
+at 0.505 ms (node en), so startup_settle gave no value there and the
+configuration failed. The same run passed when the 500 ns step came in through
+`--at` instead of the deck's expression, so it is a marginal convergence event
+at the start of the core, which a change in the last digit of the step moves.
+ramp/5000 and ramp/10000 both passed all twenty 1 ms runs at the five corners
+and matched the 10 ns figures equally, and ramp/10000 is kept, which keeps more
+margin from the failing step at a few seconds of CI time.
+
+The pull-up fault moved to the drawn start-up cell's own configuration,
+signoff/bias_startup.toml, on a start-up branch current row of 1 us ramps at
+tt, slow and fast in both ranges (startup_cell_current, 0.5 uA). A first run of
+that configuration on 2026-12-25 read at most 0.175 uA on the clean cell, and
+up to 54.8 uA under the fault, whose check took 8 s. The locked
+startup_current row keeps both ramps in signoff/gondola_bias.toml.
+
+A clean-clone .ci/run of commit f356599 with an empty HOME met every row and
+then lost three of its four fault builds, with a missing via_stack_code_pre.py
+inside IHP's PCell library. The library writes its preprocessed modules under fixed names in the
+temporary folder and deletes them after loading, and the fault builds start at
+the same moment. Every KLayout run of the Makefile now gets a new folder under
+build/tmp as its TMPDIR. tests/test_layout_builds.py draws bias_core in eight
+copies at once, three rounds. Without the fix it failed in six tries of six on
+this machine, and with it it passed six of six.

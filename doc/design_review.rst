@@ -334,7 +334,7 @@ cell, so it was read against the layout and LVS as well.
 
 The landed design was cloned afresh and run as a new user would. Each finding
 names the run that showed it. The status figures come from the runs of the
-design notes, section 11, and from runs R7 and R8 of the README.
+design notes, section 11.
 
 .. list-table::
    :header-rows: 1
@@ -356,7 +356,8 @@ design notes, section 11, and from runs R7 and R8 of the README.
        its TMPDIR.
      - tests/test_layout_builds.py draws bias_core in eight copies at once,
        three rounds; two clean-clone CI runs in a row
-     - STATUS_R71
+     - fixed; the test failed in six tries of six without the folders and
+       passed six of six with them
    * - R7.2
      - tt, full-rate: the bench stage at the unit's 2 um length, driving a
        copy of its own input, has a gain-bandwidth of 0.22 GHz.
@@ -374,7 +375,8 @@ design notes, section 11, and from runs R7 and R8 of the README.
      - make typical depends on the layout. The README gives `make typical`
        and `make test` right after its diagram.
      - both commands run in a fresh clone
-     - STATUS_R73
+     - closed, fixed; in a fresh clone with an empty HOME `make typical`
+       drew the cells and met every row at tt in 147 s (2026-12-25)
    * - R7.4
      - The README said that the fault check reran the whole specification
        first. Each fault reruns only the rows that it names, at every corner.
@@ -382,7 +384,7 @@ design notes, section 11, and from runs R7 and R8 of the README.
      - The sentence is corrected, and the fault check is cut by the faster
        step and the move of the pull-up fault (X5).
      - the phase times that .ci/run prints
-     - STATUS_R74
+     - closed, fixed
 
 7. Review of the extensions
 ===========================
@@ -453,7 +455,9 @@ fix.
        before further rows are added.
      - the step comparison of the design notes, section 11; the phase times
        that .ci/run prints
-     - STATUS_X5
+     - fixed for both ramp decks and the pull-up fault, with the figures of
+       the 10 ns step kept within 0.00013 points and 1 nA; the timing of the
+       whole extracted top level stays open with section 11 of the plan
    * - X6
      - Setting 11 at +3000 ppm/K cannot follow a typical laser at 4167 ppm/K,
        and a sum of PTAT and CTAT currents cannot exceed about +3200 ppm/K.

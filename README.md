@@ -94,13 +94,16 @@ rules (layout/rules.py) finds no violation in either cell.
 |------|------|------|---------|-------------|
 | bias_core | 51.5 um x 76.1 um | 3919 um^2 | range ratio, 1.84 to 2.16 | 2.002 at fast (2.002 to 2.012) |
 | bias_startup | 193.5 um x 18.3 um | 3532 um^2 | tail settling after a 1 us ramp, 5% | 0.043% at slow, full-rate |
+| bias_startup | | | start-up branch current after a 1 us ramp, 0.5 uA (since R7) | 0.175 uA at fast, full-rate (R7) |
 
-The three planted faults, in five fault entries, are caught in R4. The string
-tapped one segment low fails gm_full_rate_typical (1.697 mS at tt), gm_ratio
-(1.696 to 1.709) and the model's own typical row (the model then predicts
-1.703 mS). The start-up pull-up typed at a tenth of its length fails
-startup_current (up to 57.8 uA), and a unit of the K array without its drain
-strap fails the LVS of bias_core.
+The three planted faults, in five fault entries, are caught in R4 and again in
+run R7 (section 4). The string tapped one segment low fails
+gm_full_rate_typical (1.697 mS at tt), gm_ratio (1.696 to 1.709) and the
+model's own typical row (the model then predicts 1.703 mS). The start-up
+pull-up typed at a tenth of its length fails startup_current in R4 (up to
+57.8 uA). Since R7 that fault is judged in signoff/bias_startup.toml, on the
+start-up branch current after 1 us ramps (up to 54.8 uA, at every point). A
+unit of the K array without its drain strap fails the LVS of bias_core.
 
 The Python model (model/gondola_bias_model.py) predicts replica gm from block
 simulations of the drawn core, the range switch, the tail mirror and the bench
