@@ -613,3 +613,43 @@ the same moment. Every KLayout run of the Makefile now gets a new folder under
 build/tmp as its TMPDIR. tests/test_layout_builds.py draws bias_core in eight
 copies at once, three rounds. Without the fix it failed in six tries of six on
 this machine, and with it it passed six of six.
+
+After these changes .ci/run was run twice in a row on 2026-12-25, each time in
+a new clone of commit 89f7bfa with an empty HOME and CI=true, on 8 cores.
+Both runs ended green, every configuration with SIGNOFF PASS and every fault
+caught, and the figures of the four reports were the same to the last digit.
+The times are those that .ci/run printed, in seconds.
+
+==========================================  =======  =======
+Phase                                       R8       R9
+==========================================  =======  =======
+make all (the drawn cells)                  6        7
+make test                                   16       18
+make rules                                  1        1
+bias_core.toml, specification               34       42
+bias_core.toml, faults                      5        5
+bias_core.toml, whole                       39       47
+bias_startup.toml, specification            14       15
+bias_startup.toml, faults                   10       11
+bias_startup.toml, whole                    25       26
+gondola_bias.toml, specification            577      590
+gondola_bias.toml, faults                   125      127
+gondola_bias.toml, whole                    702      718
+skewed.toml, whole                          32       30
+.ci/run                                     827      849
+==========================================  =======  =======
+
+Against R4 (1885 s), the fault check of gondola_bias.toml fell from 840 s to
+125 s. Its specification now takes most of the run, and the 1 ms ramps of
+startup_settle and startup_current are a large part of it: each 1 ms run took
+13 s to 22 s in the step comparison above.
+
+In both runs signoff noted that the start-up bench's operating point converged
+only by ngspice's transient fallback. The run logs of R8 show where: in each of
+the twenty ramp runs, at the zero-supply start and again at the powered, held
+start that gives the live point, gmin and source stepping fail and the
+transient operating point then converges; the ten runs with further tails
+converge without it. The live point is the reference of settle_pct, so a held
+start that settled into another state would show as a large settle_pct, which
+no run has given. The cause was not looked into in this work; it stays a
+finding for the next change to the start-up bench.

@@ -356,8 +356,9 @@ design notes, section 11.
        its TMPDIR.
      - tests/test_layout_builds.py draws bias_core in eight copies at once,
        three rounds; two clean-clone CI runs in a row
-     - fixed; the test failed in six tries of six without the folders and
-       passed six of six with them
+     - closed, fixed; the test failed in six tries of six without the folders
+       and passed six of six with them, and clean-clone .ci/run of commit
+       89f7bfa was green twice in a row, 827 s in R8 and 849 s in R9
    * - R7.2
      - tt, full-rate: the bench stage at the unit's 2 um length, driving a
        copy of its own input, has a gain-bandwidth of 0.22 GHz.
@@ -384,7 +385,8 @@ design notes, section 11.
      - The sentence is corrected, and the fault check is cut by the faster
        step and the move of the pull-up fault (X5).
      - the phase times that .ci/run prints
-     - closed, fixed
+     - closed, fixed; the fault check of gondola_bias.toml took 125 s in R8
+       and 127 s in R9, against 840 s in R4
 
 7. Review of the extensions
 ===========================
@@ -449,14 +451,15 @@ fix.
        fault check took 840 s, and a change to startup.sp alone would have
        left it there.
      - medium
-     - Both ramp decks take a maximum step of ramp/2000 (at least 10 ns). The
+     - Both ramp decks take a maximum step of ramp/10000 (at least 10 ns). The
        pull-up fault moves to a 1 us start-up current row of
        signoff/bias_startup.toml. The whole extracted top level is timed
        before further rows are added.
      - the step comparison of the design notes, section 11; the phase times
        that .ci/run prints
      - fixed for both ramp decks and the pull-up fault, with the figures of
-       the 10 ns step kept within 0.00013 points and 1 nA; the timing of the
+       the 10 ns step kept within 0.00013 points and 1 nA, and .ci/run at
+       827 s (R8) and 849 s (R9) against 1885 s (R4); the timing of the
        whole extracted top level stays open with section 11 of the plan
    * - X6
      - Setting 11 at +3000 ppm/K cannot follow a typical laser at 4167 ppm/K,

@@ -63,7 +63,9 @@ bias_core and bias_startup are simulated from the netlists extracted from their
 drawn layouts (capacitance only), and bias_cascode, bias_range and bias_tail,
 which are not drawn, from their schematics. signoff therefore labels each row
 "met on the schematic". Replica gm is the mean of the two bench-pair devices'
-own gm at balance.
+own gm at balance. Runs R8 and R9 of commit 89f7bfa (section 4), after the
+ramp decks took a ramp-following step, gave the same worst figure and corner
+as R4 in every row of this table but the last, which they do not run.
 
 | Row | Limit | Worst in R4 | Where | From |
 |-----|-------|-------------|-------|------|
@@ -94,14 +96,14 @@ rules (layout/rules.py) finds no violation in either cell.
 |------|------|------|---------|-------------|
 | bias_core | 51.5 um x 76.1 um | 3919 um^2 | range ratio, 1.84 to 2.16 | 2.002 at fast (2.002 to 2.012) |
 | bias_startup | 193.5 um x 18.3 um | 3532 um^2 | tail settling after a 1 us ramp, 5% | 0.043% at slow, full-rate |
-| bias_startup | | | start-up branch current after a 1 us ramp, 0.5 uA (since R7) | 0.175 uA at fast, full-rate (R7) |
+| bias_startup | | | start-up branch current after a 1 us ramp, 0.5 uA (new since R4) | 0.175 uA at fast, full-rate (R8 and R9) |
 
 The three planted faults, in five fault entries, are caught in R4 and again in
-run R7 (section 4). The string tapped one segment low fails
+runs R8 and R9 (section 4). The string tapped one segment low fails
 gm_full_rate_typical (1.697 mS at tt), gm_ratio (1.696 to 1.709) and the
 model's own typical row (the model then predicts 1.703 mS). The start-up
 pull-up typed at a tenth of its length fails startup_current in R4 (up to
-57.8 uA). Since R7 that fault is judged in signoff/bias_startup.toml, on the
+57.8 uA). Since R4 that fault is judged in signoff/bias_startup.toml, on the
 start-up branch current after 1 us ramps (up to 54.8 uA, at every point). A
 unit of the K array without its drain strap fails the LVS of bias_core.
 
@@ -170,10 +172,16 @@ The make targets are listed in this table.
 | `make ramps` | start-up after 10 ms ramps at slow and fast, and the 1 us, 1 ms and 10 ms waveforms at tt, outside CI |
 
 CI runs `bash .ci/run`, which draws the cells, runs the tests and the rule
-script, and then `signoff run` whole on each configuration in signoff/. On 8
-cores the whole of .ci/run took 1885 s (run R4) in a clean clone on 2026-12-25.
-The fault check of signoff/gondola_bias.toml took 840 s of that, because it
-first reruns the whole specification on a clean copy.
+script, and then `signoff run` whole on each configuration in signoff/,
+printing the time of each phase. The fault check builds each planted fault in
+a copy of its own, which rebuilds the cell that the fault changes and reruns
+only the rows that the fault names, at every corner of those rows. On
+2026-12-25, in clean clones of commit 89f7bfa with an empty HOME on 8 cores,
+.ci/run was green twice in a row: 827 s in run R8 and 849 s in run R9, with
+every figure the same to the last digit. In R8 the tests took 16 s,
+signoff/gondola_bias.toml 702 s (its specification 577 s and its fault check
+125 s), and the configurations of the two drawn cells 39 s and 25 s. The design
+notes, section 11, give both runs by phase.
 
 ## 5. Files
 
