@@ -600,9 +600,9 @@ margin from the failing step at a few seconds of CI time.
 
 The pull-up fault moved to the drawn start-up cell's own configuration,
 signoff/bias_startup.toml, on a start-up branch current row of 1 us ramps at
-tt, slow and fast in both ranges (startup_cell_current, 0.5 uA). A first run of
-that configuration on 2026-12-25 read at most 0.175 uA on the clean cell, and
-up to 54.8 uA under the fault, whose check took 8 s. The locked
+tt, slow and fast in both ranges (startup_cell_current, 0.5 uA). In runs R8 and R9
+that configuration read at most 0.175 uA on the clean cell, and 0.57 uA to
+54.8 uA under the fault at all six points, whose check took 10 s and 11 s. The locked
 startup_current row keeps both ramps in signoff/gondola_bias.toml.
 
 A clean-clone .ci/run of commit f356599 with an empty HOME met every row and

@@ -376,8 +376,9 @@ design notes, section 11.
      - make typical depends on the layout. The README gives `make typical`
        and `make test` right after its diagram.
      - both commands run in a fresh clone
-     - closed, fixed; in a fresh clone with an empty HOME `make typical`
-       drew the cells and met every row at tt in 147 s (2026-12-25)
+     - closed, fixed; in a fresh clone of commit 21daa0e with an empty HOME
+       `make typical` drew the cells and met every row at tt in 147 s
+       (2026-12-25)
    * - R7.4
      - The README said that the fault check reran the whole specification
        first. Each fault reruns only the rows that it names, at every corner.

@@ -104,7 +104,7 @@ gm_full_rate_typical (1.697 mS at tt), gm_ratio (1.696 to 1.709) and the
 model's own typical row (the model then predicts 1.703 mS). The start-up
 pull-up typed at a tenth of its length fails startup_current in R4 (up to
 57.8 uA). Since R4 that fault is judged in signoff/bias_startup.toml, on the
-start-up branch current after 1 us ramps (up to 54.8 uA, at every point). A
+start-up branch current after 1 us ramps (0.57 uA to 54.8 uA in R8 and R9, outside the limit at every point). A
 unit of the K array without its drain strap fails the LVS of bias_core.
 
 The Python model (model/gondola_bias_model.py) predicts replica gm from block
