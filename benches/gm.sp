@@ -46,10 +46,10 @@ rholdn hn    outn {1m + (1-held)*1T}
 .include live_hold.spice
 
 .save v(ip) v(in) v(outp) v(outn) v(vd) i(vtail)
-+ @n.xload.xm1a.nsg13_lv_nmos[gm] @n.xload.xm1b.nsg13_lv_nmos[gm] @n.xload.xm1c.nsg13_lv_nmos[gm] @n.xload.xm1d.nsg13_lv_nmos[gm]
-+ @n.xload.xm1e.nsg13_lv_nmos[gm] @n.xload.xm1f.nsg13_lv_nmos[gm] @n.xload.xm1g.nsg13_lv_nmos[gm] @n.xload.xm1h.nsg13_lv_nmos[gm]
-+ @n.xload.xm2a.nsg13_lv_nmos[gm] @n.xload.xm2b.nsg13_lv_nmos[gm] @n.xload.xm2c.nsg13_lv_nmos[gm] @n.xload.xm2d.nsg13_lv_nmos[gm]
-+ @n.xload.xm2e.nsg13_lv_nmos[gm] @n.xload.xm2f.nsg13_lv_nmos[gm] @n.xload.xm2g.nsg13_lv_nmos[gm] @n.xload.xm2h.nsg13_lv_nmos[gm]
++ @n.xload.xpair.xm1a.nsg13_lv_nmos[gm] @n.xload.xpair.xm1b.nsg13_lv_nmos[gm] @n.xload.xpair.xm1c.nsg13_lv_nmos[gm] @n.xload.xpair.xm1d.nsg13_lv_nmos[gm]
++ @n.xload.xpair.xm1e.nsg13_lv_nmos[gm] @n.xload.xpair.xm1f.nsg13_lv_nmos[gm] @n.xload.xpair.xm1g.nsg13_lv_nmos[gm] @n.xload.xpair.xm1h.nsg13_lv_nmos[gm]
++ @n.xload.xpair.xm2a.nsg13_lv_nmos[gm] @n.xload.xpair.xm2b.nsg13_lv_nmos[gm] @n.xload.xpair.xm2c.nsg13_lv_nmos[gm] @n.xload.xpair.xm2d.nsg13_lv_nmos[gm]
++ @n.xload.xpair.xm2e.nsg13_lv_nmos[gm] @n.xload.xpair.xm2f.nsg13_lv_nmos[gm] @n.xload.xpair.xm2g.nsg13_lv_nmos[gm] @n.xload.xpair.xm2h.nsg13_lv_nmos[gm]
 
 .control
 

@@ -82,7 +82,7 @@ def test_top_level_instantiates_each_leaf_once_with_its_ports():
 
 
 def test_no_multiplier_on_own_subcircuits():
-    own = set(LEAVES) | {"gondola_bias", "cml_load"}
+    own = set(LEAVES) | {"gondola_bias", "cml_load", "cml_pair"}
     for path in [*ROOT.glob("circuits/*.spice"), *ROOT.glob("benches/*.sp*")]:
         for line in cards(path):
             if line.lower().startswith("x"):

@@ -9,13 +9,13 @@ itail  tl    0  300u
 xload  vl 0 tl vd outp outn ip in cml_load
 
 .save v(tl)
-+ @n.xload.xm1a.nsg13_lv_nmos[gm] @n.xload.xm1b.nsg13_lv_nmos[gm] @n.xload.xm1c.nsg13_lv_nmos[gm] @n.xload.xm1d.nsg13_lv_nmos[gm]
-+ @n.xload.xm1e.nsg13_lv_nmos[gm] @n.xload.xm1f.nsg13_lv_nmos[gm] @n.xload.xm1g.nsg13_lv_nmos[gm] @n.xload.xm1h.nsg13_lv_nmos[gm]
++ @n.xload.xpair.xm1a.nsg13_lv_nmos[gm] @n.xload.xpair.xm1b.nsg13_lv_nmos[gm] @n.xload.xpair.xm1c.nsg13_lv_nmos[gm] @n.xload.xpair.xm1d.nsg13_lv_nmos[gm]
++ @n.xload.xpair.xm1e.nsg13_lv_nmos[gm] @n.xload.xpair.xm1f.nsg13_lv_nmos[gm] @n.xload.xpair.xm1g.nsg13_lv_nmos[gm] @n.xload.xpair.xm1h.nsg13_lv_nmos[gm]
 
 .control
 set wr_singlescale
 set wr_vecnames
 dc itail 40u 700u 4u
-let device_gm = @n.xload.xm1a.nsg13_lv_nmos[gm] + @n.xload.xm1b.nsg13_lv_nmos[gm] + @n.xload.xm1c.nsg13_lv_nmos[gm] + @n.xload.xm1d.nsg13_lv_nmos[gm] + @n.xload.xm1e.nsg13_lv_nmos[gm] + @n.xload.xm1f.nsg13_lv_nmos[gm] + @n.xload.xm1g.nsg13_lv_nmos[gm] + @n.xload.xm1h.nsg13_lv_nmos[gm]
+let device_gm = @n.xload.xpair.xm1a.nsg13_lv_nmos[gm] + @n.xload.xpair.xm1b.nsg13_lv_nmos[gm] + @n.xload.xpair.xm1c.nsg13_lv_nmos[gm] + @n.xload.xpair.xm1d.nsg13_lv_nmos[gm] + @n.xload.xpair.xm1e.nsg13_lv_nmos[gm] + @n.xload.xpair.xm1f.nsg13_lv_nmos[gm] + @n.xload.xpair.xm1g.nsg13_lv_nmos[gm] + @n.xload.xpair.xm1h.nsg13_lv_nmos[gm]
 wrdata pair_gm device_gm
 .endc
