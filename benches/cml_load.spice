@@ -14,23 +14,13 @@
 xrlp  vload outp vss rppd w=4u l=12u
 xrln  vload outn vss rppd w=4u l=12u
 
-* pair, N = 8 units a side
-xm1a  dp   gp tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm1b  dp   gp tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm1c  dp   gp tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm1d  dp   gp tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm1e  dp   gp tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm1f  dp   gp tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm1g  dp   gp tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm1h  dp   gp tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm2a  dn   gn tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm2b  dn   gn tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm2c  dn   gn tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm2d  dn   gn tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm2e  dn   gn tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm2f  dn   gn tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm2g  dn   gn tail vss sg13_lv_nmos w=12u l=2u ng=2
-xm2h  dn   gn tail vss sg13_lv_nmos w=12u l=2u ng=2
+* pair, N = 3 units a side
+xm1a  dp   gp tail vss sg13_lv_nmos w=9.2u l=0.5u ng=2
+xm1b  dp   gp tail vss sg13_lv_nmos w=9.2u l=0.5u ng=2
+xm1c  dp   gp tail vss sg13_lv_nmos w=9.2u l=0.5u ng=2
+xm2a  dn   gn tail vss sg13_lv_nmos w=9.2u l=0.5u ng=2
+xm2b  dn   gn tail vss sg13_lv_nmos w=9.2u l=0.5u ng=2
+xm2c  dn   gn tail vss sg13_lv_nmos w=9.2u l=0.5u ng=2
 
 .ends cml_pair
 

@@ -46,10 +46,8 @@ rholdn hn    outn {1m + (1-held)*1T}
 .include live_hold.spice
 
 .save v(ip) v(in) v(outp) v(outn) v(vd) i(vtail)
-+ @n.xload.xpair.xm1a.nsg13_lv_nmos[gm] @n.xload.xpair.xm1b.nsg13_lv_nmos[gm] @n.xload.xpair.xm1c.nsg13_lv_nmos[gm] @n.xload.xpair.xm1d.nsg13_lv_nmos[gm]
-+ @n.xload.xpair.xm1e.nsg13_lv_nmos[gm] @n.xload.xpair.xm1f.nsg13_lv_nmos[gm] @n.xload.xpair.xm1g.nsg13_lv_nmos[gm] @n.xload.xpair.xm1h.nsg13_lv_nmos[gm]
-+ @n.xload.xpair.xm2a.nsg13_lv_nmos[gm] @n.xload.xpair.xm2b.nsg13_lv_nmos[gm] @n.xload.xpair.xm2c.nsg13_lv_nmos[gm] @n.xload.xpair.xm2d.nsg13_lv_nmos[gm]
-+ @n.xload.xpair.xm2e.nsg13_lv_nmos[gm] @n.xload.xpair.xm2f.nsg13_lv_nmos[gm] @n.xload.xpair.xm2g.nsg13_lv_nmos[gm] @n.xload.xpair.xm2h.nsg13_lv_nmos[gm]
++ @n.xload.xpair.xm1a.nsg13_lv_nmos[gm] @n.xload.xpair.xm1b.nsg13_lv_nmos[gm] @n.xload.xpair.xm1c.nsg13_lv_nmos[gm]
++ @n.xload.xpair.xm2a.nsg13_lv_nmos[gm] @n.xload.xpair.xm2b.nsg13_lv_nmos[gm] @n.xload.xpair.xm2c.nsg13_lv_nmos[gm]
 
 .control
 
@@ -93,7 +91,7 @@ else
   else
     let gm_full_rate_ms        = device_gm_ms
     let stage_gm_full_rate_ms  = stage_gm_ms
-    let gain_typ               = 1.509
+    let gain_typ               = 1.479
     let gain_rel               = tran1.gain_full_rate/gain_typ
     print gm_full_rate_ms stage_gm_full_rate_ms gain_rel
   end

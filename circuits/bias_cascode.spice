@@ -6,12 +6,12 @@
 * vcascp branch
 * half-unit sink, one 6 um finger like the unit
 * this kit's current depends on finger width, so every mirror keeps its fingers equal
-xnq   vcascp ng vss vss sg13_lv_nmos w=6u l=2u
+xnq   vcascp ng vss vss sg13_lv_nmos w=4.6u l=0.5u
 * half-size copy of the core pMOS cascode over a triode device
 * The triode device sets the mirror Vsd. Its width splits the room of the
 * diode-side stack between xp2 cold and xpc2 hot, where both sit near 0.
-xpda  vcascp vcascp pdx vdd sg13_lv_pmos w=36u l=0.5u ng=4
-xpdb  pdx  vcascp vdd vdd sg13_lv_pmos w=4.6u l=1.5u
+xpda  vcascp vcascp pdx vdd sg13_lv_pmos w=90u l=0.5u ng=10
+xpdb  pdx  vcascp vdd vdd sg13_lv_pmos w=12u l=1.5u
 
 * vcascn branch
 * quarter-mirror copy, cascoded like the core
@@ -19,8 +19,8 @@ xpq   pq1  pg vdd vdd sg13_lv_pmos w=9u l=2u
 xpqc  vcascn vcascp pq1 vdd sg13_lv_pmos w=18u l=0.5u ng=2
 * two diodes at the tail density, 1/64 of the tail devices
 * the lower one puts the sink at the Vds of the reference diode
-xnda  vcascn vcascn ndx vss sg13_lv_nmos w=10u l=1u
-xndb  ndx  ndx vss vss sg13_lv_nmos w=10u l=2u
+xnda  vcascn vcascn ndx vss sg13_lv_nmos w=7.9u l=1u
+xndb  ndx  ndx vss vss sg13_lv_nmos w=7.9u l=2u
 
 * vcascc branch, for the wide-branch cascode of the core
 * quarter copy into a quarter-size replica of that cascode over a diode,
@@ -29,7 +29,7 @@ xndb  ndx  ndx vss vss sg13_lv_nmos w=10u l=2u
 xpc   pc1  pg vdd vdd sg13_lv_pmos w=9u l=2u
 xpcc  vcascc vcascp pc1 vdd sg13_lv_pmos w=18u l=0.5u ng=2
 xndc  vcascc vcascc ncx vss sg13_lv_nmos w=24u l=1u ng=2
-xndd  ncx  ncx vss vss sg13_lv_nmos w=3.5u l=2u
+xndd  ncx  ncx vss vss sg13_lv_nmos w=3.3u l=2u
 
 * disable
 xnen  vcascn en_b vss vss sg13_lv_nmos w=0.5u l=0.13u

@@ -4,51 +4,52 @@
 .subckt bias_core vdd vss en pg ng vcascp vcascc rmid src
 
 * unit branch
-* W/L 6 at 2 um, 20 uA at full-rate, 24 um^2 for the K:1 matching share
-xm1   ng   ng vss vss sg13_lv_nmos w=12u l=2u ng=2
+* the CML length; 54 uA at full-rate, because the K:1 offset over I*R
+* sets the mismatch row and only current buys it back at 0.6 um
+xm1   ng   ng vss vss sg13_lv_nmos w=9.2u l=0.5u ng=2
 
 * wide branch, K = 8 units
 * one instance a unit, so every unit draws its own mismatch
-xm2a  m2d  ng src vss sg13_lv_nmos w=12u l=2u ng=2
-xm2b  m2d  ng src vss sg13_lv_nmos w=12u l=2u ng=2
-xm2c  m2d  ng src vss sg13_lv_nmos w=12u l=2u ng=2
-xm2d  m2d  ng src vss sg13_lv_nmos w=12u l=2u ng=2
-xm2e  m2d  ng src vss sg13_lv_nmos w=12u l=2u ng=2
-xm2f  m2d  ng src vss sg13_lv_nmos w=12u l=2u ng=2
-xm2g  m2d  ng src vss sg13_lv_nmos w=12u l=2u ng=2
-xm2h  m2d  ng src vss sg13_lv_nmos w=12u l=2u ng=2
+xm2a  m2d  ng src vss sg13_lv_nmos w=9.2u l=0.5u ng=2
+xm2b  m2d  ng src vss sg13_lv_nmos w=9.2u l=0.5u ng=2
+xm2c  m2d  ng src vss sg13_lv_nmos w=9.2u l=0.5u ng=2
+xm2d  m2d  ng src vss sg13_lv_nmos w=9.2u l=0.5u ng=2
+xm2e  m2d  ng src vss sg13_lv_nmos w=9.2u l=0.5u ng=2
+xm2f  m2d  ng src vss sg13_lv_nmos w=9.2u l=0.5u ng=2
+xm2g  m2d  ng src vss sg13_lv_nmos w=9.2u l=0.5u ng=2
+xm2h  m2d  ng src vss sg13_lv_nmos w=9.2u l=0.5u ng=2
 
 * wide-branch cascode
 * holds the drain of the K units still while pg follows the supply
-xmc2  pg   vcascc m2d vss sg13_lv_nmos w=96u l=1u ng=8
+xmc2  pg   vcascc m2d vss sg13_lv_nmos w=192u l=1u ng=16
 
 * source string
 * Eleven equal segments, as drawn, because every segment end adds the rppd
 * head resistance and its negative TC. The upper five set full-rate gm and
 * bias_range shorts the grounded six, which are 1.2 times the upper part
 * because gm*R rises toward ln K in low-power.
-xrup1 src  su1  vss rppd w=2u l=7.75u
-xrup2 su1  su2  vss rppd w=2u l=7.75u
-xrup3 su2  su3  vss rppd w=2u l=7.75u
-xrup4 su3  su4  vss rppd w=2u l=7.75u
-xrup5 su4  rmid vss rppd w=2u l=7.75u
-xrlo1 rmid sl1  vss rppd w=2u l=7.75u
-xrlo2 sl1  sl2  vss rppd w=2u l=7.75u
-xrlo3 sl2  sl3  vss rppd w=2u l=7.75u
-xrlo4 sl3  sl4  vss rppd w=2u l=7.75u
-xrlo5 sl4  sl5  vss rppd w=2u l=7.75u
-xrlo6 sl5  vss  vss rppd w=2u l=7.75u
+xrup1 src  su1  vss rppd w=2u l=2.62u
+xrup2 su1  su2  vss rppd w=2u l=2.62u
+xrup3 su2  su3  vss rppd w=2u l=2.62u
+xrup4 su3  su4  vss rppd w=2u l=2.62u
+xrup5 su4  rmid vss rppd w=2u l=2.62u
+xrlo1 rmid sl1  vss rppd w=2u l=2.62u
+xrlo2 sl1  sl2  vss rppd w=2u l=2.62u
+xrlo3 sl2  sl3  vss rppd w=2u l=2.62u
+xrlo4 sl3  sl4  vss rppd w=2u l=2.62u
+xrlo5 sl4  sl5  vss rppd w=2u l=2.62u
+xrlo6 sl5  vss  vss rppd w=2u l=2.62u
 
 * pMOS mirror
 * W/L 18 keeps the mirror in moderate inversion, so Vsg leaves room for
 * both the mirror and its cascode at ff and 105 C, with 72 um^2 a device
-xp1   p1s  pg vdd vdd sg13_lv_pmos w=36u l=2u ng=4
-xp2   p2s  pg vdd vdd sg13_lv_pmos w=36u l=2u ng=4
+xp1   p1s  pg vdd vdd sg13_lv_pmos w=90u l=2u ng=10
+xp2   p2s  pg vdd vdd sg13_lv_pmos w=90u l=2u ng=10
 
 * pMOS cascodes
 * wide, so Vdsat stays near its weak-inversion floor
-xpc1  ng   vcascp p1s vdd sg13_lv_pmos w=72u l=0.5u ng=8
-xpc2  pg   vcascp p2s vdd sg13_lv_pmos w=72u l=0.5u ng=8
+xpc1  ng   vcascp p1s vdd sg13_lv_pmos w=180u l=0.5u ng=20
+xpc2  pg   vcascp p2s vdd sg13_lv_pmos w=180u l=0.5u ng=20
 
 * disable
 xpen  pg   en vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -5,8 +5,8 @@
 
 * reference copy
 * full unit current, same size as the core mirror, for the copy-chain matching share
-xpr   pr1  pg vdd vdd sg13_lv_pmos w=36u l=2u ng=4
-xprc  vref vcascp pr1 vdd sg13_lv_pmos w=72u l=0.5u ng=8
+xpr   pr1  pg vdd vdd sg13_lv_pmos w=45u l=2u ng=5
+xprc  vref vcascp pr1 vdd sg13_lv_pmos w=90u l=0.5u ng=10
 
 * reference diode
 * 1/16 of the sink at the same 2 um length, and vcascn puts the sink at this Vds
@@ -25,8 +25,8 @@ xbyp  vref bypass vtail vss sg13_lv_nmos w=2u l=0.13u
 
 * output sink, 16 unit currents
 * wide and near weak inversion for headroom at 1.08 V and 105 C
-xnt   nt1  vtail vss vss sg13_lv_nmos w=640u l=2u ng=64
-xntc  tail vcascn nt1 vss sg13_lv_nmos w=640u l=1u ng=64
+xnt   nt1  vtail vss vss sg13_lv_nmos w=480u l=2u ng=48
+xntc  tail vcascn nt1 vss sg13_lv_nmos w=480u l=1u ng=48
 
 * disable
 xnen  vtail en_b vss vss sg13_lv_nmos w=1u l=0.13u
