@@ -4,8 +4,9 @@
 .subckt bias_core vdd vss en pg ng vcascp vcascc rmid src
 
 * unit branch
-* the CML length; 54 uA at full-rate, because the K:1 offset over I*R
-* sets the mismatch row and only current buys it back at 0.6 um
+* the CML devices' length, so every pair device is N = 3 of these units
+* About 54 uA at full-rate, because at this length only the unit current
+* keeps the K:1 offset inside the mismatch row.
 xm1   ng   ng vss vss sg13_lv_nmos w=9.2u l=0.5u ng=2
 
 * wide branch, K = 8 units
@@ -27,7 +28,7 @@ xmc2  pg   vcascc m2d vss sg13_lv_nmos w=192u l=1u ng=16
 * Eleven equal segments, as drawn, because every segment end adds the rppd
 * head resistance and its negative TC. The upper five set full-rate gm and
 * bias_range shorts the grounded six, which are 1.2 times the upper part
-* because gm*R rises toward ln K in low-power.
+* because gm*R rises toward ln K in low-power. The length centres gm at tt.
 xrup1 src  su1  vss rppd w=2u l=2.62u
 xrup2 su1  su2  vss rppd w=2u l=2.62u
 xrup3 su2  su3  vss rppd w=2u l=2.62u
@@ -41,8 +42,8 @@ xrlo5 sl4  sl5  vss rppd w=2u l=2.62u
 xrlo6 sl5  vss  vss rppd w=2u l=2.62u
 
 * pMOS mirror
-* W/L 18 keeps the mirror in moderate inversion, so Vsg leaves room for
-* both the mirror and its cascode at ff and 105 C, with 72 um^2 a device
+* W/L 45 keeps the mirror in moderate inversion, so Vsg leaves room for
+* both the mirror and its cascode at ff and 105 C, with 180 um^2 a device
 xp1   p1s  pg vdd vdd sg13_lv_pmos w=90u l=2u ng=10
 xp2   p2s  pg vdd vdd sg13_lv_pmos w=90u l=2u ng=10
 

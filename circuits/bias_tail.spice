@@ -4,12 +4,12 @@
 .subckt bias_tail vdd vss en_b bypass pg vcascp vcascn tail vtail
 
 * reference copy
-* full unit current, same size as the core mirror, for the copy-chain matching share
+* half the core current, five of the core mirror's fingers, for the copy-chain matching share
 xpr   pr1  pg vdd vdd sg13_lv_pmos w=45u l=2u ng=5
 xprc  vref vcascp pr1 vdd sg13_lv_pmos w=90u l=0.5u ng=10
 
 * reference diode
-* 1/16 of the sink at the same 2 um length, and vcascn puts the sink at this Vds
+* 1/12 of the sink at the same 2 um length, and vcascn puts the sink at this Vds
 xnr   vref vref vss vss sg13_lv_nmos w=40u l=2u ng=4
 
 * gate filter
@@ -23,7 +23,7 @@ xcf4  vtail vss cap_cmim w=60u l=60u
 * filter bypass, held on by the start-up
 xbyp  vref bypass vtail vss sg13_lv_nmos w=2u l=0.13u
 
-* output sink, 16 unit currents
+* output sink, 2N = 6 unit currents
 * wide and near weak inversion for headroom at 1.08 V and 105 C
 xnt   nt1  vtail vss vss sg13_lv_nmos w=480u l=2u ng=48
 xntc  tail vcascn nt1 vss sg13_lv_nmos w=480u l=1u ng=48
