@@ -22,8 +22,9 @@ CHARGE     = 1.602176634e-19
 KELVIN     = 273.15
 NOMINAL_C  = 27.0
 
-TAIL_UNITS = 16     # sink over the core's unit current
-PAIR_UNITS = 8      # units in one bench-pair device
+PAIR_UNITS = 3                  # units in one bench-pair device
+TAIL_UNITS = 2 * PAIR_UNITS     # delivered tail over the core current
+FIRST_FIT  = (1e-6, 200e-6)     # unit current window of the first EKV guess, A
 SETTLE_LOG = math.log(20.0)     # 5% of a first-order step
 
 
@@ -178,11 +179,17 @@ def body_coefficient(point, current, source_level):
     return float(np.interp(source_level, levels, coefficients))
 
 
-def ratio_k(point, gate):
-    unit = point["unit"]
+def ratio_k(point, current):
+    """K at the gate where the wide branch, source grounded, carries current.
+
+    The loop compares the unit at the core current with the wide branch at
+    the same current, where each of its units runs at a K-th of it, so K is
+    taken there and not at the unit's own gate, which is about (1 + m) I R
+    higher. K of the short unit changes by a few percent over that step.
+    """
     wide = point["wide_at"]["0"]
-    return (interpolate(gate, wide["gate"], wide["current"], "wide branch")
-            / interpolate(gate, unit["gate"], unit["current"], "unit device"))
+    gate = interpolate(current, wide["current"], wide["gate"], "wide branch")
+    return current / interpolate(gate, point["unit"]["gate"], point["unit"]["current"], "unit device")
 
 
 # ============================================================================
@@ -201,14 +208,13 @@ def replica_gm(parameters, temp_c, full_rate):
     unit = point["unit"]
 
     # first guess over a wide window, then a fit over the currents the loop spans
-    device = fit_ekv(unit["gate"], unit["current"], ut, 0.3e-6, 60e-6)
+    device = fit_ekv(unit["gate"], unit["current"], ut, *FIRST_FIT)
     resistance = upper + switch_on if full_rate else upper + lower
     k, body, leakage = 8.0, 0.0, 0.0
     for _ in range(4):
         current, ic = solve_core(device, k, body, resistance, ut)
         device = fit_ekv(unit["gate"], unit["current"], ut, current / k / 1.4, current * 1.4)
-        gate = device["threshold"] + device["slope"] * ut * float(ekv_voltage(current / device["specific"]))
-        k = ratio_k(point, gate)
+        k = ratio_k(point, current)
         if not full_rate:
             tap = (current - leakage) * lower
             leakage = interpolate(tap, point["leakage"]["tap"], point["leakage"]["current"], "switch leakage")

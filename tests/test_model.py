@@ -118,15 +118,15 @@ def synthetic_parameters(body=0.1, k=8):
     for level in ("0", "0.05", "0.1", "0.15"):
         gate, current = synthetic_device(source=float(level), body=body)
         wide_at[level] = {"gate": gate.tolist(), "current": (k * current).tolist()}
-    core = np.linspace(1e-6, 60e-6, 200)
-    pair_tail = np.linspace(10e-6, 1e-3, 400)
-    pair_gm = pair_tail / 2 * model.ekv_gm_factor(pair_tail / 2 / (8 * 2e-6)) / (1.25 * UT)
+    core = np.linspace(1e-6, 150e-6, 300)
+    pair_tail = np.linspace(10e-6, 1.5e-3, 600)
+    pair_gm = pair_tail / 2 * model.ekv_gm_factor(pair_tail / 2 / (3 * 2e-6)) / (1.25 * UT)
     point = {
         "switch_on_ohm": 10.0,
         "unit": {"gate": unit_gate.tolist(), "current": unit_current.tolist()},
         "wide_at": wide_at,
         "leakage": {"tap": [0.0, 0.2], "current": [0.0, 0.0]},
-        "mirror": {"core": core.tolist(), "tail": (16 * core).tolist(),
+        "mirror": {"core": core.tolist(), "tail": (6 * core).tolist(),
                    "sink_gm": (core * 250).tolist(), "diode_gm": (core * 16).tolist(),
                    "copy_gm": (core * 10).tolist()},
         "pair": {"tail": pair_tail.tolist(), "gm": pair_gm.tolist()},
@@ -148,7 +148,21 @@ def test_replica_gm_matches_the_loop_on_ideal_blocks():
     assert terms["k"] == pytest.approx(8, rel=1e-3)
     assert terms["body"] == pytest.approx(0.1, rel=0.02)
     assert terms["core_ua"] == pytest.approx(current * 1e6, rel=0.005)
-    assert terms["gm_ms"] == pytest.approx(8e3 * unit_gm, rel=0.005)
+    assert terms["mirror_gain"] == pytest.approx(1.0, rel=1e-3)
+    assert terms["tail_ua"] == pytest.approx(6 * current * 1e6, rel=0.005)
+    assert terms["gm_ms"] == pytest.approx(3e3 * unit_gm, rel=0.005)
+    assert terms["pair_term"] == pytest.approx(1.0, rel=0.005)
+
+
+def test_k_is_taken_at_the_wide_branch_gate():
+    point = synthetic_parameters()["temperatures"]["27"]
+    gate = np.asarray(point["unit"]["gate"])
+    unit_current = np.asarray(point["unit"]["current"])
+    point["wide_at"]["0"]["current"] = ((7 + gate) * unit_current).tolist()
+    wide_gate = model.interpolate(50e-6, point["wide_at"]["0"]["current"], gate, "test")
+    assert model.ratio_k(point, 50e-6) == pytest.approx(7 + wide_gate, rel=1e-3)
+    unit_gate = model.interpolate(50e-6, unit_current, gate, "test")
+    assert unit_gate - wide_gate > 0.05
 
 
 def test_low_power_uses_the_whole_string():

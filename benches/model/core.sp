@@ -4,22 +4,29 @@
 * The mirror, its cascodes and the disable device are held off, so ng reaches
 * only the unit device and pg only the wide-branch cascode. src and rmid are
 * held together, so the upper string carries no current in the device sweeps.
-* vcascc comes from a copy of the diode pair of bias_cascode at a quarter of
-* the unit current, as in the circuit, because the wide branch's drain
-* voltage moves K by a few percent.
 vdd    vdd    0  {vdd}
 ven    en     0  {vdd}
-vpg    pg     0  {vdd}
+vpg    pg     pgs 0
 vcascp vcascp 0  {vdd}
 vng    ng     0  0
 vsrc   src    0  0.1
 vrmid  rmid   0  0
 xcore  vdd 0 en pg ng vcascp vcascc rmid src bias_core
 
-* vcascc
-fcascc vcascc vdd vng 0.25
-xndc   vcascc vcascc ncx 0 sg13_lv_nmos w=24u l=1u ng=2
-xndd   ncx    ncx    0   0 sg13_lv_nmos w=3.5u l=2u
+* pg and vcascc
+* The wide branch's drain voltage moves K by a few percent, and it follows
+* both vcascc and, through xmc2, pg. Both come from the circuit's own devices
+* at the wide-branch current, as in the loop: a second core whose wide
+* branch is off (vcascc at 0, src at vdd, as in tail.sp) sinks that current
+* from its pg diode, pg follows that diode, and bias_cascode makes vcascc
+* from it, so every share and size of the vcascc branch is read from the
+* circuit. That loop has a dead state, as the core has, so the copy carries
+* at least a tenth of the unit current, which is below the wide-branch
+* current wherever the model reads it.
+bcopy  pgc    0  i = max(-i(vpg), -0.1*i(vng))
+epg    pgs    0  pgc 0 1
+xcopy  vdd 0 en pgc ngc vcpc 0 vdd vdd bias_core
+xcasc  vdd 0 0 pgc ngc vcpc vcascn vcascc bias_cascode
 
 .control
 set wr_singlescale
@@ -38,7 +45,7 @@ print r_lower
 foreach level 0 0.05 0.1 0.15
   alter vsrc   dc=$level
   alter vrmid  dc=$level
-  dc vng 0 0.75 2m
+  dc vng 0 0.65 2m
   let unit_current = -i(vng)
   let wide_current = -i(vpg)
   wrdata core_devices_at_$level unit_current wide_current

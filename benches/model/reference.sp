@@ -18,10 +18,8 @@ vtail  tail  tl  0
 xload  vl 0 tl vd outp outn ip in cml_load
 
 .save i(vtail) v(tl)
-+ @n.xload.xpair.xm1a.nsg13_lv_nmos[gm] @n.xload.xpair.xm1b.nsg13_lv_nmos[gm] @n.xload.xpair.xm1c.nsg13_lv_nmos[gm] @n.xload.xpair.xm1d.nsg13_lv_nmos[gm]
-+ @n.xload.xpair.xm1e.nsg13_lv_nmos[gm] @n.xload.xpair.xm1f.nsg13_lv_nmos[gm] @n.xload.xpair.xm1g.nsg13_lv_nmos[gm] @n.xload.xpair.xm1h.nsg13_lv_nmos[gm]
-+ @n.xload.xpair.xm2a.nsg13_lv_nmos[gm] @n.xload.xpair.xm2b.nsg13_lv_nmos[gm] @n.xload.xpair.xm2c.nsg13_lv_nmos[gm] @n.xload.xpair.xm2d.nsg13_lv_nmos[gm]
-+ @n.xload.xpair.xm2e.nsg13_lv_nmos[gm] @n.xload.xpair.xm2f.nsg13_lv_nmos[gm] @n.xload.xpair.xm2g.nsg13_lv_nmos[gm] @n.xload.xpair.xm2h.nsg13_lv_nmos[gm]
++ @n.xload.xpair.xm1a.nsg13_lv_nmos[gm] @n.xload.xpair.xm1b.nsg13_lv_nmos[gm] @n.xload.xpair.xm1c.nsg13_lv_nmos[gm]
++ @n.xload.xpair.xm2a.nsg13_lv_nmos[gm] @n.xload.xpair.xm2b.nsg13_lv_nmos[gm] @n.xload.xpair.xm2c.nsg13_lv_nmos[gm]
 
 .control
 tran 5n 20u

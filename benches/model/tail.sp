@@ -1,22 +1,26 @@
 * ----------------------------------------------------------------------------
 * tail.sp : delivered tail against core current, and the gate filter
 * ----------------------------------------------------------------------------
-* The core's pg side is copied with the kit devices of bias_core (pMOS
-* mirror device and cascode, diode through the cascode), and ng by one unit
-* device, both carrying iref. The tail pin sits at the bench pair's source.
-.param tail_pin = 0.7
+* pg and ng come from a copy of the core whose wide branch is off, so its pg
+* diode carries iref through the core's own mirror device and cascode, and
+* xp1 feeds the unit device at ng. vcascc alone does not turn the wide branch
+* off, because xmc2 at zero gate-source voltage leaks about a tenth of a
+* low-power current at 105 C, so the K units' source is also raised to vdd.
+* The tail feeds the bench pair at balance, so the sink sees the pair's own
+* source voltage at every current.
 vdd    vdd   0   {vdd}
+vload  vl    0   {vdd}
+vd     vd    0   0
+ven    en    0   {vdd}
 ven_b  en_b  0   0
 vbyp   bypass 0  0
-iref   pg    rs  20u
+iref   pg    rs  54u
 vsense rs    0   0
-fng    vdd   ng  vsense 1
-xp2    p2s   pg  vdd vdd sg13_lv_pmos w=36u l=2u ng=4
-xpc2   pg    vcascp p2s vdd sg13_lv_pmos w=72u l=0.5u ng=8
-xm1    ng    ng  0   0   sg13_lv_nmos w=12u l=2u ng=2
+xcore    vdd 0 en pg ng vcascp 0 vdd vdd bias_core
 xcascode vdd 0 en_b pg ng vcascp vcascn vcascc bias_cascode
-xtail  vdd 0 en_b bypass pg vcascp vcascn tail vtail bias_tail
-vtailpin tail 0  {tail_pin}
+xtail    vdd 0 en_b bypass pg vcascp vcascn tail vtail bias_tail
+vtailpin tail tl 0
+xload    vl 0 tl vd outp outn ip in cml_load
 
 * filter resistor alone, and a test current into the filtered gate line
 vfilter  rf    0  0.1
@@ -31,7 +35,7 @@ set wr_singlescale
 set wr_vecnames
 
 * mirror chain against the core current
-dc iref 2u 45u 0.5u
+dc iref 5u 130u 1u
 let tail_current = i(vtailpin)
 let sink_gm = @n.xtail.xnt.nsg13_lv_nmos[gm]
 let diode_gm = @n.xtail.xnr.nsg13_lv_nmos[gm]
