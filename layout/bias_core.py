@@ -7,28 +7,29 @@ import pya
 # Constants
 # ============================================================================
 
-SEGMENT_LENGTH = 7.75          # rppd segment length, um
+SEGMENT_LENGTH = 2.62          # rppd segment length, um
 SEGMENT_WIDTH  = 2.0
 UPPER_COUNT    = 5             # segments from src to rmid
 LOWER_COUNT    = 6             # segments from rmid to vss
 
-UNIT_PITCH_X   = 6.5           # nMOS array pitch
-UNIT_PITCH_Y   = 8.0
+UNIT_WIDTH     = 9.2           # K:1 unit, two fingers
+UNIT_LENGTH    = 0.5
+UNIT_PITCH_X   = 3.2           # nMOS array pitch
+UNIT_PITCH_Y   = 5.8
 ARRAY_X        = 3.0
 ARRAY_Y        = 3.5
-STRING_X       = 5.7           # left edge of the first dummy segment
-STRING_Y       = 48.5          # bottom of the segment bodies
+TIE_X          = 19.0          # substrate tie right of the array
+STRING_X       = 21.5          # left edge of the first dummy segment
+STRING_Y       = 19.0          # bottom of the segment bodies
 SEGMENT_PITCH  = 3.0
-PMOS_X         = 3.5           # left edge of xpc1
-PMOS_Y         = STRING_Y + SEGMENT_LENGTH + 7.35
-CELL_WIDTH     = 51.5
+CASCODE_X      = 73.0
+PMOS_X         = 3.0           # left edge of xpc1
+PMOS_GAP       = 1.5           # between the cascodes and the mirror
+CELL_WIDTH     = 99.8
 
-NG_TRUNK_X     = 2.5
-PG_TRUNK_X     = 49.0
-M2D_DROP_X     = 45.0
-NG_BUS_Y       = 43.0
-SRC_BUS_Y      = 43.8
-M2D_BUS_Y      = 44.6
+NG_TRUNK_X     = 2.3
+PG_TRUNK_X     = 97.3
+M2D_DROP_X     = CASCODE_X + 0.8
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -89,12 +90,26 @@ def gate_bar(x1, x2, y, gates):
 # ============================================================================
 # 5 x 5 units: the nine real units in the middle, xm1 at the centre, a ring of
 # dummies around them. Every unit has the same Metal1 and Metal2; only the
-# Via2 positions differ. Local columns: source 0.15 and 4.91, drain 2.53.
+# Via2 positions differ. Each unit has its sources on the outer columns and
+# its drain on the middle one. The Metal3 lines sit at one 0.8 um pitch
+# across the whole array.
 
-LINE_X = {"vss": 0.9, "ng": 1.8, "src": 3.2, "m2d": 4.1}
+FINGER_PITCH = UNIT_LENGTH + 0.38
+UNIT_COLUMNS = [0.15 + FINGER_PITCH * k for k in range(3)]
+UNIT_GATES   = [0.34 + UNIT_LENGTH / 2 + FINGER_PITCH * k for k in range(2)]
+GATE_Y       = UNIT_WIDTH / 2 + 0.38
+LINE_X = {net: UNIT_COLUMNS[1] + offset
+          for net, offset in (("vss", -1.2), ("ng", -0.4), ("src", 0.4), ("m2d", 1.2))}
+STRAP_LEFT  = LINE_X["vss"] - 0.145
+STRAP_RIGHT = LINE_X["m2d"] + 0.145
 CENTRE = "xm1"
 ORDER  = ["xm2a", "xm2b", "xm2c", "xm2d", CENTRE, "xm2e", "xm2f", "xm2g", "xm2h"]
-ARRAY_TOP = ARRAY_Y + 4 * UNIT_PITCH_Y + 6.58
+
+ARRAY_TOP = ARRAY_Y + 4 * UNIT_PITCH_Y + GATE_Y + 0.2
+NG_BUS_Y  = ARRAY_TOP + 0.72
+SRC_BUS_Y = NG_BUS_Y + 0.8
+M2D_BUS_Y = SRC_BUS_Y + 0.8
+PMOS_Y    = M2D_BUS_Y + 2.1
 
 
 def unit_nets(column, row):
@@ -107,19 +122,21 @@ def unit_nets(column, row):
 
 
 def draw_unit(x, y, source, drain, gate):
-    device("nmos", x, y, w="12u", l="2u", ng=2)
-    gate_bar(x + 0.34, x + 4.72, y + 6.38, [x + 1.34, x + 3.72])
-    via(x + LINE_X[gate], y + 6.38, "Metal1", "Metal3", columns=2)
+    device("nmos", x, y, w=f"{UNIT_WIDTH}u", l=f"{UNIT_LENGTH}u", ng=2)
+    gate_bar(x + 0.34, x + UNIT_GATES[-1] + UNIT_LENGTH / 2, y + GATE_Y,
+             [x + gx for gx in UNIT_GATES])
+    # gate bar out to the vss line, alike in every unit
+    rect(METAL1, x + STRAP_LEFT - 0.2, y + GATE_Y - 0.11, x + 0.5, y + GATE_Y + 0.11)
+    via(x + LINE_X[gate], y + GATE_Y, "Metal1", "Metal3", columns=2)
 
-    for sx in (0.15, 4.91):
+    for sx in (UNIT_COLUMNS[0], UNIT_COLUMNS[2]):
         via(x + sx, y + 1.2, "Metal1", "Metal2", rows=2)
-    hwire(2, y + 1.2, x + 0.05, x + 5.01)
+    hwire(2, y + 1.2, x + STRAP_LEFT, x + STRAP_RIGHT)
     via(x + LINE_X[source], y + 1.2, "Metal2", "Metal3")
 
-    via(x + 2.53, y + 3.0, "Metal1", "Metal2", rows=2)
-    target = x + LINE_X[drain]
-    hwire(2, y + 3.0, min(target - 0.145, x + 2.43), max(target + 0.145, x + 2.63))
-    via(target, y + 3.0, "Metal2", "Metal3")
+    via(x + UNIT_COLUMNS[1], y + 3.0, "Metal1", "Metal2", rows=2)
+    hwire(2, y + 3.0, x + STRAP_LEFT, x + STRAP_RIGHT)
+    via(x + LINE_X[drain], y + 3.0, "Metal2", "Metal3")
 
 
 for column in range(5):
@@ -144,25 +161,24 @@ for column in range(5):
 # buses
 first, last = ARRAY_X + UNIT_PITCH_X, ARRAY_X + 3 * UNIT_PITCH_X
 hwire(2, NG_BUS_Y, NG_TRUNK_X - 0.15, last + LINE_X["ng"] + 0.15, width=0.4)
-hwire(2, SRC_BUS_Y, first + LINE_X["src"] - 0.15, last + LINE_X["src"] + 0.15, width=0.4)
 hwire(2, M2D_BUS_Y, first + LINE_X["m2d"] - 0.15, M2D_DROP_X + 0.15, width=0.4)
 
 # substrate ties beside the array, for LU.b
-for x in (0.5, 35.0):
-    top_y = STRING_Y + SEGMENT_LENGTH + 3.28 if x < 1 else ARRAY_TOP
-    device("ptap1", x, 2.3, w="1u", l=f"{top_y - 2.3:.2f}u")
+for x in (0.5, TIE_X):
+    device("ptap1", x, 2.3, w="1u", l=f"{ARRAY_TOP - 2.3:.2f}u")
     rect(METAL1, x + 0.08, 1.9, x + 0.92, 2.5)
 
 # ============================================================================
 # Wide-branch cascode
 # ============================================================================
-# 8 fingers at 1.38 um pitch: outer columns m2d, inner columns pg
+# 16 fingers at 1.38 um pitch: even columns m2d, odd columns pg
 
-CASCODE_X, CASCODE_Y = 37.0, ARRAY_Y
-device("nmos", CASCODE_X, CASCODE_Y, w="96u", l="1u", ng=8)
-columns = [CASCODE_X + 0.15 + 1.38 * k for k in range(9)]
-gate_bar(CASCODE_X + 0.34, CASCODE_X + 11.0, CASCODE_Y + 12.38,
-         [CASCODE_X + 0.84 + 1.38 * k for k in range(8)])
+CASCODE_Y = ARRAY_Y
+CASCODE_FINGERS = 16
+device("nmos", CASCODE_X, CASCODE_Y, w="192u", l="1u", ng=CASCODE_FINGERS)
+columns = [CASCODE_X + 0.15 + 1.38 * k for k in range(CASCODE_FINGERS + 1)]
+gate_bar(CASCODE_X + 0.34, CASCODE_X + 1.34 + 1.38 * (CASCODE_FINGERS - 1), CASCODE_Y + 12.38,
+         [CASCODE_X + 0.84 + 1.38 * k for k in range(CASCODE_FINGERS)])
 
 for k, cx in enumerate(columns):
     via(cx, CASCODE_Y + (2.0 if k % 2 == 0 else 6.0), "Metal1", "Metal2", rows=2)
@@ -176,73 +192,85 @@ via(M2D_DROP_X, M2D_BUS_Y, "Metal2", "Metal3")
 # ============================================================================
 # pMOS mirror
 # ============================================================================
-# dummy, A, B, B, A, dummy as abutted PCells that share their end diffusions;
-# every shared column is vdd. Drain columns: A at 4.76 and 19.04, B at 9.52
-# and 14.28 from the mirror's left edge.
+# dummy, ten two-finger groups and dummy as abutted PCells that share their
+# end diffusions, with every shared column on vdd. Group k has its drain on
+# column 2 + 2k. Ten equal groups cannot share one centroid, so the centroids
+# of xp1 (A) and xp2 (B) lie 0.95 um apart about the middle of the mirror.
 
-MIRROR_X = PMOS_X + 7.34 + 2.0
-MIRROR_WIDTH = 24.1
+XPC1_X = PMOS_X
+CASCODE_P_WIDTH = 17.9
+MIRROR_X = XPC1_X + CASCODE_P_WIDTH + PMOS_GAP
+GROUPS = "ABBAABBAAB"
+MIRROR_WIDTH = 2 * 2.38 + 4.76 * len(GROUPS) + 0.3
+
 device("pmos", MIRROR_X, PMOS_Y, w="9u", l="2u", ng=1)
-for k in range(4):
+for k in range(len(GROUPS)):
     device("pmos", MIRROR_X + 2.38 + 4.76 * k, PMOS_Y, w="18u", l="2u", ng=2)
-device("pmos", MIRROR_X + 21.42, PMOS_Y, w="9u", l="2u", ng=1)
+device("pmos", MIRROR_X + 2.38 + 4.76 * len(GROUPS), PMOS_Y, w="9u", l="2u", ng=1)
 
-mirror_columns = [MIRROR_X + 0.15 + 2.38 * k for k in range(11)]
-mirror_gates = [MIRROR_X + 1.34 + 2.38 * k for k in range(10)]
-gate_bar(mirror_gates[1] - 1.0, mirror_gates[8] + 1.0, PMOS_Y + 9.38, mirror_gates[1:9])
+mirror_columns = [MIRROR_X + 0.15 + 2.38 * k for k in range(2 * len(GROUPS) + 3)]
+mirror_gates = [MIRROR_X + 1.34 + 2.38 * k for k in range(2 * len(GROUPS) + 2)]
+gate_bar(mirror_gates[1] - 1.0, mirror_gates[-2] + 1.0, PMOS_Y + 9.38, mirror_gates[1:-1])
 
 # dummy gates to vdd from below
-for gx, cx in ((mirror_gates[0], mirror_columns[0]), (mirror_gates[9], mirror_columns[10])):
+for gx, cx in ((mirror_gates[0], mirror_columns[0]), (mirror_gates[-1], mirror_columns[-1])):
     rect(GATPOLY, gx - 1.0, PMOS_Y - 0.58, gx + 1.0, PMOS_Y - 0.18)
     via(gx, PMOS_Y - 0.38, "GatPoly", "Metal1")
     rect(METAL1, min(gx, cx) - 0.13, PMOS_Y - 0.48, max(gx, cx) + 0.13, PMOS_Y - 0.28)
 
 # sources down to the ntap ring, drains up to Metal2
-for k in (0, 1, 3, 5, 7, 9, 10):
-    rect(METAL1, mirror_columns[k] - 0.08, PMOS_Y - 2.3, mirror_columns[k] + 0.08, PMOS_Y)
+drains = {"A": [], "B": []}
+for k, group in enumerate(GROUPS):
+    drains[group].append(mirror_columns[2 + 2 * k])
+for k, cx in enumerate(mirror_columns):
+    if k % 2 == 1 or k in (0, len(mirror_columns) - 1):
+        rect(METAL1, cx - 0.08, PMOS_Y - 2.3, cx + 0.08, PMOS_Y)
 P1S_Y, P2S_Y = PMOS_Y + 3.5, PMOS_Y + 5.5
-for k in (2, 8):
-    via(mirror_columns[k], P1S_Y, "Metal1", "Metal2", rows=2)
-for k in (4, 6):
-    via(mirror_columns[k], P2S_Y, "Metal1", "Metal2", rows=2)
+for cx in drains["A"]:
+    via(cx, P1S_Y, "Metal1", "Metal2", rows=2)
+for cx in drains["B"]:
+    via(cx, P2S_Y, "Metal1", "Metal2", rows=2)
 
 # ============================================================================
 # pMOS cascodes
 # ============================================================================
-# two islands placed symmetrically about the mirror: outer columns source,
-# inner columns drain
+# two islands placed symmetrically about the mirror: even columns source,
+# odd columns drain
 
-XPC1_X = PMOS_X
-XPC2_X = MIRROR_X + MIRROR_WIDTH + 2.0
+XPC2_X = MIRROR_X + MIRROR_WIDTH + PMOS_GAP
+CASCODE_P_FINGERS = 20
 DRAIN_Y = PMOS_Y + 7.5
 VCASCP_Y = PMOS_Y + 10.4
+MIDDLE = CASCODE_P_FINGERS // 2
 
-for x, source_y, drain_end in ((XPC1_X, P1S_Y, NG_TRUNK_X), (XPC2_X, P2S_Y, PG_TRUNK_X)):
-    device("pmos", x, PMOS_Y, w="72u", l="0.5u", ng=8)
-    cascode_columns = [x + 0.15 + 0.88 * k for k in range(9)]
-    gates = [x + 0.59 + 0.88 * k for k in range(8)]
-    gate_bar(x + 0.34, x + 7.0, PMOS_Y + 9.38, gates)
+for x, source_y, drain_end, stub in ((XPC1_X, P1S_Y, NG_TRUNK_X, MIDDLE),
+                                     (XPC2_X, P2S_Y, PG_TRUNK_X, MIDDLE - 1)):
+    device("pmos", x, PMOS_Y, w="180u", l="0.5u", ng=CASCODE_P_FINGERS)
+    cascode_columns = [x + 0.15 + 0.88 * k for k in range(CASCODE_P_FINGERS + 1)]
+    gates = [x + 0.59 + 0.88 * k for k in range(CASCODE_P_FINGERS)]
+    gate_bar(x + 0.34, x + CASCODE_P_WIDTH - 0.34, PMOS_Y + 9.38, gates)
     for k, cx in enumerate(cascode_columns):
         via(cx, source_y if k % 2 == 0 else DRAIN_Y, "Metal1", "Metal2", rows=2)
     hwire(2, DRAIN_Y, min(drain_end - 0.15, cascode_columns[1] - 0.1),
-          max(drain_end + 0.15, cascode_columns[7] + 0.1))
+          max(drain_end + 0.15, cascode_columns[-2] + 0.1))
     via(drain_end, DRAIN_Y, "Metal2", "Metal3")
-    via(gates[3], PMOS_Y + 9.38, "Metal1", "Metal2")
-    vwire(2, gates[3], PMOS_Y + 9.38, VCASCP_Y)
+    via(gates[stub], PMOS_Y + 9.38, "Metal1", "Metal2")
+    vwire(2, gates[stub], PMOS_Y + 9.38, VCASCP_Y)
 
-hwire(2, P1S_Y, XPC1_X + 0.05, mirror_columns[8] + 0.1)
-hwire(2, P2S_Y, mirror_columns[4] - 0.1, XPC2_X + 7.29)
-hwire(2, VCASCP_Y, XPC1_X + 0.59 + 0.88 * 3 - 0.15, XPC2_X + 0.59 + 0.88 * 3 + 0.15)
+hwire(2, P1S_Y, XPC1_X + 0.05, max(drains["A"]) + 0.1)
+hwire(2, P2S_Y, min(drains["B"]) - 0.1, XPC2_X + CASCODE_P_WIDTH - 0.05)
+hwire(2, VCASCP_Y, XPC1_X + 0.59 + 0.88 * MIDDLE - 0.15,
+      XPC2_X + 0.59 + 0.88 * (MIDDLE - 1) + 0.15)
 
 # pg: mirror gate bar over to the trunk
-via(mirror_gates[8], PMOS_Y + 9.38, "Metal1", "Metal3", columns=2)
-hwire(3, PMOS_Y + 9.38, mirror_gates[8], PG_TRUNK_X + 0.15)
+via(mirror_gates[-2], PMOS_Y + 9.38, "Metal1", "Metal3", columns=2)
+hwire(3, PMOS_Y + 9.38, mirror_gates[-2], PG_TRUNK_X + 0.15)
 
 # ============================================================================
 # en pull-up
 # ============================================================================
 
-XPEN_X = XPC2_X + 7.34 + 1.0
+XPEN_X = XPC2_X + CASCODE_P_WIDTH + 1.0
 device("pmos", XPEN_X, PMOS_Y, w="1u", l="0.13u", ng=1)
 rect(METAL1, XPEN_X + 0.07, PMOS_Y - 2.3, XPEN_X + 0.23, PMOS_Y)
 rect(GATPOLY, XPEN_X + 0.34, PMOS_Y + 1.18, XPEN_X + 0.47, PMOS_Y + 1.5)
@@ -312,21 +340,23 @@ def chain(slots, first_end, offset):
 chain(upper, "bottom", NEAR)
 chain(lower, "top", FAR)
 
-# src from the first upper segment down to its array column line
+# src from the first upper segment up to the bus over the array
 src_x, src_level = riser(upper[0], "bottom", RAIL)
 via(src_x, src_level, "Metal1", "Metal3")
-vwire(3, src_x, SRC_BUS_Y - 0.15, src_level)
+vwire(3, src_x, src_level, SRC_BUS_Y + 0.15)
+via(src_x, SRC_BUS_Y, "Metal2", "Metal3")
+hwire(2, SRC_BUS_Y, first + LINE_X["src"] - 0.15, src_x + 0.15, width=0.4)
 
 # rmid between the last upper and the first grounded segment
 strap(upper[-1], lower[0], "top", NEAR)
 
-# vss at the last grounded segment and the dummies
+# vss at the last grounded segment and the dummies, over to the array's tie
 for slot in (lower[-1], -1, SLOTS):
     riser(slot, "top", RAIL)
 for slot in (-1, SLOTS):
     vwire(1, slot_x(slot), BOTTOM_HEAD, TOP_HEAD, width=0.4)
-hwire(2, TOP_HEAD + RAIL, 0.85, slot_x(SLOTS) + 0.145, width=0.4)
-via(1.0, TOP_HEAD + RAIL, "Metal1", "Metal2")
+hwire(2, TOP_HEAD + RAIL, TIE_X + 0.35, slot_x(SLOTS) + 0.145, width=0.4)
+via(TIE_X + 0.5, TOP_HEAD + RAIL, "Metal1", "Metal2")
 
 # ============================================================================
 # Rails and n-well
@@ -352,7 +382,7 @@ rect(NWELL, 0.26, ring_bottom - 0.24, CELL_WIDTH - 0.26, VDD_Y + 1.24)
 label(1, "vdd",    2.0, VDD_Y + 0.5)
 label(1, "vss",    2.0, 1.0)
 label(1, "en",     XPEN_X + 0.4, PMOS_Y + 1.67)
-label(1, "pg",     mirror_gates[4], PMOS_Y + 9.38)
+label(1, "pg",     mirror_gates[len(GROUPS)], PMOS_Y + 9.38)
 label(2, "ng",     NG_TRUNK_X + 1.0, NG_BUS_Y)
 label(1, "vcascp", XPC1_X + 1.5, PMOS_Y + 9.38)
 label(1, "vcascc", CASCODE_X + 5.0, CASCODE_Y + 12.38)
