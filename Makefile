@@ -2,7 +2,7 @@
 # Makefile : benches, tests and sign-off of Gondola-Bias
 # ----------------------------------------------------------------------------
 CONFIG  := signoff/gondola_bias.toml
-BENCHES := gm startup startup_branch line supply noise startup_dead enable range_change
+BENCHES := gm bandwidth startup startup_branch line supply noise startup_dead enable range_change
 PYTHON  ?= python3
 CELLS   := bias_core bias_startup
 CROSSING_CORNERS := slow_hot,slow_cold_high,fast_cold_low,sf_hot,sf_cold,fs_hot,fs_cold,mos_slow_res_fast,mos_fast_res_slow

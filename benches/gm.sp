@@ -91,7 +91,7 @@ else
   else
     let gm_full_rate_ms        = device_gm_ms
     let stage_gm_full_rate_ms  = stage_gm_ms
-    let gain_typ               = 1.479
+    let gain_typ               = 1.476
     let gain_rel               = tran1.gain_full_rate/gain_typ
     print gm_full_rate_ms stage_gm_full_rate_ms gain_rel
   end

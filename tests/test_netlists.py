@@ -176,3 +176,45 @@ def test_startup_branch_bench_repeats_the_top_level():
         built.append(" ".join(words))
     expected = [" ".join(line.split()) for line in body]
     assert built == expected
+
+
+def test_bandwidth_bench_next_tail_copies_the_output_sink():
+    """The bandwidth bench gives its next stage a tail of bench devices, a copy of
+    bias_tail's output sink on vtail and vcascn, so that copy must keep xnt's and
+    xntc's model, w, l and ng (and no more) while the circuit is resized."""
+    def sizes(parameters):
+        scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+        values = {}
+        for word in parameters:
+            key, value = word.lower().split("=")
+            values[key] = float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value)
+        return values
+
+    _, body = subcircuits(ROOT / "circuits" / "bias_tail.spice")["bias_tail"]
+    sink = {name: (nodes, model, sizes(parameters)) for name, nodes, model, parameters in instances(body)}
+    lines = cards(ROOT / "benches" / "bandwidth.sp")
+    devices = list(instances(lines))
+    copies = {}
+    for gate, original in [("vtail", "xnt"), ("vcascn", "xntc")]:
+        found = [device for device in devices if device[2].startswith("sg13_") and device[1][1] == gate]
+        assert len(found) == 1, f"bandwidth.sp has {len(found)} bench devices with the gate on {gate}"
+        name, nodes, model, parameters = found[0]
+        assert model == sink[original][1], f"{name} is a {model}, {original} a {sink[original][1]}"
+        copied, given = sizes(parameters), sink[original][2]
+        assert copied.keys() == given.keys(), f"{name} {parameters} against {original} {given}"
+        assert all(copied[key] == pytest.approx(given[key], rel=1e-9) for key in given), \
+            f"{name} {parameters} against {original} {given}"
+        copies[original] = nodes
+
+    # the same wiring: the cascode on the sink's drain, the sink's source and bulk at ground
+    assert copies["xnt"][2] == copies["xnt"][3] == "0"
+    assert copies["xntc"][2] == copies["xnt"][0] and copies["xntc"][3] == "0"
+    # and the cascode's drain is the next stage's tail, directly or through a 0 V ammeter
+    pairs = [nodes for _, nodes, model, _ in devices if model == "cml_pair"]
+    assert len(pairs) == 1, "bandwidth.sp needs one cml_pair as its next stage"
+    joined = {copies["xntc"][0]}
+    for line in lines:
+        words = line.split()
+        if words[0].lower().startswith("v") and len(words) == 4 and words[3] == "0" and joined & set(words[1:3]):
+            joined |= set(words[1:3])
+    assert pairs[0][2] in joined, f"the next stage's tail {pairs[0][2]} is not the second sink's drain"

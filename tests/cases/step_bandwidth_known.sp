@@ -1,0 +1,69 @@
+Known differential RC, for the step bandwidth lines
+* ----------------------------------------------------------------------------
+* step_bandwidth_known.sp : inverting stage of gain 1.5 and a 1 GHz pole
+* ----------------------------------------------------------------------------
+* Each side sinks i0 + gm*vg into rl parallel with cl, so the differential
+* gain is gm*rl and the pole 1/(2*pi*rl*cl). The input is driven as the bench
+* drives it: vd steps 2 mV at 20 us with a 5 ps edge, each half through 50 Ohm,
+* with the bench's time-step grid after the step.
+.param gm      = 1.5m
+.param rl      = 1k
+.param cl      = 159.1549f
+.param i0      = 100u
+.param delta   = 2m
+.param t_grid  = 10p
+
+vl     vl    0   1.2
+vd     vd    0   pwl 0 0 20u 0 20.000005u {delta}
+vgrid  grid  0   pulse(0 1 20u {t_grid} {t_grid} {t_grid} {4*t_grid} {nint(20n/(4*t_grid))})
+ep     sp    0   vd 0 0.5
+en     sn    0   vd 0 -0.5
+rsp    sp    gp  50
+rsn    sn    gn  50
+
+* loads
+rlp    vl    outp {rl}
+rln    vl    outn {rl}
+clp    vl    outp {cl}
+cln    vl    outn {cl}
+
+* pair sides
+iop    outp  0    {i0}
+ion    outn  0    {i0}
+gmp    outp  0    gp 0 {gm}
+gmn    outn  0    gn 0 {gm}
+
+.control
+tran 5n 20.05u
+.include ../../benches/step_bandwidth.control
+if step_ok
+  let known_gain    = stage_gain
+  let known_bw_ghz  = stage_bw_ghz
+  let known_gbw_ghz = stage_gbw_ghz
+  print known_gain known_bw_ghz known_gbw_ghz
+end
+
+* twice the load capacitance: half the bandwidth
+alterparam cl = 318.3099f
+reset
+tran 5n 20.05u
+.include ../../benches/step_bandwidth.control
+if step_ok
+  let slow_bw_ghz = stage_bw_ghz
+  let slow_gain   = stage_gain
+  print slow_bw_ghz slow_gain
+end
+
+* twice the gm: twice the gain, the same bandwidth
+alterparam cl = 159.1549f
+alterparam gm = 3m
+reset
+tran 5n 20.05u
+.include ../../benches/step_bandwidth.control
+if step_ok
+  let high_gain   = stage_gain
+  let high_bw_ghz = stage_bw_ghz
+  print high_gain high_bw_ghz
+end
+.endc
+.end
