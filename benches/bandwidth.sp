@@ -14,13 +14,13 @@ Gondola-Bias bench stage gain-bandwidth, full-rate, from a step
 .param full_rate = 1
 .param delta     = 2m
 .param powered   = 0
-.param gbw_typ   = 2.048
+.param gbw_typ   = 1.785
 .param t_grid    = 10p
 
 * The whole circuit's DC operating point has a zero-current solution, so the
 * figures come from the held-start transient, after its tail is checked
 * against a run from zero supply. gbw_typ is stage_gbw_ghz of the tt run
-* (2.048 GHz on the 0.5 um pair of N = 3 and the 48-finger sink), for
+* (1.785 GHz on the 0.55 um pair of N = 3 and the 48-finger sink), for
 * the row over corners.
 
 * supply and pins

@@ -15,12 +15,12 @@ xrlp  vload outp vss rppd w=4u l=12u
 xrln  vload outn vss rppd w=4u l=12u
 
 * pair, N = 3 units a side
-xm1a  dp   gp tail vss sg13_lv_nmos w=9.2u l=0.5u ng=2
-xm1b  dp   gp tail vss sg13_lv_nmos w=9.2u l=0.5u ng=2
-xm1c  dp   gp tail vss sg13_lv_nmos w=9.2u l=0.5u ng=2
-xm2a  dn   gn tail vss sg13_lv_nmos w=9.2u l=0.5u ng=2
-xm2b  dn   gn tail vss sg13_lv_nmos w=9.2u l=0.5u ng=2
-xm2c  dn   gn tail vss sg13_lv_nmos w=9.2u l=0.5u ng=2
+xm1a  dp   gp tail vss sg13_lv_nmos w=10u l=0.55u ng=2
+xm1b  dp   gp tail vss sg13_lv_nmos w=10u l=0.55u ng=2
+xm1c  dp   gp tail vss sg13_lv_nmos w=10u l=0.55u ng=2
+xm2a  dn   gn tail vss sg13_lv_nmos w=10u l=0.55u ng=2
+xm2b  dn   gn tail vss sg13_lv_nmos w=10u l=0.55u ng=2
+xm2c  dn   gn tail vss sg13_lv_nmos w=10u l=0.55u ng=2
 
 .ends cml_pair
 

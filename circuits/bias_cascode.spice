@@ -6,7 +6,7 @@
 * vcascp branch
 * half-unit sink, one finger of the unit at its length
 * this kit's current depends on finger width, so every mirror keeps its fingers equal
-xnq   vcascp ng vss vss sg13_lv_nmos w=4.6u l=0.5u
+xnq   vcascp ng vss vss sg13_lv_nmos w=5u l=0.55u
 * half-size copy of the core pMOS cascode over a triode device
 * The triode device sets the mirror Vsd. Its width splits the room of the
 * diode-side stack between xp2 cold and xpc2 hot, where both sit near 0.

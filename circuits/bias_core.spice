@@ -7,18 +7,18 @@
 * the CML devices' length, so every pair device is N = 3 of these units
 * About 54 uA at full-rate, because at this length only the unit current
 * keeps the K:1 offset inside the mismatch row.
-xm1   ng   ng vss vss sg13_lv_nmos w=9.2u l=0.5u ng=2
+xm1   ng   ng vss vss sg13_lv_nmos w=10u l=0.55u ng=2
 
 * wide branch, K = 8 units
 * one instance a unit, so every unit draws its own mismatch
-xm2a  m2d  ng src vss sg13_lv_nmos w=9.2u l=0.5u ng=2
-xm2b  m2d  ng src vss sg13_lv_nmos w=9.2u l=0.5u ng=2
-xm2c  m2d  ng src vss sg13_lv_nmos w=9.2u l=0.5u ng=2
-xm2d  m2d  ng src vss sg13_lv_nmos w=9.2u l=0.5u ng=2
-xm2e  m2d  ng src vss sg13_lv_nmos w=9.2u l=0.5u ng=2
-xm2f  m2d  ng src vss sg13_lv_nmos w=9.2u l=0.5u ng=2
-xm2g  m2d  ng src vss sg13_lv_nmos w=9.2u l=0.5u ng=2
-xm2h  m2d  ng src vss sg13_lv_nmos w=9.2u l=0.5u ng=2
+xm2a  m2d  ng src vss sg13_lv_nmos w=10u l=0.55u ng=2
+xm2b  m2d  ng src vss sg13_lv_nmos w=10u l=0.55u ng=2
+xm2c  m2d  ng src vss sg13_lv_nmos w=10u l=0.55u ng=2
+xm2d  m2d  ng src vss sg13_lv_nmos w=10u l=0.55u ng=2
+xm2e  m2d  ng src vss sg13_lv_nmos w=10u l=0.55u ng=2
+xm2f  m2d  ng src vss sg13_lv_nmos w=10u l=0.55u ng=2
+xm2g  m2d  ng src vss sg13_lv_nmos w=10u l=0.55u ng=2
+xm2h  m2d  ng src vss sg13_lv_nmos w=10u l=0.55u ng=2
 
 * wide-branch cascode
 * holds the drain of the K units still while pg follows the supply
@@ -29,17 +29,17 @@ xmc2  pg   vcascc m2d vss sg13_lv_nmos w=192u l=1u ng=16
 * head resistance and its negative TC. The upper five set full-rate gm and
 * bias_range shorts the grounded six, which are 1.2 times the upper part
 * because gm*R rises toward ln K in low-power. The length centres gm at tt.
-xrup1 src  su1  vss rppd w=2u l=2.62u
-xrup2 su1  su2  vss rppd w=2u l=2.62u
-xrup3 su2  su3  vss rppd w=2u l=2.62u
-xrup4 su3  su4  vss rppd w=2u l=2.62u
-xrup5 su4  rmid vss rppd w=2u l=2.62u
-xrlo1 rmid sl1  vss rppd w=2u l=2.62u
-xrlo2 sl1  sl2  vss rppd w=2u l=2.62u
-xrlo3 sl2  sl3  vss rppd w=2u l=2.62u
-xrlo4 sl3  sl4  vss rppd w=2u l=2.62u
-xrlo5 sl4  sl5  vss rppd w=2u l=2.62u
-xrlo6 sl5  vss  vss rppd w=2u l=2.62u
+xrup1 src  su1  vss rppd w=2u l=2.635u
+xrup2 su1  su2  vss rppd w=2u l=2.635u
+xrup3 su2  su3  vss rppd w=2u l=2.635u
+xrup4 su3  su4  vss rppd w=2u l=2.635u
+xrup5 su4  rmid vss rppd w=2u l=2.635u
+xrlo1 rmid sl1  vss rppd w=2u l=2.635u
+xrlo2 sl1  sl2  vss rppd w=2u l=2.635u
+xrlo3 sl2  sl3  vss rppd w=2u l=2.635u
+xrlo4 sl3  sl4  vss rppd w=2u l=2.635u
+xrlo5 sl4  sl5  vss rppd w=2u l=2.635u
+xrlo6 sl5  vss  vss rppd w=2u l=2.635u
 
 * pMOS mirror
 * W/L 45 keeps the mirror in moderate inversion, so Vsg leaves room for

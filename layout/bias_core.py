@@ -7,15 +7,15 @@ import pya
 # Constants
 # ============================================================================
 
-SEGMENT_LENGTH = 2.62          # rppd segment length, um
+SEGMENT_LENGTH = 2.635         # rppd segment length, um
 SEGMENT_WIDTH  = 2.0
 UPPER_COUNT    = 5             # segments from src to rmid
 LOWER_COUNT    = 6             # segments from rmid to vss
 
-UNIT_WIDTH     = 9.2           # K:1 unit, two fingers
-UNIT_LENGTH    = 0.5
+UNIT_WIDTH     = 10.0          # K:1 unit, two fingers
+UNIT_LENGTH    = 0.55
 UNIT_PITCH_X   = 3.2           # nMOS array pitch
-UNIT_PITCH_Y   = 5.8
+UNIT_PITCH_Y   = 6.2
 ARRAY_X        = 3.0
 ARRAY_Y        = 3.5
 TIE_X          = 19.0          # substrate tie right of the array
