@@ -13,11 +13,13 @@ rppd load. The circuit is built of sg13_lv MOS, rppd resistors and cap_cmim
 capacitors, and it contains no clocked or synthesised logic.
 
 A K:1 beta-multiplier core (K = 8) sets gm = 2(1 - 1/sqrt(K))/R on its unit nMOS,
-where R is an rppd string. Every CML input device is a copy of N = 8 units at the
+where R is an rppd string. Every CML input device is a copy of N = 3 units at the
 unit's length and current density, so it inherits the unit's gm times N. The
+unit is 10 um / 0.55 um in two fingers, so every CML device that the IP biases
+is 0.55 um long (section 8). The
 range pin shorts the grounded part of the string with an nMOS switch. A
 wide-swing generator biases the pMOS cascodes of the core mirror, the
-wide-branch nMOS cascode and the tail cascode. The tail mirror delivers 16 unit
+wide-branch nMOS cascode and the tail cascode. The tail mirror delivers 6 unit
 currents through a cascoded sink whose gate line is RC-filtered, and the
 start-up kicks the core out of its zero-current state and bypasses the filter
 until the reference has settled.
@@ -43,7 +45,7 @@ The blocks are shown below.
               |                       vcascn               |
      +--------v--------------------------------------------v--+
      | bias_tail: reference diode, RC gate filter with bypass, |--> tail
-     | cascoded sink of 16 unit currents                       |--> vtail, vcascn
+     | cascoded sink of 6 unit currents                        |--> vtail, vcascn
      +---------------------------------------------------------+
 
 en and range are static pins. They are decoded inside the blocks by
@@ -85,8 +87,8 @@ Supply                     1.08 V to 1.32 V
 Temperature                -40 C to 105 C
 en and range levels        0 V and vdd, driven through up to 1 kOhm
 Supply ramp                1 us to 10 ms from 0 V
-Load on tail               one CML pair of 2 x 8 units (12 um / 2 um, 2 fingers
-                           each) with rppd loads of 4 um x 12 um to vdd
+Load on tail               one CML pair of 2 x 3 units (10 um / 0.55 um, 2
+                           fingers each) with rppd loads of 4 um x 12 um to vdd
 Load on vtail and vcascn   at most two further sinks of the tail's size
 =========================  ======================================================
 
@@ -101,7 +103,7 @@ mos_fast.
 
 Every row of the specification and the project's own rows are listed below with
 their limit and their minimum, typical and maximum over the corners of run
-R4. Typical is the value at tt, at 27 C and 1.2 V where the row sweeps them, and
+R11, the clean-clone .ci/run of 2026-12-26 on commit ac55c63. Typical is the value at tt, at 27 C and 1.2 V where the row sweeps them, and
 otherwise the worst over the ramps and ranges that the row runs at tt. In every
 bench bias_core and bias_startup are simulated from their drawn and extracted
 layouts (capacitance only) and the other blocks from their schematics, so
@@ -111,25 +113,37 @@ prediction.
 .. include:: characteristics.rst
 
 Replica gm is the mean of the two bench-pair devices' own gm at balance. The
-stage transconductance through RL is about 5% lower and is not replica gm. The
+stage transconductance through RL is about 7% lower and is not replica gm. The
 sigma row is sigma over mean of 50 fixed-seed mismatch samples at tt. The noise
 row comes from .noise at the live operating point.
 
+The stage gain-bandwidth rows are the project's own. The bench stage, a CML
+pair of 2 x 3 units with its rppd loads, drives a second copy of itself whose
+tail is a second sink on vtail and vcascn. A 2 mV differential step with a
+5 ps edge through the 50 Ohm drive gives the gain from the settled outputs and
+the bandwidth from the 10% to 90% rise time, inside the powered transient after
+the live check. At tt the stage reads a gain of 1.479 and a bandwidth of
+1.207 GHz, 1.785 GHz of gain-bandwidth against a row of at least 1.4 GHz, and
+over supply and temperature at tt, mos_slow and mos_fast it stays within
+0.933 to 1.036 of that (run R11). The goal of 2.5 GHz is not met and stands in
+signoff/pending (section 11).
+
 Replica gm against temperature at 1.2 V is plotted below for the MOS corners,
-from `make curves` of 2026-12-25, run on the start-up before its last change
-(section 6). Over -40 C to 105 C it falls by about 6% in both ranges, because
+from `make curves` of 2026-12-26 on commit ac55c63. Over -40 C to 105 C it
+falls by 3.8% to 4.5% at full-rate and by 4.9% to 5.3% in low-power, because
 the rppd string's resistance rises and the unit device moves toward weak
-inversion as it warms. The range ratio stays within 1.995 to 2.024.
+inversion as it warms. The range ratio stays within 2.006 to 2.048.
 
 .. image:: plots/gm_temperature.png
 
 The delivered tail current against supply is plotted below from the same run.
-It changes by at most 1.04% over 1.08 V to 1.32 V at these corners.
+It changes by at most 1.40% over 1.08 V to 1.32 V at these corners
+(mos_slow, full-rate).
 
 .. image:: plots/tail_supply.png
 
 The tail current noise spectrum at tt, full-rate, is plotted below from the
-same run. The RC filter's pole lies near 130 kHz, so at 1 MHz the filter
+same run. The RC filter's pole lies near 140 kHz, so at 1 MHz the filter
 resistor's own thermal noise and the sink's channel noise dominate.
 
 .. image:: plots/tail_noise.png
@@ -138,13 +152,14 @@ resistor's own thermal noise and the sink's channel noise dominate.
 ===========
 
 The sigma of replica gm over 50 fixed-seed mismatch samples at tt, full-rate,
-untrimmed, is 0.92% of its mean against a limit of 2% in run R4. The histogram
-below comes from `make curves` of 2026-12-25, run on the start-up before its
-last change (section 6), and reads 0.90% of a mean of 1.9946 mS, with samples
-from 1.958 mS to 2.031 mS. The start-up changed between the two runs, and the
-cause of their 0.02-point difference was not traced. The K:1 array is
-common-centroid with dummies, and the mirror copies are 72 um^2 each. The
-histogram is plotted below.
+untrimmed, is 1.33% of its mean against a limit of 2% and the plan's aim of
+1.5%, in run R11. The histogram below comes from `make curves` of 2026-12-26
+on commit ac55c63, the same 50 samples, and reads 1.329% of a mean of
+1.9912 mS (sigma with n - 1), with samples from 1.922 mS to 2.069 mS. Most of
+the sigma is the K:1 threshold offset of the 0.55 um unit, whose length the
+link sets (section 8); the core alone gives about 1.37% in 200 samples (design
+notes, section 12). The K:1 array is common-centroid with dummies, and the
+mirror devices are 180 um^2 each. The histogram is plotted below.
 
 .. image:: plots/gm_mismatch.png
 
@@ -158,17 +173,18 @@ then holds the filter bypass on for about 2 us at full-rate and 3.5 us in
 low-power, so the filtered tail gate starts at the reference's voltage. The
 bypass driver's pull-down runs through a copy of the sense diode, so it draws
 no more than one sense current while dly rises slowly. Once running, the
-start-up draws at most 0.175 uA (fast, full-rate, 1 ms ramp, run R4). Under
-mismatch, 20 fixed-seed samples at fast, full-rate, after a 1 us ramp, read
-0.169 uA to 0.180 uA with a sigma of 0.0028 uA (`signoff sim
-signoff/gondola_bias.toml startup_branch --corner fast --samples 20` on commit
-c96271b, 2026-12-25), against the 0.5 uA limit.
+start-up draws at most 0.177 uA (fast, full-rate, 1 ms ramp, run R11). Under
+mismatch, 20 fixed-seed samples at fast read 0.171 uA to 0.185 uA with a sigma
+of 0.0035 uA (`signoff sim signoff/gondola_bias.toml startup_branch --corner
+fast --samples 20` on commit ac55c63, 2026-12-26), against the 0.5 uA limit.
 
 The start-up rows of section 4 cover 1 us and 1 ms ramps at every corner in
 both ranges. A 10 ms ramp is run outside CI by `make ramps` at the slow and
 fast corners, and its figures are recorded in the design notes. The tail
 current after ramps of 1 us, 1 ms and 10 ms at tt is plotted below, from the
-`make ramps` of 2026-12-25 on commit c96271b.
+`make ramps` of 2026-12-26 on commit ac55c63. At the slow and fast corners a
+10 ms ramp gives a settle_pct of at most 1.18% and a start-up branch current
+of at most 0.177 uA (fast, full-rate).
 
 .. image:: plots/startup_ramps.png
 
@@ -178,20 +194,20 @@ current after ramps of 1 us, 1 ms and 10 ms at tt is plotted below, from the
 With en low, the enable inverter drives en_b high, which clamps ng, vcascc,
 vcascn and vtail to vss and pulls pg to vdd, so every branch is off. The
 currents with en low are listed in this table, from `signoff sim
-signoff/gondola_bias.toml powerdown` at the five corners on commit c96271b,
-2026-12-25.
+signoff/gondola_bias.toml powerdown` at the five corners on commit ac55c63,
+2026-12-26.
 
 ==========  ====================  ===================
 Corner      Supply current        Tail pin current
 ==========  ====================  ===================
-tt          21 nA                 141 nA
-mos_slow    0.2 nA                0.8 nA
-slow        0.2 nA                0.8 nA
-mos_fast    0.96 uA               6.9 uA
-fast        0.97 uA               6.9 uA
+tt          16 nA                 106 nA
+mos_slow    0.2 nA                0.6 nA
+slow        0.2 nA                0.6 nA
+mos_fast    1.17 uA               5.1 uA
+fast        1.17 uA               5.1 uA
 ==========  ====================  ===================
 
-The tail pin current with en low is the subthreshold leakage of the 640 um wide
+The tail pin current with en low is the subthreshold leakage of the 480 um wide
 sink at zero gate voltage, and it grows to several microamperes at ff and
 105 C. A user that needs a lower off current must open the CML stage's own
 supply as well. After en rises, the tail is within 5% of its former value
@@ -200,11 +216,22 @@ supply as well. After en rises, the tail is within 5% of its former value
 8. Limits of use
 ================
 
+The unit device is an sg13_lv nMOS of 10 um / 0.55 um in two fingers, and
+every CML input device that the IP biases must be a copy of N = 3 such units
+at the same length, finger width and current density, each drawing half the
+delivered tail. The generator holds the gm of that copy, not of a device of
+another length or density: a device of another length sees a different
+threshold and mobility over process and temperature, and its gm is not
+held. The unit length therefore sets the stage's speed. The bench stage on
+these devices has a gain-bandwidth of 1.785 GHz at tt (section 4), and a link
+that needs more must not shorten its devices below the unit's length without
+a new unit.
+
 vtail and vcascn may drive at most two further sinks of the tail's own size
-(640 um / 2 um under 640 um / 1 um), each loaded like the bench's CML pair. With
+(480 um / 2 um under 480 um / 1 um), each loaded like the bench's CML pair. With
 two further tails the start-up still settles within 5% 5 us after a 1 us ramp
 (row startup_loaded). Three or more further tails were not simulated, and
-each adds the gate capacitance of a 640 um sink to the filtered line. vtail is
+each adds the gate capacitance of a 480 um sink to the filtered line. vtail is
 a high-impedance node behind 40 kOhm, so the further sinks should sit close to
 the generator.
 
@@ -228,37 +255,38 @@ Term                       Source
 =========================  ======================================================
 R(T)                       both string parts of the drawn core, measured through
                            its src and rmid pins, fitted with TC1 and TC2
-K                          unit and wide-branch currents of the drawn core at
-                           equal gate voltage, with the wide branch's drain set by
-                           a copy of the vcascc diodes
+K                          unit and wide-branch currents of the drawn core, at
+                           the gate where the wide branch carries the core
+                           current, with pg and vcascc made by the circuit's own
+                           cells
 Body effect, 1/(1 + m)     the wide branch's gate shift with its source raised
 Moderate inversion         EKV fit of the unit device over the currents that the
                            loop spans
 Range switch               on-resistance and leakage of bias_range against the
                            tap voltage, at each temperature
-Mirror chain               delivered tail over 16 core currents, from bias_tail
-                           and bias_cascode fed by copies of the core's devices
+Mirror chain               delivered tail over 6 core currents, from bias_tail
+                           and bias_cascode fed by a copy of the core
 Bench pair                 EKV fit of the bench pair's gm against tail current
 =========================  ======================================================
 
-The model's replica gm against the transistors' at tt in run R4 is given in
+The model's replica gm against the transistors' at tt in run R11 is given in
 this table, at three of the five temperatures of the sweep.
 
 ===========  ================  ====================  ================  ====================
 Temperature  Full-rate, model  Full-rate, extracted  Low-power, model  Low-power, extracted
 ===========  ================  ====================  ================  ====================
--40 C        2.0614 mS         2.0556 mS             1.0274 mS         1.0256 mS
-27 C         2.0063 mS         1.9986 mS             0.9956 mS         0.9933 mS
-105 C        1.9332 mS         1.9230 mS             0.9631 mS         0.9546 mS
+-40 C        2.0324 mS         2.0326 mS             1.0105 mS         1.0103 mS
+27 C         2.0018 mS         2.0025 mS             0.9886 mS         0.9884 mS
+105 C        1.9486 mS         1.9494 mS             0.9579 mS         0.9578 mS
 ===========  ================  ====================  ================  ====================
 
-The worst error over the sweep, in both ranges, is 0.89% at tt, 0.88% at
-mos_slow, 0.49% at mos_fast, 0.85% at slow and 0.45% at fast (run R4), against
-the 3% limit of the model_agreement row. The model also predicts the tail
-noise at 1 MHz, 24.8 pA/rtHz at tt against 27.6 pA/rtHz from .noise, and the
-start-up time after vdd passes 1.08 V: 0.96 us for a 1 us ramp at tt and zero
-for 1 ms and 10 ms ramps, because the tail is within 5% of its final value at
-about 0.8 V of supply. `make ramps` confirms the 10 ms case at slow and fast.
+The worst error over the sweep, in both ranges, is 0.040% at tt, 0.038% at
+mos_slow, 0.106% at mos_fast, 0.037% at slow and 0.105% at fast (run R11),
+against the 3% limit of the model_agreement row. The model also predicts the
+tail noise at 1 MHz, 24.5 pA/rtHz at tt against 24.7 pA/rtHz from .noise, and
+the start-up time after vdd passes 1.08 V: 0.55 us for a 1 us ramp at tt and
+zero for 1 ms and 10 ms ramps, because the tail is within 5% of its final value
+at about 0.85 V of supply.
 
 The noise estimate takes the core as a loop whose gain is the wide branch's
 degenerated transconductance over the unit device's gm, and passes its noise,
@@ -269,22 +297,24 @@ pole to the sink. It includes thermal noise only.
 ==========
 
 bias_core and bias_startup are drawn and extracted. Their sizes are listed in
-this table.
+this table, from the layouts that run R11 drew.
 
 ============  ===================  =============  =================================
 Cell          Size                 Area           Matching
 ============  ===================  =============  =================================
-bias_core     51.5 um x 76.1 um    3919 um^2      5 x 5 common-centroid K:1 array
+bias_core     99.8 um x 50.8 um    5070 um^2      5 x 5 common-centroid K:1 array
                                                   with a dummy ring, ABBA mirror,
                                                   interleaved string with end
                                                   dummies
 bias_startup  193.5 um x 18.3 um   3532 um^2      none needed
 ============  ===================  =============  =================================
 
-bias_cascode, bias_range and bias_tail are not drawn. The tail's filter
-capacitor (four cap_cmim of 60 um x 60 um) dominates its area. The drawn cells
-are plotted below by `make plots` (layout/plot.py) from the GDS that `make
-layout` drew on commit c96271b.
+The pMOS mirror has five two-finger groups a side, so its two devices cannot
+share one centroid, and their centroids lie 0.95 um apart. bias_cascode,
+bias_range and bias_tail are not drawn. The tail's filter capacitor (four
+cap_cmim of 60 um x 60 um) dominates its area. The drawn cells are plotted
+below by `make plots` (layout/plot.py) from the GDS that `make layout` drew
+on commit ac55c63.
 
 .. image:: plots/bias_core.png
 
@@ -293,18 +323,24 @@ layout` drew on commit c96271b.
 11. Open items
 ==============
 
-One item stands open in signoff/pending. The plan asks for 50 mV of Vds - Vdsat
-on every core and tail device, and at ff and 105 C the diode-side pMOS stack of
-the core has less than 100 mV of room in this topology. The best sizing of
-three leaves xpc2 at +2.4 mV (mos_fast, 105 C, 1.32 V), xm2a at -18 mV
-(mos_fast, 105 C, 1.08 V) and xmc2 at -11 mV (mos_slow, 105 C, 1.08 V), and the
-tail diode and sink at -23 mV and -7 mV (mos_fast, 105 C, 1.08 V), from
-`make margins` on commit a0f9601. The margins are taken on the schematic only,
-because extraction renumbers the drawn core's devices. Every row of section 4 is met at
-those points. The analysis and the three attempts are in the design notes,
-section 4.
+Two items of the design stand open in signoff/pending, besides the cells and
+the later sections of the plan that are not built yet.
+
+The plan asks for 50 mV of Vds - Vdsat on every core and tail device. In `make
+margins` on commit ca185ae (schematic only, because extraction renumbers the
+drawn core's devices) the tail cascode xntc reads -42 mV and xmc2 -18 mV at
+mos_slow, 105 C, 1.08 V, xm2a -16 mV and the tail diode xnr -12 mV at
+mos_fast, 105 C, 1.08 V, xpc2 -7 mV at mos_fast, 105 C, 1.32 V, and xp2
++11 mV at slow, -40 C, 1.08 V. Every row of section 4 is met at those points.
+The analysis and the attempts are in the design notes, section 4.
+
+The project's goal of 2.5 GHz for the stage gain-bandwidth is not met: the
+stage reads 1.785 GHz at tt on the 0.55 um unit. A 0.5 um unit gave 2.048 GHz
+but a mismatch sigma of 1.72% in the row's 50 extracted samples, above the
+1.5% aim that keeps room under the 2% row, and more unit current to buy the
+sigma back would leave the 200 uA overhead row.
 
 These parts were not run. Three or more further tails on vtail and ramps longer
 than 10 ms were not simulated, and en high levels below vdd lie outside the
-limits of use of section 8. The model's noise figure is
-an estimate of thermal noise only.
+limits of use of section 8. The model's noise figure is an estimate of thermal
+noise only.

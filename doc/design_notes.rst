@@ -5,31 +5,35 @@ Gondola-Bias design notes
 1. Operating point
 ==================
 
-The first simulation replaced the estimates of the plan, and the second
-revision re-centred the string on replica gm measured as the pair device's own
-gm. The figures of the last column come from run R2 (see the README, section 2)
-at the typical corner.
+The first simulation replaced the estimates of the plan, later revisions
+re-centred the string on replica gm measured as the pair device's own gm, and
+the unit then moved to the link's device length (section 12). The figures of
+the last column come from run R10 (section 12) at the typical corner.
 
 The values that moved are listed in this table.
 
 =========================  ======================  ==============================
 Quantity                   Plan                    This revision
 =========================  ======================  ==============================
-Bench device               N = 4 to 8 units        N = 8 units
-Unit device                12 um^2 or more         W/L = 12 um / 2 um, 2 fingers
+Bench device               N = 4 to 8 units        N = 3 units
+Unit device                12 um^2 or more         W/L = 10 um / 0.55 um,
+                                                   2 fingers
 K                          8                       8
-Unit current, full-rate    gm*Vov/(2N) or more     about 19 uA
-Upper string part          R_full                  5 rppd segments 2 um x 7.75 um
+Unit current, full-rate    gm*Vov/(2N) or more     about 55 uA
+Upper string part          R_full                  5 rppd segments 2 um x
+                                                   2.635 um
 Grounded string part       1.3 R_full              6 equal segments, 1.2 times
-Tail reference             quarter current         one unit current
-Tail sink                  16 unit currents        W/L = 640 um / 2 um, 332 uA
+Tail reference             quarter current         half a core current
+Tail sink                  16 unit currents        6 unit currents, W/L =
+                                                   480 um / 2 um, 334 uA
 Load RL                    for headroom hot        rppd 4 um x 12 um, about 800 Ohm
-Supply overhead            155 uA estimate         see the README
+Supply overhead            155 uA estimate         178.9 uA
 =========================  ======================  ==============================
 
-The larger N halves the core current, so the tail reference can carry a whole
-unit current for matching and still leave the overhead low. Replica gm reads
-1.9986 mS at tt and the range ratio 2.012.
+Replica gm reads 2.0025 mS at tt with the core extracted and the range ratio
+2.026. The first design had N = 8 units of 12 um / 2 um at about 19 uA, a
+tail reference of one unit current and a 640 um sink (run R4); section 12
+gives the trade that moved it.
 
 2. Changes to the architecture
 ==============================
@@ -242,6 +246,61 @@ Start-up branch current at slow_cold_high
   startup_cell_settle at 0.043% (slow, full-rate). Mismatch samples of the
   start-up branch were not run on the kept cell.
 
+The failures below were met while the unit moved to the link's device length
+(section 12). Their figures come from `signoff sim` runs of single benches on
+2026-12-25 and 2026-12-26, whose logs were not kept unless a run is named.
+
+Core mirror too wide or too narrow for its cascodes
+  With the unit current 2.6 times that of the first design, the core mirror
+  at 108 um a side left the cascode xpc2 at -67 mV of Vds - Vdsat hot, and at
+  72 um a side it left the wide-branch cascode xmc2 at -65 mV (make margins on
+  the schematic). The mirror's Vsg sets the room of both stacks, so it was
+  sized between the two, ten 9 um fingers a side at 2 um.
+
+vcascn diodes off the sink's density
+  The two vcascn diodes, carried over at their old width while the sink's
+  density changed, put the sink's Vds above the reference diode's, and the
+  tail cascode xntc read -57 mV in make margins at mos_slow, 105 C, 1.08 V.
+  They are now 7.9 um wide, at the sink's own density for one mirror finger.
+
+Second sink of the bandwidth bench at the old size
+  The bandwidth bench's second stage was first given a sink typed at the old
+  640 um width. tests/test_netlists.py, which compares that sink with the
+  sink of bias_tail device by device, failed on it, and it was retyped.
+
+Step rise time without a time grid
+  The first bandwidth runs read the 10% to 90% rise from the transient's own
+  points, which lie up to the 5 ns print step apart after the 20 us of start,
+  and the gain-bandwidth read 11.8% high. A pulse source on no other node now
+  sets a breakpoint every t_grid (10 ps) for 20 ns after the step, and its
+  figure agrees with that of a 2.5 ps grid to 0.03% at tt.
+
+K read at a fixed share of the unit current
+  The first refit of the model read K with the wide branch's drain set by a
+  copy of the vcascc diodes at a fixed share of the unit current, which no
+  longer matched the circuit once the unit and the vcascc branch changed, and
+  the model stood about 2% from the transistors. The core deck now makes pg
+  and vcascc from the circuit's own cells at the wide-branch current. That
+  copy loop has a zero-current state of its own, as the core has, so the copy
+  carries at least a tenth of the unit current.
+
+Wide branch leaking in the model's tail deck
+  The tail deck turns the copy core's wide branch off to feed its pg diode
+  from a current source, but vcascc at 0 V did not do so: xmc2 at zero
+  gate-source voltage leaks about a tenth of a low-power current at 105 C.
+  The K units' source is now raised to vdd as well.
+
+Mismatch of the 0.5 um unit
+  The unit was first taken at 9.2 um / 0.5 um, on a schematic run of 50
+  samples that read 1.48%. The gm_mismatch row of the whole sign-off run on
+  that design, with the core extracted, read 1.72% on its own 50 samples
+  (section 12), above the 1.5% aim. Extraction splits every drawn device into
+  single fingers, so the kit draws each finger's mismatch separately and the
+  50 samples differ from the schematic's, while the statistics stay the same.
+  The two estimates show the spread of a 50-sample sigma, and 0.5 um sits at
+  the aim with none to spare. The unit moved to 10 um / 0.55 um, the next
+  length tried, which read 1.36% on the schematic and 1.33% extracted.
+
 4. Saturation margins
 =====================
 
@@ -281,6 +340,38 @@ weak-inversion device above its own Vgs, and the sink runs at the reference's
 Vds by design. Every row is met at those points, and the budget stands in
 signoff/pending as missed.
 
+On the 0.55 um unit the mirror and its copies were resized (section 12), and
+`make margins` on commit ca185ae gives the worst margin of each device below,
+over both ranges, the five corners, -40 C and 105 C, and 1.08 V and 1.32 V, on
+the schematic. Every row of the specification is met at those points in run
+R10. The same run on commit ddbc31f, with the 0.5 um unit, was within 5.5 mV
+of these figures for the seven devices read from it (xntc, xmc2, xm2a, xnr,
+xpc2, xp2 and xnt).
+
+======  =========  =====================================
+Device  Worst      Where
+======  =========  =====================================
+xntc    -42.4 mV   mos_slow, 105 C, 1.08 V, full-rate
+xmc2    -18.2 mV   mos_slow, 105 C, 1.08 V, full-rate
+xm2a    -15.5 mV   mos_fast, 105 C, 1.08 V, low-power
+xnr     -12.2 mV   mos_fast, 105 C, 1.08 V, low-power
+xpc2    -6.7 mV    mos_fast, 105 C, 1.32 V, low-power
+xp2     +10.8 mV   slow, -40 C, 1.08 V, low-power
+xp1     +11.5 mV   slow, -40 C, 1.08 V, low-power
+xpr     +11.8 mV   slow, -40 C, 1.08 V, low-power
+xnt     +13.4 mV   mos_fast, 105 C, 1.08 V, low-power
+xm1     +76.8 mV   mos_fast, 105 C, 1.08 V, low-power
+xpc1    +202.6 mV  mos_slow, 105 C, 1.08 V, full-rate
+xprc    +349.4 mV  mos_slow, 105 C, 1.08 V, full-rate
+======  =========  =====================================
+
+The tail cascode xntc is the largest miss. The vcascn diodes hold the sink's
+Vds at the reference diode's, so the cascode's room is vcascn less that Vds
+and less its own Vgs, which at mos_slow, 105 C and 1.08 V leaves it 42 mV
+short of the budget while it still conducts the tail (tail_line and the gm
+rows are met there). The cascode and the vcascn diodes were not resized on the
+0.55 um unit.
+
 5. Range switch
 ===============
 
@@ -310,31 +401,43 @@ Every bench of signoff/gondola_bias.toml simulates both cells from their
 extracted netlists (capacitance only), and each cell has its own analog
 configuration with DRC, LVS and one row on the extracted cell.
 
-The drawn cells are listed in this table.
+The drawn cells are listed in this table, from runs of 2026-12-26 of
+`signoff run signoff/bias_core.toml` on commit ca185ae and of
+`signoff run signoff/bias_startup.toml` on the same tree.
 
 ============  ===================  =============  ================================
 Cell          Size                 Area           Matching
 ============  ===================  =============  ================================
-bias_core     51.5 um x 76.1 um    3919 um^2      5 x 5 array, ABBA mirror, string
+bias_core     99.8 um x 50.8 um    5070 um^2      5 x 5 array, ABBA mirror, string
 bias_startup  193.5 um x 18.3 um   3532 um^2      none needed
 ============  ===================  =============  ================================
 
-The K:1 array is a 5 x 5 grid of 12 um / 2 um units at a 6.5 um by 8 um pitch.
-The nine real units sit in the middle 3 x 3 with xm1 at the centre, and a ring
-of 16 dummy units with gate, source and drain at vss surrounds them. Every unit
-is its own island with its sources outside and its drain between its fingers,
-so each sees the same surroundings. All units carry the same Metal1 and Metal2,
-and only the Via2 positions onto the Metal3 columns (vss, ng, src, m2d) differ.
-The pMOS mirror is dummy, A, B, B, A, dummy in one n-well with a 1 um ntap ring,
-and the cascodes xpc1 and xpc2 are two islands placed symmetrically beside it.
-The string is thirteen 2 um by 7.75 um rppd segments at a 3 um pitch, the upper
-five in the odd slots and the grounded six in the even slots so that both parts
-centre on the middle slot, with a dummy segment at each end. Extracted gm and
-ratio at tt equal the schematic's to five digits, from `signoff sim` of the gm
-bench at tt, 27 C and 1.2 V with and without --schematic on 2026-12-25. The
-sizes and areas in the table are those of run R2, except bias_startup, which
-is from `signoff run signoff/bias_startup.toml` on 2026-12-25 after the
-bypass driver gained xnbs (section 3).
+The K:1 array is a 5 x 5 grid of 10 um / 0.55 um units, two 5 um fingers
+each, at a 3.2 um by 6.2 um pitch. The nine real units sit in the middle
+3 x 3 with xm1 at the centre, and a ring of 16 dummy units with gate, source
+and drain at vss surrounds them. Every unit is its own island with its
+sources outside and its drain between its fingers, so each sees the same
+surroundings. All units carry the same Metal1 and Metal2, and only the Via2
+positions onto the Metal3 columns (vss, ng, src, m2d) differ. The pMOS mirror
+is a dummy, ten two-finger groups in the order ABBAABBAAB and a dummy in one
+n-well, abutted so that they share their end diffusions. With five groups a
+side no order gives the two devices one centroid, so the centroids of xp1 and
+xp2 lie 0.95 um apart about the middle of the mirror. The cascodes xpc1 and
+xpc2 are two islands placed symmetrically beside it, and the wide-branch
+cascode xmc2 is a 16-finger island of its own. The string is thirteen 2 um by
+2.635 um rppd segments at a 3 um pitch, the upper five in the odd slots and
+the grounded six in the even slots so that both parts centre on the middle
+slot, with a dummy segment at each end. Extracted gm and ratio at tt equal
+the schematic's to six digits: 2.002513 mS and 2.026063 extracted in run R10,
+2.002512 mS and 2.026063 on the schematic (`signoff sim
+signoff/gondola_bias.toml gm --corner tt --samples 0 --schematic`,
+2026-12-26, on commit ac55c63).
+
+bias_core's own configuration passes with DRC clean and LVS matched, its
+range ratio at 2.026 (tt), 2.009 (slow) and 2.024 (fast), and the open-unit
+fault caught by LVS. When the unit moved from 9.2 um / 0.5 um to
+10 um / 0.55 um, the layout script needed only its unit width and length, the
+array's vertical pitch (5.8 um to 6.2 um) and the segment length changed.
 
 layout/rules.py measures LU.b and the wide-metal spacing of the kit on both
 cells, and CI fails on any violation (make rules). Its tests build shapes in
@@ -354,33 +457,42 @@ crossings that the ranges allow: slow at 105 C and 1.08 V, slow at -40 C and
 corners against the opposite resistor corner. The corners are in
 crossings/crossings.toml. The gm bench serves the core and the range switch,
 the start-up and start-up branch benches the start-up, the line bench the tail,
-and the margins bench the cascode generator. The runs of 2026-12-25 found two
-failures, both mended, and the table gives the results after the mends (the
-line column from a second line run with the mended bench).
+and the margins bench the cascode generator. The first runs, of 2026-12-25 on
+the 2 um unit, found two failures, both mended and described below. The table
+gives `make crossings` of 2026-12-26 on commit ac55c63, with the 0.55 um unit
+and the drawn cells extracted (the margins bench on the schematic).
 
-==================  =========  =========  ===========  ==========  ==========
-Crossing            gm, mS     Ratio      gain_rel     Line, %     Start, %
-==================  =========  =========  ===========  ==========  ==========
-slow_hot            1.751      2.019      0.973        1.05        1.89
-slow_cold_high      1.881      2.004      1.029        1.02        0.97
-fast_cold_low       2.264      2.004      1.017        0.81        0.28
-sf_hot              1.911      2.019      0.968        0.98        1.50
-sf_cold             2.043      2.007      1.019        0.95        0.58
-fs_hot              1.921      2.007      0.970        0.94        1.69
-fs_cold             2.058      2.003      1.024        0.88        0.27
-mos_slow_res_fast   2.228      2.014      1.004        1.04        0.59
-mos_fast_res_slow   1.785      1.988      0.987        1.10        1.07
-==================  =========  =========  ===========  ==========  ==========
+==================  =========  =========  ===========  ==========  ==========  ====================
+Crossing            gm, mS     Ratio      gain_rel     Line, %     Start, %    Start-up branch, uA
+==================  =========  =========  ===========  ==========  ==========  ====================
+slow_hot            1.778      2.039      0.985        1.48        0.25        0.071
+slow_cold_high      1.862      2.008      1.020        1.37        1.31        0.149
+fast_cold_low       2.233      2.011      1.005        1.08        0.05        0.139
+sf_hot              1.937      2.038      0.977        1.37        0.24        0.106
+sf_cold             2.019      2.014      1.009        1.28        0.05        0.137
+fs_hot              1.948      2.025      0.979        1.28        0.11        0.087
+fs_cold             2.038      2.009      1.015        1.18        0.04        0.113
+mos_slow_res_fast   2.186      2.023      0.990        1.43        0.11        0.111
+mos_fast_res_slow   1.817      2.012      0.996        1.17        1.12        0.163
+==================  =========  =========  ===========  ==========  ==========  ====================
 
 Full-rate gm follows the resistor corner, as a constant-gm loop must, and the
 12% row binds only at the MOS corners with typical resistors. Every crossing
-keeps the ratio within 1.988 to 2.019 and the gain within 3.2% of typical.
+keeps the ratio within 2.008 to 2.039 and the gain within 2.3% of typical.
 The start column is the worst tail settling after a 1 us or 1 ms ramp, in both
-ranges and with two further tails, at that crossing, and was taken before the
-bypass driver gained xnbs. The start-up branch then drew at most 0.286 uA, in
-low-power at slow_cold_high after a 1 us ramp, above the 0.25 uA budget of the
-plan. With xnbs it draws at most 0.164 uA at any crossing (section 3). The margins bench finds the same hot shortfall as section 4, worst at
-mos_fast_res_slow (tail diode -28 mV, xm2a -16 mV, xpc2 +0.4 mV).
+ranges and with two further tails, and the start-up branch column the worst
+branch current, at that crossing. `make crossings` exits with an error on
+this run, because the gm bench prints gm_full_rate_typical and
+gm_full_rate_corners, whose limits hold at tt and at the MOS corners with
+typical resistors, as missed at the resistor crossings: fast_cold_low reads
+2.233 mS at its own point and 2.2401 mS at -40 C and 1.32 V in the sweep. No
+row of the specification is judged at those crossings.
+
+The margins bench finds the hot shortfall of section 4 at the crossings too.
+The worst device is the tail diode xnr at -16.6 mV at mos_fast_res_slow, with
+xm2a at -13.6 mV and xpc2 at -8.8 mV there; the tail cascode xntc reads
+-13.1 mV at slow_hot and -3.6 mV at sf_hot, and xm2a -0.3 mV at fs_hot. The
+other five crossings keep every device at +13.8 mV or more.
 
 The first failure was the kick held partly on at fs, -40 C and 1.2 V (section
 3). The second was tail_line at 3.79% in low-power at sf_hot. The line bench
@@ -388,7 +500,8 @@ held en and range at the corner supply while vdd swept up, so at 1.32 V the en
 pull-up of the core (a minimum-length pMOS) saw 0.24 V of Vsg and leaked 213 nA
 into pg. en and range are logic levels of the supply they are used with, so the
 bench now sweeps them with vdd, and the README states that their high level
-is vdd. The row then reads 0.98% there, and at most 1.10% at any crossing.
+is vdd. The row then read 0.98% there on the 2 um unit, and at most 1.10% at
+any crossing.
 
 8. Kit checks
 =============
@@ -412,38 +525,32 @@ current.
 
 ngspice caps the time step at the print step for a whole transient, and a
 10 ms ramp at 10 ns took 24 minutes a run. Both benches therefore print at
-ramp/1e5 for ramps beyond 1 ms, which leaves the 1 us and 1 ms decks unchanged.
-`signoff sim` of both benches at tt, 1 us and 1 ms, in both ranges (and with
-two further tails for the start-up bench) gave the same figures to every digit
-before and after the change on 2026-12-25. At tt, full-rate, 10 ms the start-up
-bench read 0.49441% at 10 ns before the change and 0.49439% at 100 ns after it.
-Both benches have since taken a maximum step that follows the ramp (section
-11). The table below was made before that change, and `make ramps` has not
-been rerun with it.
+ramp/1e5 for ramps beyond 1 ms, and both take a maximum step that follows the
+ramp (section 11). An earlier table of this section, made on the 2 um unit
+before the maximum step, read at most 0.96% and 0.175 uA.
 
-The results of `make ramps` on 2026-12-25, rerun on the start-up with the
-starved bypass pull-down (section 3), are given in this table. The first run,
-on the start-up before that change, gave the same figures within 0.02 points
-except 0.058% at tt, 1 us.
+The results of `make ramps` on 2026-12-26, on commit ac55c63 with the
+0.55 um unit, are given in this table.
 
 ======  ==========  ======  ===============  ===================  ======
 Corner  Range       Ramp    settle_pct, %    Start-up branch, uA  Result
 ======  ==========  ======  ===============  ===================  ======
-slow    full-rate   10 ms   0.000017         0.076                pass
-slow    low-power   10 ms   0.000015         0.063                pass
-fast    full-rate   10 ms   0.89             0.175                pass
-fast    low-power   10 ms   0.96             0.133                pass
-tt      full-rate   1 us    0.0065           0.110                pass
-tt      full-rate   1 ms    0.47             0.110                pass
-tt      full-rate   10 ms   0.49             0.110                pass
+slow    full-rate   10 ms   0.000015         0.078                pass
+slow    low-power   10 ms   0.0000046        0.063                pass
+fast    full-rate   10 ms   1.18             0.177                pass
+fast    low-power   10 ms   1.02             0.134                pass
+tt      full-rate   1 us    0.0036           0.112                pass
+tt      full-rate   1 ms    0.65             0.113                pass
+tt      full-rate   10 ms   0.68             0.112                pass
 ======  ==========  ======  ===============  ===================  ======
 
 The slow corner runs at 1.08 V, so vdd passes 1.08 V only at the end of the
 ramp and the settling window covers the last 20 us of a circuit that has long
 started. doc/plots/startup_ramps.png shows the tail current and vdd of the tt
-runs, drawn by doc/startup_ramps.py. In those waveforms the tail reaches 90%
-of its final value near 0.72 V of supply on the 1 ms and 10 ms ramps, 0.30 ms
-and 3.0 ms before vdd passes 1.08 V. On the 1 us ramp it does so 0.9 us after.
+runs, drawn by doc/startup_ramps.py. Read from those waveforms, the tail
+reaches 90% of its final 333.9 uA at 0.78 V of supply on the 1 ms and 10 ms
+ramps, 0.25 ms and 2.5 ms before vdd passes 1.08 V. On the 1 us ramp it does
+so 0.50 us after.
 
 10. Model
 =========
@@ -460,13 +567,13 @@ The block decks in benches/model/ are listed in this table.
 ============  ==========================================================  ==============================
 Deck          Circuit                                                     Parameters
 ============  ==========================================================  ==============================
-core.sp       drawn core, mirror off, src and rmid held                   R of both string parts, unit
-                                                                          and wide-branch currents
-                                                                          against gate at four source
+core.sp       drawn core, mirror off, src and rmid held, pg and vcascc    R of both string parts, unit
+              made by a copy core and bias_cascode at the wide-branch     and wide-branch currents
+              current                                                     against gate at four source
                                                                           levels
 range.sp      bias_range on at 20 uA, and off with its tap swept          on-resistance, leakage
-tail.sp       bias_tail and bias_cascode fed by copies of xp2, xpc2, xm1  mirror gain, gm of the sink,
-                                                                          diode and copy, filter R and
+tail.sp       bias_tail and bias_cascode fed by a copy core whose wide    mirror gain, gm of the sink,
+              branch is off, the tail into the bench pair at balance      diode and copy, filter R and
                                                                           pole
 pair.sp       bench pair with an ideal tail sink                          pair gm against tail current
 startup.sp    whole circuit, 100 us ramp, then 1 us ramp                  live supply, release time
@@ -477,69 +584,68 @@ The core current solves (1 + m) I R = n Ut [v(I/Is) - v(I/(K Is))], where v is
 the inverse of the EKV forward current, n and Is come from an EKV fit of the
 unit device over the currents the loop spans, m is the wide branch's gate
 shift per volt of source (less one) at its own source voltage, and K is the
-ratio of the wide branch to the unit at equal gate voltage. In strong
+ratio of the unit's current to that of one wide-branch unit at the gate where
+the wide branch, source grounded, carries the core current. In strong
 inversion this reduces to gm = 2(1 - 1/sqrt(K))/((1 + m) R), and in weak
 inversion to gm = ln K/((1 + m) R). R(T) is the fitted string with its TC1 and
 TC2, plus the switch's on-resistance at full-rate, or less the share of the
 grounded part's current that the off switch leaks in low-power. The delivered
-tail is 16 core currents times the mirror chain's gain, and replica gm is the
-bench pair's EKV gm at half that tail.
+tail is 2N = 6 core currents times the mirror chain's gain, and replica gm is
+the bench pair's EKV gm at half that tail.
 
-K read 7.76 at tt, not 8, because the wide branch's drain sits about 0.1 V
-below the unit's and its current depends on it. A first core deck held vcascc
-0.55 V above the source, read K between 7.50 and 7.67, and left the model's
-core current 3% to 4% low. The deck now makes vcascc with a copy of the diode
-pair of bias_cascode fed a quarter of the unit current, as the circuit does.
+K reads 8.76 at tt in full-rate and 8.66 in low-power, not 8. At 0.55 um the
+unit's current depends on its drain voltage, and the core deck gives the wide
+branch the drain that the circuit's own xmc2 and vcascc give it. A first
+refit read K at the unit's own gate and with vcascc from a fixed share of the
+unit current, and left the model about 2% from the transistors (section 3).
 
-The terms at tt, 27 C, in run R4 of the README are given in this table. The
-inversion term is the unit's gm times (1 + m)R over the square law.
+The terms at tt, 27 C, in run R10 are given in this table, read from the
+model bench's sweep and, for K, m and the core current, from the model's own
+terms on that run's block simulations. The inversion term is the unit's gm
+times (1 + m)R over the square law, and the pair term is replica gm over N
+times the unit's gm.
 
 ==========================  =============  =============
 Term                        Full-rate      Low-power
 ==========================  =============  =============
-R                           5193 Ohm       11401 Ohm
-Square law, unit gm         0.2469 mS      0.1125 mS
-Body term, 1/(1 + m)        0.904          0.906
-Inversion term              1.144          1.249
-Mirror chain gain           1.0042         1.0078
-Delivered tail, model       333.9 uA       114.0 uA
-Delivered tail, transistor  332.1 uA       113.7 uA
-Replica gm, model           2.0063 mS      0.9956 mS
-Replica gm, transistor      1.9986 mS      0.9933 mS
+R                           1888 Ohm       4131 Ohm
+K                           8.76           8.66
+m                           0.177          0.181
+Square law, unit gm         0.7015 mS      0.3196 mS
+Body term, 1/(1 + m)        0.850          0.847
+Inversion term              1.162          1.271
+Core current                55.1 uA        18.9 uA
+Pair term                   0.964          0.958
+Mirror chain gain           1.0081         1.0165
+Delivered tail, model       333.5 uA       115.0 uA
+Delivered tail, transistor  333.9 uA       115.0 uA
+Replica gm, model           2.0018 mS      0.9886 mS
+Replica gm, transistor      2.0025 mS      0.9884 mS
 ==========================  =============  =============
 
-The string reads 5182 Ohm and 6219 Ohm at 27 C with TC1 of 137 ppm/K and
-132 ppm/K. The switch adds 10.4 Ohm at 27 C and 12.1 Ohm at 105 C.
+The string reads 1878 Ohm and 2253 Ohm at 27 C with TC1 of 67 ppm/K and
+66 ppm/K. The switch adds 10.4 Ohm at 27 C.
 
-In run R4 the worst error over -40 C to 105 C in both ranges was 0.89% at tt
-(105 C, low-power), 0.88% at mos_slow, 0.49% at mos_fast, 0.85% at slow and
-0.45% at fast, against the 3% limit. Run R3, before the sweep was cut to five
-temperatures, the fit window of the unit device was shared and the start-up
-changed, gave the same at tt, mos_slow and slow and 0.60% at mos_fast and
-fast. At tt the model reads high
-at every point of the sweep, and its error grows with temperature. The cause of
-that trend was not traced.
-Under the string fault the model predicts 1.703 mS at tt and still agrees
-with the transistors within 0.87% (`signoff sim ... model --corner tt` on a
-patched copy, 2026-12-25), so the fault fails the model's own typical row.
+In run R10 the worst error over -40 C to 105 C in both ranges was 0.040% at
+tt (105 C, full-rate), 0.038% at mos_slow, 0.106% at mos_fast, 0.037% at slow
+and 0.105% at fast, against the 3% limit and the 1% goal of the plan. In run
+R4, on the 2 um unit, the worst was 0.89%. Under the string fault the model
+predicts 1.6957 mS at tt against 1.6961 mS from the transistors, so the fault
+fails the model's own typical row (fault check of run R10).
 
-The noise estimate in run R4 is 24.8 pA/rtHz at tt against 27.6 pA/rtHz from
-.noise. The .noise contributions at tt put 19.6 pA/rtHz in the filter
-resistor, 11.5 pA/rtHz of channel noise in the core's pMOS diode xp2 and
-8.1 pA/rtHz in the sink. The model carries those three, the reference branch,
-and the core as a loop of gain Gw/gm1 of about 0.5. It leaves out flicker
-noise, gate noise and the copies in the cascode generator, which account for
-the 10% it reads low.
+The noise estimate in run R10 is 24.5 pA/rtHz at tt against 24.7 pA/rtHz from
+.noise. The model carries the filter resistor, the core's pMOS diode xp2, the
+sink, the reference branch, and the core as a loop of gain Gw/gm1. It leaves
+out flicker noise, gate noise and the copies in the cascode generator. The
+.noise contributions were not broken down again on the 0.55 um unit.
 
 The start-up model takes the supply at which the tail first comes within 5% of
-its final value on a 100 us ramp (0.80 V at tt in R4) and the time from there
-to a tail within 5% on a 1 us ramp (1.2 us at tt). The start-up time after vdd
-passes 1.08 V is then 0.96 us for a 1 us ramp at tt, 0.10 us to 1.93 us at
-the other corners, and zero for 1 ms and 10 ms ramps, where the tail is within 5%
-before vdd reaches 1.08 V. `make ramps` (section 9) agrees for 10 ms: the tail
-reached 90% of its final value near 0.72 V of supply at tt, and settle_pct was
-below 1% at slow and fast. The 1 us figure is partly the block simulation's own
-figure, so only the longer ramps are predictions.
+its final value on a 100 us ramp (0.85 V at tt in R10) and the time from there
+to a tail within 5% on a 1 us ramp. The start-up time after vdd passes 1.08 V
+is then 0.55 us for a 1 us ramp at tt and zero for 1 ms and 10 ms ramps, where
+the tail is within 5% before vdd reaches 1.08 V. The 1 us figure is partly the
+block simulation's own figure, so only the longer ramps are predictions, and
+`make ramps` (section 9) runs the 10 ms case.
 
 11. CI time
 ===========
@@ -620,24 +726,38 @@ Both runs ended green, every configuration with SIGNOFF PASS and every fault
 caught, and the figures of the four reports were the same to the last digit.
 The times are those that .ci/run printed, in seconds.
 
-==========================================  =======  =======
-Phase                                       R8       R9
-==========================================  =======  =======
-make all (the drawn cells)                  6        7
-make test                                   16       18
-make rules                                  1        1
-bias_core.toml, specification               34       42
-bias_core.toml, faults                      5        5
-bias_core.toml, whole                       39       47
-bias_startup.toml, specification            14       15
-bias_startup.toml, faults                   10       11
-bias_startup.toml, whole                    25       26
-gondola_bias.toml, specification            577      590
-gondola_bias.toml, faults                   125      127
-gondola_bias.toml, whole                    702      718
-skewed.toml, whole                          32       30
-.ci/run                                     827      849
-==========================================  =======  =======
+==========================================  =======  =======  =======
+Phase                                       R8       R9       R11
+==========================================  =======  =======  =======
+make all (the drawn cells)                  6        7        5
+make test                                   16       18       20
+make rules                                  1        1        1
+bias_core.toml, specification               34       42       42
+bias_core.toml, faults                      5        5        4
+bias_core.toml, whole                       39       47       46
+bias_startup.toml, specification            14       15       11
+bias_startup.toml, faults                   10       11       10
+bias_startup.toml, whole                    25       26       21
+gondola_bias.toml, specification            577      590      813
+gondola_bias.toml, faults                   125      127      184
+gondola_bias.toml, whole                    702      718      997
+skewed.toml, whole                          32       30       43
+.ci/run                                     827      849      1136
+==========================================  =======  =======  =======
+
+Run R11 is the `bash .ci/run` of 2026-12-26 in a new clone of commit ac55c63,
+with an empty HOME and CI=true, on 8 cores, after the unit moved to 0.55 um
+and the bandwidth bench and its two rows were added. It ended green, every
+configuration with SIGNOFF PASS or, for gondola_bias.toml, SIGNOFF OPEN with
+only the gain-bandwidth goal open and listed, and every fault caught. Its
+figures equal those of run R10, the `signoff run signoff/gondola_bias.toml`
+of the same day in the working checkout with the circuits of commit ca185ae,
+to the last digit of spec/values.csv. The clone lay outside the project's
+workplace, where no locked limits sit beside it, so the lock check of R11 had
+nothing to compare and was not applicable; in R10 it passed both items. The
+growth of the specification over R9 was not broken down by bench; the
+bandwidth rows, new in R11, add 28 transients with a 10 ps grid after the
+step.
 
 Against R4 (1885 s), the fault check of gondola_bias.toml fell from 840 s to
 125 s. Its specification now takes most of the run, and the 1 ms ramps of
@@ -653,3 +773,107 @@ converge without it. The live point is the reference of settle_pct, so a held
 start that settled into another state would show as a large settle_pct, which
 no run has given. The cause was not looked into in this work; it stays a
 finding for the next change to the start-up bench.
+
+12. Unit length
+===============
+
+The unit device sets the length of every CML device that the IP biases, so its
+length is chosen for the link first and for the core second. The 12 um / 2 um
+unit of the first design gave the bench stage, driving a copy of itself, a
+gain-bandwidth near 0.22 GHz. The unit is now 10 um / 0.55 um in two fingers,
+and the bench pair uses N = 3 of these units a side, which gives the stage
+1.785 GHz at tt (run R10).
+
+The length was chosen from the mismatch row first. At a fixed current density
+the core's share of the replica gm sigma goes as 1/(L*sqrt(I)) of the unit,
+because the K:1 threshold offset is divided by I*R, while the stage's
+gain-bandwidth rises as the length falls. The overdrive barely moves the sigma
+at a fixed length, so the unit current is the lever, and the supply overhead
+row sets its ceiling. The core-alone figures of this table come from a deck of
+the core with an ideal 1:1 mirror and its wide-branch drain held at the unit's
+gate voltage, run with the kit's mismatch on 2026-12-26 (100 samples, or 200
+where marked). That deck is not kept in the project. R is set in each case for
+a unit gm of 2 mS over N.
+
+====  =======  ============  ===========  ======  ==========  ===================
+N     L, um    W, um         Unit, uA     gm/Id   Vgs, V      Core alone, sigma
+====  =======  ============  ===========  ======  ==========  ===================
+8     2.0      12            20.9         12.0    0.347       0.64%
+4     0.7      8             45.1         11.1    0.403       1.22%
+4     0.6      8             41.6         12.0    0.392       1.40%
+4     0.6      6             49.9         10.0    0.438       1.40%
+4     0.6      5             56.6         8.8     0.472       1.38%
+4     0.5      6             45.2         11.1    0.424       1.65%
+3     0.6      11            54.1         12.3    0.382       1.27% (200)
+3     0.6      9             61.3         10.9    0.413       1.23%
+3     0.55     10            54.9         12.2    0.390       1.37% (200)
+3     0.5      9.2           55.1         12.1    0.398       1.49% (200)
+2     0.6      16            82.0         12.2    0.376       1.05%
+2     0.5      12            89.2         11.2    0.410       1.22%
+====  =======  ============  ===========  ======  ==========  ===================
+
+N = 4 leaves the core alone near 1.4% at 0.6 um, too close to the 1.5% aim once
+the copy chain is added, and N = 2 puts the core alone at about 165 uA of the
+200 uA overhead. N = 3 was therefore taken, and the whole circuit was run at
+three lengths, each with its unit width from the table above, the half-unit
+copy xnq at the unit's length and finger width, and the sizes of commit
+ca185ae otherwise. The sigma columns come from the gm bench at tt on
+2026-12-26: `signoff sim signoff/gondola_bias.toml gm --corner tt --samples
+50` with the core extracted, and the same with --schematic at 50 and 100
+samples. At 0.55 um and 0.6 um the 50-sample schematic figure is that of
+the first 50 samples of the 100-sample run, read from its run logs.
+
+=====  ======  ===========  ===========  ============  ========  =========  ============
+L, um  W, um   Sigma, 50    Sigma, 100   Sigma, 50     Overhead  Stage      Worst margin
+               schematic    schematic    extracted     at tt     GBW at tt
+=====  ======  ===========  ===========  ============  ========  =========  ============
+0.5    9.2     1.48%        not run      1.72%         179.6 uA  2.048 GHz  -47.9 mV
+0.55   10      1.36%        1.25%        1.33% (R10)   178.9 uA  1.785 GHz  -42.4 mV
+0.6    11      1.26%        1.15%        1.29%         179.5 uA  1.558 GHz  not run
+=====  ======  ===========  ===========  ============  ========  =========  ============
+
+The 0.5 um overhead, gain-bandwidth and extracted sigma come from `signoff
+run signoff/gondola_bias.toml` on commit ddbc31f (2026-12-26), and its worst
+margin (xntc, mos_slow, 105 C, 1.08 V) from make margins on the same commit.
+The 0.55 um figures are those of run R10 and of make margins on commit
+ca185ae (xntc at the same point). The 0.6 um runs had the 0.5 um string of
+2.62 um segments, so their replica gm read 2.016 mS (schematic, tt), which
+moves sigma over mean by under 1% of itself; their overhead and
+gain-bandwidth come from `signoff sim signoff/gondola_bias.toml bandwidth
+supply --corner tt --samples 0` on that copy, with its core drawn at 0.6 um
+and extracted. make margins was not run at 0.6 um.
+
+The unit was first taken at 0.5 um on the schematic figure of 1.48%, and the
+row's own run on the extracted core then read 1.72% (section 3). Extraction
+splits the drawn devices into single fingers, so the kit draws each finger's
+mismatch on its own and the 50 samples are not the schematic's, while their
+statistics are the same. The spread between the two estimates is that of a
+50-sample sigma, about 10% of itself, and at 0.5 um the core alone already
+sits at the aim. 0.55 um is the shortest length tried whose 50-sample sigma
+is below 1.5% in both netlists, with the 100-sample figure at 1.25%, so it was
+kept. It costs the stage 13% of its gain-bandwidth against 0.5 um, and the
+2.5 GHz goal of stage_gbw_typical stays open with 1.785 GHz (signoff/pending).
+A shorter unit would need about a fifth more unit current a step of 0.05 um
+for the same sigma, which the overhead row does not leave.
+
+The ratios that follow from N changed with it. The tail delivers 2N = 6 core
+currents: the reference copy xpr is five of the core mirror's ten fingers, so
+it carries half the core current, and the sink has 48 fingers of the reference
+diode's size against its 4. The core mirror grew to ten 9 um fingers a side so
+that its density stays near that of the first design at 2.6 times the current.
+Every ng copy of the cascode generator (xnq) is one finger of the unit at its
+length and width. The vcascn diodes carry one mirror finger, a tenth of the
+core current, and are 7.9 um wide so that they run at the sink's own density.
+
+The unit diode sits at Vds = Vgs, while the cascode xmc2 holds the drain of
+the K units near ng, which leaves their Vds about 0.1 V below the diode's. At
+0.5 um a drain shift of 100 mV moves gm by about 4% (core-alone deck). Giving
+the K units the diode's own Vds would need their drain near ng plus the
+source string's drop, about 0.5 V, which the 1.08 V supply does not leave
+above xmc2 hot. The offset is centred out at tt by the string, and m2d follows
+ng within 40 mV over the corners, about 1.6% of gm.
+
+The string segments are 2.635 um long, which centres replica gm at 2.0025 mS
+at tt on the extracted core, with a range ratio of 2.026 (run R10). The short
+segments raise the share of the rppd head resistance, so the string's TC1 falls
+to about 67 ppm/K.

@@ -368,7 +368,9 @@ design notes, section 11.
        gain-bandwidth (section 10 of the plan).
      - stage_gbw_typical, stage_gbw_corners and every locked row on the new
        unit
-     - open, comes with section 10 of the plan
+     - fixed: the unit and the pair are 10 um / 0.55 um, and run R10 gives
+       1.785 GHz at tt (at least 1.4 GHz) and 0.933 to 1.036 of it over the
+       corners, with every locked row met; the 2.5 GHz goal stays pending
    * - R7.3
      - `make typical` in a fresh clone stopped at once, because the benches
        simulate the drawn cells and the target did not draw them.
@@ -478,7 +480,9 @@ fix.
        at N = 4, and the gain-bandwidth row is set from it at 1.4 GHz with a
        goal of 2.5 GHz.
      - gm_mismatch, stage_gbw_typical on the new unit
-     - open, comes with section 10 of the plan
+     - fixed at N = 3 and 0.55 um: the sigma reads 1.33% in run R10 (50
+       extracted samples), 1.36% and 1.25% in 50 and 100 schematic samples;
+       0.5 um read 1.72% extracted and was left (design notes, section 12)
    * - Y2
      - tt, N = 4: a tail that still delivers 16 unit currents puts the pair
        device near 3.1 mS.
@@ -486,7 +490,10 @@ fix.
      - The tail delivers 2N unit currents, and the reference diode and its
        sink-row fingers follow N.
      - gm_full_rate_typical; the drawn tail's finger count
-     - open, comes with section 10 of the plan
+     - fixed in the schematic: the sink has 48 fingers against the reference
+       diode's 4 fed half a core current, so the tail is 6 core currents
+       (333.9 uA at tt, gm 2.0025 mS in run R10); the drawn tail's count
+       comes with section 11 of the plan
    * - Y3
      - mos_fast, 105 C, 1.32 V, 0.35 um unit: the 2 um ng copy of the cascode
        generator carries 0.38 to 1.57 of its share, and xpc2 goes to -48 mV
@@ -494,7 +501,10 @@ fix.
      - medium
      - Every ng copy is at the unit's length and finger width.
      - make margins, tail_line at mos_fast
-     - open, comes with section 10 of the plan
+     - fixed: xnq is one 5 um finger at 0.55 um; make margins on commit
+       ca185ae reads xpc2 at -6.7 mV (mos_fast, 105 C, 1.32 V, low-power),
+       pending with the other margins, and tail_line is 1.18% at mos_fast in
+       run R10
    * - Y4
      - mos_slow: an .ac of the bench stage needs a DC operating point that
        may be the dead one or may not converge.
@@ -502,11 +512,16 @@ fix.
      - The figure comes from a 2 mV step inside the powered, held-start
        transient, with a known-answer test on an RC of known pole.
      - stage_gbw_typical, stage_gbw_corners, the step test
-     - open, comes with section 10 of the plan
+     - fixed: benches/bandwidth.sp measures a 2 mV, 5 ps step after the live
+       check at every corner of run R10; tests/test_step_bandwidth.py runs
+       the step lines on an RC of known pole, and a falling input, swapped
+       outputs, a missing output and mutated lines that read a factor of 2
+       or a swapped edge give no figure or miss the known answer
    * - Y5
      - fast: gain_rel divides by the typical gain of the 2 um unit and reads
        about 0.916 on the new unit.
      - low
      - The typical gain is retaken at tt on the new unit.
      - gain_tracking (stretch)
-     - open, comes with section 10 of the plan
+     - fixed: gain_typ is 1.4795 from the tt run on the 0.55 um unit, and
+       gain_rel reads 0.973 to 1.018 in run R10
