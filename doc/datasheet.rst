@@ -169,8 +169,11 @@ mirror devices are 180 um^2 each. The histogram is plotted below.
 After a supply ramp from 0 V the start-up senses the core's cascode current.
 While it is below the live level, a kick device pulls current from pg into ng
 and pulls vcascp low, which starts both the mirror and its cascodes. A timer
-then holds the filter bypass on for about 2 us at full-rate and 3.5 us in
-low-power, so the filtered tail gate starts at the reference's voltage. The
+then holds the filter bypass on, so the filtered tail gate starts at the
+reference's voltage. After a 1 us ramp at tt the bypass is above half the
+supply from 0.64 us to 2.31 us at full-rate and to 5.07 us in low-power
+(the start-up bench's tt decks of run R11, rerun on 2026-12-26 with the
+bypass node saved). The
 bypass driver's pull-down runs through a copy of the sense diode, so it draws
 no more than one sense current while dly rises slowly. Once running, the
 start-up draws at most 0.177 uA (fast, full-rate, 1 ms ramp, run R11). Under
@@ -230,7 +233,11 @@ a new unit.
 vtail and vcascn may drive at most two further sinks of the tail's own size
 (480 um / 2 um under 480 um / 1 um), each loaded like the bench's CML pair. With
 two further tails the start-up still settles within 5% 5 us after a 1 us ramp
-(row startup_loaded). Three or more further tails were not simulated, and
+(row startup_loaded, at most 0.083% in run R11). The start-up bench's further
+tails are still 640 um / 2 um under 640 um / 1 um, the tail's size before the
+unit moved, which puts more gate capacitance on vtail than two sinks of the
+tail's own size; a run with 480 um further sinks was not made. Three or more
+further tails were not simulated, and
 each adds the gate capacitance of a 480 um sink to the filtered line. vtail is
 a high-impedance node behind 40 kOhm, so the further sinks should sit close to
 the generator.

@@ -301,6 +301,16 @@ Mismatch of the 0.5 um unit
   the aim with none to spare. The unit moved to 10 um / 0.55 um, the next
   length tried, which read 1.36% on the schematic and 1.33% extracted.
 
+Further tails of the start-up bench at the old sink size
+  The review of this change found that benches/startup.sp still gives its
+  two further tails the 640 um sink of the 2 um design, while bias_tail's
+  sink is now 480 um. The netlist test that keeps the bandwidth bench's
+  second sink a copy of bias_tail's covers only that bench. The heavier load
+  still settles (startup_loaded at most 0.083% in run R11), so the row's
+  claim holds, but the bench does not load vtail as the datasheet states. The
+  fix, the 480 um copy with the same netlist test over both benches, is left
+  open in signoff/pending, because it moves the figures of run R11.
+
 4. Saturation margins
 =====================
 
@@ -437,7 +447,10 @@ bias_core's own configuration passes with DRC clean and LVS matched, its
 range ratio at 2.026 (tt), 2.009 (slow) and 2.024 (fast), and the open-unit
 fault caught by LVS. When the unit moved from 9.2 um / 0.5 um to
 10 um / 0.55 um, the layout script needed only its unit width and length, the
-array's vertical pitch (5.8 um to 6.2 um) and the segment length changed.
+array's vertical pitch (5.8 um to 6.2 um) and the segment length changed. The
+vertical pitch has since been written as half the unit width plus 1.2 um, so it
+follows the unit; the drawn core is the same shape for shape (KLayout's
+LayoutDiff of the GDS before and after).
 
 layout/rules.py measures LU.b and the wide-metal spacing of the kit on both
 cells, and CI fails on any violation (make rules). Its tests build shapes in

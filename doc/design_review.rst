@@ -184,9 +184,11 @@ README and from the runs that the design notes name.
        split of a room that is below 100 mV hot for this topology. Analysis
        and three attempts are in the design notes.
      - make margins at the five corners, -40 C and 105 C, 1.08 V and 1.32 V
-     - open; xp2 and xpc2 at least +2.4 mV (make margins on a0f9601), the
-       50 mV budget missed hot after three attempts and listed in
-       signoff/pending
+     - open; on the 2 um unit xp2 and xpc2 were at least +2.4 mV (make
+       margins on a0f9601); on the 0.55 um unit xpc2 reads -6.7 mV at
+       mos_fast, 105 C, 1.32 V, low-power, and xp2 +10.8 mV (make margins
+       on ca185ae); the 50 mV budget is missed hot after three attempts and
+       listed in signoff/pending
    * - R3.4
      - ff, 105 C, 1.32 V: the range switch leaks 0.8% of the low-power branch
        against 0.1%.

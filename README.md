@@ -118,8 +118,9 @@ start-up time, which is zero after vdd passes 1.08 V for 1 ms and 10 ms ramps.
 Every item that is not met stands in signoff/pending, which CI prints: the
 saturation margins of the plan, missed hot with every row met there, and the
 project's 2.5 GHz goal for the stage gain-bandwidth, which a unit short enough
-to meet it misses the 1.5% mismatch aim. The undrawn cells and the later
-sections of the plan stand there too. The design choices, the unit-length
+to meet it misses the 1.5% mismatch aim. The start-up bench's further tails,
+still at the old 640 um sink size, the undrawn cells, the open review
+findings and the later sections of the plan stand there too. The design choices, the unit-length
 trade, the corner crossings, the model and the failures met on the way are in
 doc/design_notes.rst, and the review findings with their final status in
 doc/design_review.rst.
