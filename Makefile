@@ -14,14 +14,14 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 # other's files. Every KLayout run therefore gets a folder of its own.
 OWN_TMPDIR = mkdir -p $(CURDIR)/build/tmp && TMPDIR=$$(mktemp -d $(CURDIR)/build/tmp/klayout.XXXXXX)
 
-.PHONY: all test typical layout rules plots margins crossings kickless ramps curves signoff clean
+.PHONY: all test typical layout rules plots margins probes crossings kickless ramps curves signoff clean
 
 all: layout
 
 # drawn cells, never committed
 layout: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/drawing.py
 	@mkdir -p build/gds
 	$(OWN_TMPDIR) $(KLAYOUT) -r $< -rd out=$@
 
@@ -48,6 +48,11 @@ typical: layout
 # saturation margins of the core and tail, schematic only, judges no row
 margins:
 	signoff sim $(CONFIG) margins --schematic --corner tt,mos_slow,mos_fast,slow,fast --at temp=-40,105 --at vdd=1.08,1.32
+
+# the model's pin probes of bias_tail against its devices' operating points,
+# schematic only, at the model's five temperatures, judges no row
+probes:
+	signoff sim $(CONFIG) tail_probes --schematic --corner tt,slow,fast --at temp=-40,0,27,65,105 --samples 0
 
 # each block's shortest bench at the corner crossings, outside CI
 crossings: layout

@@ -44,8 +44,8 @@ xload  vl 0 tl vd outp outn ip in cml_load
 
 * further stage tails on vtail and vcascn, into one shared load
 * m copies of the kit's devices, so further = 0 leaves them out
-xnt2   t2s   vtail  0   0 sg13_lv_nmos w=640u l=2u ng=64 m={further}
-xntc2  t2    vcascn t2s 0 sg13_lv_nmos w=640u l=1u ng=64 m={further}
+xnt2   t2s   vtail  0   0 sg13_lv_nmos w=480u l=2u ng=48 m={further}
+xntc2  t2    vcascn t2s 0 sg13_lv_nmos w=480u l=1u ng=48 m={further}
 xrl2   vl    t2     0 rppd w=4u l=4u m={max(further, 1)}
 
 * live reference, from a held start

@@ -306,10 +306,10 @@ Further tails of the start-up bench at the old sink size
   two further tails the 640 um sink of the 2 um design, while bias_tail's
   sink is now 480 um. The netlist test that keeps the bandwidth bench's
   second sink a copy of bias_tail's covers only that bench. The heavier load
-  still settles (startup_loaded at most 0.083% in run R11), so the row's
-  claim holds, but the bench does not load vtail as the datasheet states. The
-  fix, the 480 um copy with the same netlist test over both benches, is left
-  open in signoff/pending, because it moves the figures of run R11.
+  still settled (startup_loaded at most 0.083% in run R11), but the bench did
+  not load vtail as the datasheet states. The further tails are now 480 um
+  copies of the sink, and the netlist test compares the further tails of both
+  benches with bias_tail's sink.
 
 4. Saturation margins
 =====================
@@ -585,13 +585,42 @@ core.sp       drawn core, mirror off, src and rmid held, pg and vcascc    R of b
               current                                                     against gate at four source
                                                                           levels
 range.sp      bias_range on at 20 uA, and off with its tap swept          on-resistance, leakage
-tail.sp       bias_tail and bias_cascode fed by a copy core whose wide    mirror gain, gm of the sink,
-              branch is off, the tail into the bench pair at balance      diode and copy, filter R and
-                                                                          pole
+tail.sp       bias_tail and bias_cascode fed by a copy core whose wide    mirror gain, sink and copy gm
+              branch is off, the tail into the bench pair at balance,     and diode conductance at the
+              and four copies of bias_tail for the pin probes             pins, filter R and pole
 pair.sp       bench pair with an ideal tail sink                          pair gm against tail current
 startup.sp    whole circuit, 100 us ramp, then 1 us ramp                  live supply, release time
 reference.sp  whole circuit, powered transient                            transistor replica gm
 ============  ==========================================================  ==============================
+
+Every block deck reads its cells at their pins, because extraction renames
+the devices of a drawn cell. tail.sp takes the sink's gm from two copies of
+bias_tail whose gate line is driven 1 mV either side of the tested tail's,
+with bypass low and the tail pin held at the tested tail's source. The copy's
+gm comes from two copies with bypass high, vtail held 0.2 V below vss so that
+the reference diode is off, and pg 1 mV either side. The reference copy's
+current then leaves at the vtail pin. The diode's conductance is that current
+against the tested tail's vtail along the sweep, because at DC with bypass
+low vtail is the diode's own gate and drain. The plan's probe for the diode,
+the vtail current with bypass high, reads the bypass switch's on-resistance
+(several hundred ohms) in series with the diode's 1/gm of 1.4 kOhm to
+2.7 kOhm. A first cut held vtail at vss, where the diode still conducted
+through the switch's drop and read the copy 0.6% low at fast and 105 C. The
+diode's derivative along the sweep needs reltol 1e-6 in that sweep, because
+at the deck's 1e-4 one step near 27 uA read 0.7% off.
+
+A pin figure is a small-signal transfer, and it differs from the inner
+device's gm by the cascode and output conductance. The sink reads 2.0% to
+2.8% below gm(xnt), the diode 3.0% to 4.6% above gm(xnr) and the copy 0.7%
+to 1.0% below gm(xpr). Against the same transfer built from the operating
+point, gm(xnt)/(1 + gds(xnt)/(gm + gmb + gds)(xntc)), gm(xnr) + gds(xnr) and
+the like for the copy, the pin figures agree within 0.0035% (sink), 0.212%
+(diode) and 0.242% (copy) over core currents of 20 uA to 100 uA at tt, slow
+and fast and the five model temperatures (`make probes`, run R13, on the
+schematic). The model's tail noise moved from 24.5 pA/rtHz to
+23.8 pA/rtHz at tt with the pin figures (`signoff sim
+signoff/gondola_bias.toml model --corner tt --samples 0`, run R13), and its
+replica gm did not move (2.0018 mS, error 0.040%).
 
 The core current solves (1 + m) I R = n Ut [v(I/Is) - v(I/(K Is))], where v is
 the inverse of the EKV forward current, n and Is come from an EKV fit of the

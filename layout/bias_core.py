@@ -1,7 +1,11 @@
 # ----------------------------------------------------------------------------
 # bias_core.py : layout of the K:1 beta-multiplier core
 # ----------------------------------------------------------------------------
-import pya
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from drawing import Drawing  # noqa: E402
 
 # ============================================================================
 # Constants
@@ -31,59 +35,10 @@ NG_TRUNK_X     = 2.3
 PG_TRUNK_X     = 97.3
 M2D_DROP_X     = CASCODE_X + 0.8
 
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("bias_core")
-
-GATPOLY = layout.layer(5, 0)
-METAL1  = layout.layer(8, 0)
-METAL2  = layout.layer(10, 0)
-METAL3  = layout.layer(30, 0)
-NWELL   = layout.layer(31, 0)
-TEXT    = {1: layout.layer(8, 25), 2: layout.layer(10, 25), 3: layout.layer(30, 25)}
-METAL   = {1: METAL1, 2: METAL2, 3: METAL3}
-
-# ============================================================================
-# PCell helpers
-# ============================================================================
-
-def device(name, x, y, **params):
-    cell = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-
-
-def via(x, y, bottom, top_layer, columns=1, rows=1):
-    cell = layout.create_cell("via_stack", "SG13_dev", {
-        "b_layer": bottom, "t_layer": top_layer, "vn_columns": columns, "vn_rows": rows})
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-    if (bottom, top_layer) == ("Metal1", "Metal3"):
-        # the stack's own Metal2 pad is below M2.d, 0.144 um^2
-        rect(METAL2, x - 0.2 * columns, y - 0.2 * rows, x + 0.2 * columns, y + 0.2 * rows)
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(layer).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def hwire(metal, y, x1, x2, width=0.3):
-    rect(METAL[metal], x1, y - width / 2, x2, y + width / 2)
-
-
-def vwire(metal, x, y1, y2, width=0.3):
-    rect(METAL[metal], x - width / 2, y1, x + width / 2, y2)
-
-
-def label(metal, text, x, y):
-    top.shapes(TEXT[metal]).insert(pya.DText(text, pya.DTrans(x, y)))
-
-
-def gate_bar(x1, x2, y, gates):
-    """GatPoly bar across the gate stubs, one contact a gate, Metal1 on top."""
-    rect(GATPOLY, x1, y - 0.2, x2, y + 0.2)
-    for gx in gates:
-        via(gx, y, "GatPoly", "Metal1")
-    rect(METAL1, x1 + 0.16, y - 0.11, x2 - 0.16, y + 0.11)
+cell = Drawing("bias_core")
+device, via, rect, label, gate_bar = cell.device, cell.via, cell.rect, cell.label, cell.gate_bar
+hwire, vwire = cell.hwire, cell.vwire
+GATPOLY, METAL1, METAL2, METAL3, NWELL = "GatPoly", "Metal1", "Metal2", "Metal3", "NWell"
 
 # ============================================================================
 # K:1 nMOS array
@@ -389,4 +344,4 @@ label(1, "vcascc", CASCODE_X + 5.0, CASCODE_Y + 12.38)
 label(1, "rmid",   slot_x(upper[-1]), TOP_HEAD + 0.5)
 label(3, "src",    src_x, (SRC_BUS_Y + src_level) / 2)
 
-layout.write(out)
+cell.write(out)

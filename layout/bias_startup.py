@@ -1,7 +1,12 @@
 # ----------------------------------------------------------------------------
 # bias_startup.py : layout of the start-up, kick and bypass timer
 # ----------------------------------------------------------------------------
-import klayout.db as db
+import sys
+from pathlib import Path
+
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from drawing import Drawing  # noqa: E402
 
 CELL = "bias_startup"
 
@@ -58,33 +63,14 @@ GAP = 0.5
 GROUP_GAP = 3.0
 TAP_PITCH = 8.0
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell(CELL)
-
-GATPOLY = layout.layer(5, 0)
-CONT = layout.layer(6, 0)
-METAL1 = layout.layer(8, 0)
-METAL2 = layout.layer(10, 0)
-METAL3 = layout.layer(30, 0)
-METAL4 = layout.layer(50, 0)
-METAL5 = layout.layer(67, 0)
-TOPMETAL1 = layout.layer(126, 0)
-NWELL = layout.layer(31, 0)
-TEXT = {METAL1: layout.layer(8, 25), METAL3: layout.layer(30, 25)}
-
-
-def pcell(name, **params):
-    return layout.create_cell(name, "SG13_dev", params)
-
-
-def place(cell, x, y):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+drawing = Drawing(CELL)
+pcell, place = drawing.pcell, drawing.place
+GATPOLY, CONT, METAL1, METAL2 = "GatPoly", "Cont", "Metal1", "Metal2"
+METAL3, METAL4, METAL5, TOPMETAL1, NWELL = "Metal3", "Metal4", "Metal5", "TopMetal1", "NWell"
 
 
 def box(layer, x0, y0, x1, y1):
-    top.shapes(layer).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+    drawing.rect(layer, x0, y0, x1, y1)
 
 
 VIA12 = pcell("via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=1)
@@ -113,11 +99,11 @@ def stub_up(net, x, y):
 # ----------------------------------------------------------------------------
 def device(kind, x, w, l, left, gate, right, rail):
     """One transistor with its left side at x; returns its right edge and pads."""
-    cell = pcell(kind, w=f"{w}u", l=f"{l}u", ng=1)
-    place(cell, x, 0)
-    strips = sorted((shape.bbox().to_dtype(layout.dbu) for shape in cell.shapes(METAL1).each()),
+    part = pcell(kind, w=f"{w}u", l=f"{l}u", ng=1)
+    place(part, x, 0)
+    strips = sorted((shape.dbbox() for shape in part.shapes(drawing.layer(METAL1)).each()),
                     key=lambda strip: strip.left)
-    poly = cell.dbbox_per_layer(GATPOLY)
+    poly = part.dbbox_per_layer(drawing.layer(GATPOLY))
     left_strip, right_strip = strips[0].moved(x, 0), strips[-1].moved(x, 0)
     middle = left_strip.center().y
 
@@ -216,10 +202,10 @@ for net, xs in stubs.items():
     y = track_y(net)
     box(METAL3, min(xs) - 0.3, y - TRACK_WIDTH / 2, max(xs) + 0.3, y + TRACK_WIDTH / 2)
     if net in PORTS and net != "vss":
-        top.shapes(TEXT[METAL3]).insert(db.DText(net, db.DTrans(min(xs), y)))
+        drawing.label(3, net, min(xs), y)
 
 rail_y = sum(RAIL_Y) / 2
-top.shapes(TEXT[METAL1]).insert(db.DText("vss", db.DTrans(vss_left + 0.5, rail_y)))
-top.shapes(TEXT[METAL1]).insert(db.DText("vdd", db.DTrans(pmos_start + 0.3, rail_y)))
+drawing.label(1, "vss", vss_left + 0.5, rail_y)
+drawing.label(1, "vdd", pmos_start + 0.3, rail_y)
 
-layout.write(out)
+drawing.write(out)

@@ -129,7 +129,13 @@ def test_every_bench_is_a_deck_that_feeds_the_circuit_from_vdd():
             continue
         deck = ROOT / bench["deck"]
         text = deck.read_text()
-        circuit = "\n".join(line for line in cards(deck) if not line.startswith(".") and "=" not in line.split()[0])
+        # a bench that includes a block deck of its own folder feeds the circuit there
+        lines = cards(deck)
+        for line in list(lines):
+            words = line.split()
+            if words[0].lower() == ".include" and not words[1].startswith(".."):
+                lines += cards(deck.parent / words[1])
+        circuit = "\n".join(line for line in lines if not line.startswith(".") and "=" not in line.split()[0])
         assert not text.splitlines()[0].startswith(("*", ".")), f"{deck.name} has no title line"
         assert "{vdd}" in circuit or "{vdd*" in circuit.replace(" ", ""), deck.name
         for name in varied.get(bench["name"], set()) - {"temp", "vdd"}:
@@ -178,38 +184,55 @@ def test_startup_branch_bench_repeats_the_top_level():
     assert built == expected
 
 
-def test_bandwidth_bench_next_tail_copies_the_output_sink():
-    """The bandwidth bench gives its next stage a tail of bench devices, a copy of
-    bias_tail's output sink on vtail and vcascn, so that copy must keep xnt's and
-    xntc's model, w, l and ng (and no more) while the circuit is resized."""
-    def sizes(parameters):
-        scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-        values = {}
-        for word in parameters:
-            key, value = word.lower().split("=")
+def sizes(parameters):
+    """{key: value} of a device's parameters, numbers in SI units and
+    expressions in braces kept as text."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    values = {}
+    for word in parameters:
+        key, value = word.lower().split("=", 1)
+        if value.startswith("{"):
+            values[key] = value
+        else:
             values[key] = float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value)
-        return values
+    return values
 
+
+# benches whose further stage tails are bench devices on vtail and vcascn, and
+# the parameter each may add to the copy (startup.sp counts its tails with m)
+NEXT_TAILS = [("bandwidth.sp", {}, True), ("startup.sp", {"m": "{further}"}, False)]
+
+
+@pytest.mark.parametrize("bench, added, next_stage", NEXT_TAILS)
+def test_bench_next_tail_copies_the_output_sink(bench, added, next_stage):
+    """A further tail is a copy of bias_tail's output sink on vtail and vcascn,
+    so it must keep xnt's and xntc's model, w, l and ng (and no more) while
+    the circuit is resized."""
     _, body = subcircuits(ROOT / "circuits" / "bias_tail.spice")["bias_tail"]
     sink = {name: (nodes, model, sizes(parameters)) for name, nodes, model, parameters in instances(body)}
-    lines = cards(ROOT / "benches" / "bandwidth.sp")
+    lines = cards(ROOT / "benches" / bench)
     devices = list(instances(lines))
     copies = {}
     for gate, original in [("vtail", "xnt"), ("vcascn", "xntc")]:
         found = [device for device in devices if device[2].startswith("sg13_") and device[1][1] == gate]
-        assert len(found) == 1, f"bandwidth.sp has {len(found)} bench devices with the gate on {gate}"
+        assert len(found) == 1, f"{bench} has {len(found)} bench devices with the gate on {gate}"
         name, nodes, model, parameters = found[0]
         assert model == sink[original][1], f"{name} is a {model}, {original} a {sink[original][1]}"
-        copied, given = sizes(parameters), sink[original][2]
+        copied, given = sizes(parameters), dict(sink[original][2], **added)
         assert copied.keys() == given.keys(), f"{name} {parameters} against {original} {given}"
-        assert all(copied[key] == pytest.approx(given[key], rel=1e-9) for key in given), \
-            f"{name} {parameters} against {original} {given}"
+        for key, value in given.items():
+            if isinstance(value, str):
+                assert copied[key] == value, f"{name} {key}={copied[key]} against {value}"
+            else:
+                assert copied[key] == pytest.approx(value, rel=1e-9), f"{name} {parameters} against {original} {given}"
         copies[original] = nodes
 
     # the same wiring: the cascode on the sink's drain, the sink's source and bulk at ground
     assert copies["xnt"][2] == copies["xnt"][3] == "0"
     assert copies["xntc"][2] == copies["xnt"][0] and copies["xntc"][3] == "0"
     # and the cascode's drain is the next stage's tail, directly or through a 0 V ammeter
+    if not next_stage:
+        return
     pairs = [nodes for _, nodes, model, _ in devices if model == "cml_pair"]
     assert len(pairs) == 1, "bandwidth.sp needs one cml_pair as its next stage"
     joined = {copies["xntc"][0]}

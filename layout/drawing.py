@@ -1,0 +1,84 @@
+# ----------------------------------------------------------------------------
+# drawing.py : what the drawn cells' scripts share
+# ----------------------------------------------------------------------------
+# A layout of one top cell, the kit's PCells (library SG13_dev) placed at
+# explicit coordinates, and straight boxes on the kit's layers. Every script
+# in layout/ draws with these and nothing else.
+import klayout.db as db
+
+LAYERS = {
+    "GatPoly":   (5, 0),
+    "Cont":      (6, 0),
+    "Metal1":    (8, 0),
+    "Metal2":    (10, 0),
+    "Metal3":    (30, 0),
+    "NWell":     (31, 0),
+    "Metal4":    (50, 0),
+    "Metal5":    (67, 0),
+    "TopMetal1": (126, 0),
+}
+TEXT_LAYERS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
+METALS = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5"}
+
+
+class Drawing:
+    """One cell: the layout, its top cell and the shapes drawn into it."""
+
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(name)
+
+    def layer(self, name):
+        return self.layout.layer(*LAYERS[name])
+
+    # PCells
+
+    def pcell(self, name, **params):
+        """A variant of one of the kit's PCells, not yet placed."""
+        return self.layout.create_cell(name, "SG13_dev", params)
+
+    def place(self, cell, x, y):
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+
+    def device(self, name, x, y, **params):
+        """A PCell with every parameter given as the kit's string, placed at x, y."""
+        cell = self.pcell(name, **{key: str(value) for key, value in params.items()})
+        self.place(cell, x, y)
+        return cell
+
+    def via(self, x, y, bottom, top, columns=1, rows=1):
+        """A via stack centred at x, y; from Metal1 to Metal3 it gets a Metal2 pad
+        of the minimum area, because the stack's own is 0.144 um^2 (M2.d)."""
+        self.place(self.pcell("via_stack", b_layer=bottom, t_layer=top,
+                              vn_columns=columns, vn_rows=rows), x, y)
+        if (bottom, top) == ("Metal1", "Metal3"):
+            self.rect("Metal2", x - 0.2 * columns, y - 0.2 * rows, x + 0.2 * columns, y + 0.2 * rows)
+
+    # shapes
+
+    def rect(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.layer(layer)).insert(
+            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def hwire(self, metal, y, x1, x2, width=0.3):
+        self.rect(METALS[metal], x1, y - width / 2, x2, y + width / 2)
+
+    def vwire(self, metal, x, y1, y2, width=0.3):
+        self.rect(METALS[metal], x - width / 2, y1, x + width / 2, y2)
+
+    def gate_bar(self, x1, x2, y, gates):
+        """GatPoly bar across the gate stubs, one contact a gate, Metal1 on top."""
+        self.rect("GatPoly", x1, y - 0.2, x2, y + 0.2)
+        for gx in gates:
+            self.via(gx, y, "GatPoly", "Metal1")
+        self.rect("Metal1", x1 + 0.16, y - 0.11, x2 - 0.16, y + 0.11)
+
+    def label(self, metal, text, x, y):
+        """A port label on a metal's text layer in the top cell."""
+        layer = self.layout.layer(*TEXT_LAYERS[METALS[metal]])
+        self.top.shapes(layer).insert(db.DText(text, db.DTrans(x, y)))
+
+    def write(self, path):
+        self.layout.write(path)
