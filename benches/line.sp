@@ -2,6 +2,12 @@ Gondola-Bias tail current against supply, both ranges
 * ----------------------------------------------------------------------------
 * line.sp : tail current change over a slow 1.08 V to 1.32 V sweep
 * ----------------------------------------------------------------------------
+* the leaf cells that a configuration supplies are dropped from these includes
+.include ../circuits/bias_core.spice
+.include ../circuits/bias_startup.spice
+.include ../circuits/bias_cascode.spice
+.include ../circuits/bias_range.spice
+.include ../circuits/bias_tail.spice
 .include ../circuits/gondola_bias.spice
 .include cml_load.spice
 

@@ -2,6 +2,12 @@ Gondola-Bias start from the dead state with vcascp at the supply
 * ----------------------------------------------------------------------------
 * startup_dead.sp : kick out of zero current with both mirror gates at vdd
 * ----------------------------------------------------------------------------
+* the leaf cells that a configuration supplies are dropped from these includes
+.include ../circuits/bias_core.spice
+.include ../circuits/bias_startup.spice
+.include ../circuits/bias_cascode.spice
+.include ../circuits/bias_range.spice
+.include ../circuits/bias_tail.spice
 .include ../circuits/gondola_bias.spice
 .include cml_load.spice
 
