@@ -11,46 +11,51 @@ from drawing import Drawing  # noqa: E402
 # Constants
 # ============================================================================
 
-CAP_SIDE         = 60.0
-CAP_PITCH        = 61.2                          # bottom plates of neighbouring caps abut
-CAP_X            = 0.6
-CAP_Y            = 3.0
-BLOCK_SIDE       = 2 * CAP_PITCH
-
-RAIL_TOP         = 2.0
-TAB_X            = 123.8                         # vtail tab off the cap block
-RES_X            = 125.5                         # left edge of the rppd body
-VREF_X           = 127.3                         # vref riser along the resistor
-
 SINK_FINGERS     = 54                            # dummy, 48 sink and 4 diode fingers, dummy
 SINK_LENGTH      = 2.0
-SINK_X           = 132.5
+SINK_X           = 1.5
 SINK_Y           = 3.5
 DIODE_COLUMNS    = (14, 40)                      # vref drains, mirrored about column 27
 CASCODE_FINGERS  = 48
 CASCODE_LENGTH   = 1.0
+CASCODE_X        = SINK_X
 CASCODE_Y        = SINK_Y + 13.6
 FINGER_WIDTH     = 10.0
+RAIL_TOP         = 2.0
 
 VTAIL_Y          = SINK_Y + FINGER_WIDTH + 0.38  # sink gate line
 VREF_LINE_Y      = SINK_Y + 5.0
 NT1_LINE_Y       = SINK_Y + 8.0
 NT1_CASCODE_Y    = CASCODE_Y + 2.5
 TAIL_LINE_Y      = CASCODE_Y + 7.5
+MID_TAP_Y        = SINK_Y + FINGER_WIDTH + 1.4
 STRAP_WIDTH      = 1.6                           # nt1 and tail
 RISERS           = 8                             # nt1 between the rows
 
-XBYP_X, XBYP_Y   = 128.3, VREF_LINE_Y - 1.0
-XNEN_X, XNEN_Y   = 129.9, 4.5
-
-RES_LENGTH       = 76.0
-RES_Y            = VTAIL_Y + 0.28                # bottom head on the vtail line
-RES_TOP_Y        = RES_Y + RES_LENGTH + 0.28
-
-PMOS_Y           = RES_TOP_Y - 7.5               # xprc drain strap level with the resistor head
-RING_X           = 129.0
+PMOS_Y           = 20.0
+RING_X           = 69.5
 PMOS_GAP         = 1.5
 DUMMY_GAP        = 0.7                           # pSD of neighbours 0.34 apart (pSD.b)
+DRAIN_Y          = PMOS_Y + 7.5                  # vref strap of xprc
+
+VREF_X           = 112.5                         # vref riser from the diode line
+VTAIL_X          = 116.0                         # vtail drop from the caps
+# xnen and xbyp with their vtail columns under the drop
+XNEN_X, XNEN_Y   = VTAIL_X - 0.66, MID_TAP_Y + 2.1
+XBYP_X, XBYP_Y   = VTAIL_X - 0.66, MID_TAP_Y + 5.1
+
+CAP_SIDE         = 60.0
+CAP_PITCH        = 61.2                          # bottom plates of neighbouring caps abut
+CAP_X            = 0.6
+CAP_Y            = PMOS_Y + 13.2                 # block clear of the n-well ring
+BLOCK_SIDE       = 2 * CAP_PITCH
+BLOCK_BOTTOM     = CAP_Y - 0.6
+PLATE_STRAP      = 1.2                           # vss to the bottom plates, left edge
+
+RES_LENGTH       = 76.0
+RES_X            = 126.0
+RES_Y            = DRAIN_Y + 0.28                # bottom head on the vref strap
+RES_TOP_Y        = RES_Y + RES_LENGTH + 0.28
 
 cell = Drawing("bias_tail")
 device, via, rect, label, gate_bar = cell.device, cell.via, cell.rect, cell.label, cell.gate_bar
@@ -153,15 +158,15 @@ for k, cx in enumerate(sink_columns):
         via(cx, NT1_LINE_Y, "Metal1", "Metal2", rows=3)
 nt1_columns = [cx for k, cx in enumerate(sink_columns) if column_net(k) == "nt1"]
 hwire(2, NT1_LINE_Y, nt1_columns[0] - 0.3, nt1_columns[-1] + 0.3, width=STRAP_WIDTH)
-hwire(2, VREF_LINE_Y, VREF_X - 0.2, sink_columns[DIODE_COLUMNS[-1]] + 0.2, width=0.3)
+hwire(2, VREF_LINE_Y, sink_columns[DIODE_COLUMNS[0]] - 0.2, VREF_X + 0.2, width=0.3)
 
 # ============================================================================
 # Sink cascode row
 # ============================================================================
-# 48 fingers centred over the sink: even columns nt1, odd columns tail
+# 48 fingers above the left half of the sink: even columns nt1, odd columns
+# tail. The pMOS copy, bypass and disable take the right half.
 
 CASCODE_WIDTH = 0.3 + (CASCODE_LENGTH + 0.38) * CASCODE_FINGERS
-CASCODE_X = SINK_X + (SINK_WIDTH - CASCODE_WIDTH) / 2
 device("nmos", CASCODE_X, CASCODE_Y, w=f"{FINGER_WIDTH * CASCODE_FINGERS:g}u",
        l=f"{CASCODE_LENGTH:g}u", ng=CASCODE_FINGERS)
 cascode_columns = columns(CASCODE_X, CASCODE_LENGTH, CASCODE_FINGERS)
@@ -186,9 +191,8 @@ for k in range(RISERS):
 # within reach (LU.b)
 
 CELL_WIDTH = SINK_X + SINK_WIDTH + 1.6
-MID_TAP_Y = SINK_Y + FINGER_WIDTH + 1.4
 rect(METAL1, 0.0, 0.0, CELL_WIDTH, RAIL_TOP)
-device("ptap1", RES_X - 1.0, 0.5, w=f"{CELL_WIDTH - RES_X + 0.5:.2f}u", l="1u")
+device("ptap1", 0.5, 0.5, w=f"{CELL_WIDTH - 1.0:.2f}u", l="1u")
 device("ptap1", SINK_X, MID_TAP_Y, w=f"{SINK_WIDTH:.2f}u", l="1u")
 for x, inner in ((SINK_X - 0.8, SINK_X + 1.0), (SINK_X + SINK_WIDTH + 0.8, SINK_X + SINK_WIDTH - 1.0)):
     vwire(1, x, 1.0, MID_TAP_Y + 1.0, width=0.5)
@@ -197,8 +201,8 @@ for x, inner in ((SINK_X - 0.8, SINK_X + 1.0), (SINK_X + SINK_WIDTH + 0.8, SINK_
 # ============================================================================
 # Filter caps
 # ============================================================================
-# 2 x 2 block, top plates joined on TopMetal1 across the middle, bottom
-# plates on Metal5 down to the vss rail
+# 2 x 2 block above the rows, top plates joined on TopMetal1 across the
+# middle, bottom plates on Metal5 down the left edge to the vss rail
 
 for column in range(2):
     for row in range(2):
@@ -208,76 +212,76 @@ seam = (CAP_PITCH + CAP_SIDE) / 2
 rect(TOPMETAL1, CAP_X + seam - 2.0, CAP_Y + 1.0, CAP_X + seam + 2.0, CAP_Y + BLOCK_SIDE - 2.2)
 rect(TOPMETAL1, CAP_X + 1.0, CAP_Y + seam - 2.0, CAP_X + BLOCK_SIDE - 2.2, CAP_Y + seam + 2.0)
 
-rect(METAL5, 0.0, 0.0, BLOCK_SIDE, CAP_Y)
-for k in range(12):
-    via(5.1 + 10.2 * k, 1.0, "Metal1", "Metal5", columns=3, rows=3)
+rect(METAL5, 0.0, 0.0, PLATE_STRAP, BLOCK_BOTTOM + 1.0)
+for y in (1.0, MID_TAP_Y - 1.0):
+    via(PLATE_STRAP / 2, y, "Metal1", "Metal5", columns=2, rows=2)
 
-# vtail tab beside the lower right cap
-rect(TOPMETAL1, CAP_X + CAP_PITCH + CAP_SIDE - 1.0, VTAIL_Y - 0.82, TAB_X + 0.82, VTAIL_Y + 0.82)
-via(TAB_X, VTAIL_Y, "Metal3", "TopMetal1")
-via(TAB_X, VTAIL_Y, "Metal2", "Metal3")
-for layer in (METAL3, METAL4):
-    rect(layer, TAB_X - 0.2, VTAIL_Y - 0.2, TAB_X + 0.2, VTAIL_Y + 0.2)
+
+def top_plate_tab(x, y):
+    """TopMetal1 stack down to Metal2 at x, y, outside the bottom plates."""
+    via(x, y, "Metal3", "TopMetal1")
+    via(x, y, "Metal2", "Metal3")
+    for layer in (METAL2, METAL3, METAL4):
+        rect(layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+# vtail tab below the lower right cap
+tab_y = BLOCK_BOTTOM - 1.4
+rect(TOPMETAL1, VTAIL_X - 0.82, tab_y - 0.82, VTAIL_X + 0.82, CAP_Y + 1.0)
+top_plate_tab(VTAIL_X, tab_y)
 
 # ============================================================================
 # Filter resistor, bypass and disable
 # ============================================================================
+# the rppd runs up the right side of the block, vref at its foot on the
+# xprc drain strap, vtail at its head on a tab off the upper right cap
 
 device("rppd", RES_X, RES_Y, w="0.5u", l=f"{RES_LENGTH:g}u")
 res_mid = RES_X + 0.25
-via(res_mid, VTAIL_Y, "Metal1", "Metal2")
+via(res_mid, DRAIN_Y, "Metal1", "Metal2")
+via(res_mid, RES_TOP_Y, "Metal1", "Metal2")
+top_plate_tab(res_mid, RES_TOP_Y)
+rect(TOPMETAL1, CAP_X + CAP_PITCH + CAP_SIDE - 1.0, RES_TOP_Y - 0.82, res_mid + 0.82, RES_TOP_Y + 0.82)
+
+# xnen: vss on the left column down to the tie, vtail on the right
+device("nmos", XNEN_X, XNEN_Y, w="1u", l="0.13u", ng=1)
+en_b_pad = small_gate(XNEN_X, XNEN_Y, 1.0, 0.13)
+rect(METAL1, XNEN_X + 0.07, MID_TAP_Y + 0.5, XNEN_X + 0.23, XNEN_Y)
+via(VTAIL_X, XNEN_Y + 0.5, "Metal1", "Metal3")
 
 # xbyp: vref on the left column, vtail on the right
 device("nmos", XBYP_X, XBYP_Y, w="2u", l="0.13u", ng=1)
 bypass_pad = small_gate(XBYP_X, XBYP_Y, 2.0, 0.13)
-via(XBYP_X + 0.15, VREF_LINE_Y, "Metal1", "Metal2")
-rect(METAL1, XBYP_X + 0.58, XBYP_Y + 2.0, XBYP_X + 0.74, VTAIL_Y + 0.1)
-via(XBYP_X + 0.66, VTAIL_Y, "Metal1", "Metal2")
+via(XBYP_X + 0.15, XBYP_Y + 0.4, "Metal1", "Metal2")
+hwire(2, XBYP_Y + 0.4, VREF_X - 0.15, XBYP_X + 0.3)
+via(VTAIL_X, XBYP_Y + 1.6, "Metal1", "Metal3")
 
-# xnen: vss on the left column, vtail on the right
-device("nmos", XNEN_X, XNEN_Y, w="1u", l="0.13u", ng=1)
-en_b_pad = small_gate(XNEN_X, XNEN_Y, 1.0, 0.13)
-rect(METAL1, XNEN_X + 0.07, RAIL_TOP - 0.1, XNEN_X + 0.23, XNEN_Y)
-rect(METAL1, XNEN_X + 0.58, XNEN_Y + 1.0, XNEN_X + 0.74, VTAIL_Y + 0.1)
-via(XNEN_X + 0.66, VTAIL_Y, "Metal1", "Metal2")
+# vtail drop from the tab over both devices to the sink gate line
+via(VTAIL_X, VTAIL_Y, "Metal1", "Metal3")
+vwire(3, VTAIL_X, VTAIL_Y - 0.2, tab_y + 0.2, width=0.4)
 
-# vtail line from the tab to the sink gates
-sink_tap = sink_line_left + 0.2
-via(sink_tap, VTAIL_Y, "Metal1", "Metal2")
-hwire(2, VTAIL_Y, TAB_X - 0.2, sink_tap + 0.15, width=0.4)
-
-# vref riser from the diode line up to the resistor head and the pMOS copy
-via(VREF_X, VREF_LINE_Y, "Metal2", "Metal3")
-via(VREF_X, RES_TOP_Y, "Metal2", "Metal3")
-vwire(3, VREF_X, VREF_LINE_Y - 0.2, RES_TOP_Y + 0.2, width=0.4)
-via(res_mid, RES_TOP_Y, "Metal1", "Metal2")
+# vref riser from the diode line up to the xprc drain strap
+for y in (VREF_LINE_Y, XBYP_Y + 0.4, DRAIN_Y):
+    via(VREF_X, y, "Metal2", "Metal3")
+vwire(3, VREF_X, VREF_LINE_Y - 0.2, DRAIN_Y + 0.2, width=0.4)
 
 # ============================================================================
 # pMOS copy
 # ============================================================================
 # like the core's mirror and cascodes: 9 um fingers, gates up to a bar on
-# top, sources down to the ntap ring. xprc on the left (even columns pr1,
-# odd columns vref), then xpr between two dummy fingers on vdd.
+# top, sources down to the ntap ring. xpr between two dummy fingers on vdd,
+# then xprc (even columns pr1, odd columns vref) on the side of the filter.
 
 XPRC_WIDTH      = 9.1
 XPR_WIDTH       = 12.2
 DUMMY_WIDTH     = 2.68
-XPRC_X          = RING_X + 1.0 + PMOS_GAP
-LEFT_DUMMY_X    = XPRC_X + XPRC_WIDTH + PMOS_GAP
+LEFT_DUMMY_X    = RING_X + 1.0 + PMOS_GAP
 XPR_X           = LEFT_DUMMY_X + DUMMY_WIDTH + DUMMY_GAP
 RIGHT_DUMMY_X   = XPR_X + XPR_WIDTH + DUMMY_GAP
-RING_RIGHT      = RIGHT_DUMMY_X + DUMMY_WIDTH + PMOS_GAP + 1.0
+XPRC_X          = RIGHT_DUMMY_X + DUMMY_WIDTH + PMOS_GAP
+RING_RIGHT      = XPRC_X + XPRC_WIDTH + PMOS_GAP + 1.0
 PR1_Y           = PMOS_Y + 3.5
-DRAIN_Y         = RES_TOP_Y
 PMOS_GATE_Y     = PMOS_Y + 9.38
-
-device("pmos", XPRC_X, PMOS_Y, w="90u", l="0.5u", ng=10)
-xprc_columns = columns(XPRC_X, 0.5, 10)
-xprc_gates = gates(XPRC_X, 0.5, 10)
-gate_bar(XPRC_X + 0.34, XPRC_X + XPRC_WIDTH - 0.34, PMOS_GATE_Y, xprc_gates)
-for k, cx in enumerate(xprc_columns):
-    via(cx, PR1_Y if k % 2 == 0 else DRAIN_Y, "Metal1", "Metal2", rows=2)
-hwire(2, DRAIN_Y, res_mid - 0.2, xprc_columns[-2] + 0.1)
 
 device("pmos", XPR_X, PMOS_Y, w="45u", l="2u", ng=5)
 xpr_columns = columns(XPR_X, 2.0, 5)
@@ -288,7 +292,15 @@ for k, cx in enumerate(xpr_columns):
         rect(METAL1, cx - 0.08, PMOS_Y - 2.3, cx + 0.08, PMOS_Y)
     else:
         via(cx, PR1_Y, "Metal1", "Metal2", rows=2)
-hwire(2, PR1_Y, xprc_columns[0] - 0.1, xpr_columns[-1] + 0.1)
+
+device("pmos", XPRC_X, PMOS_Y, w="90u", l="0.5u", ng=10)
+xprc_columns = columns(XPRC_X, 0.5, 10)
+xprc_gates = gates(XPRC_X, 0.5, 10)
+gate_bar(XPRC_X + 0.34, XPRC_X + XPRC_WIDTH - 0.34, PMOS_GATE_Y, xprc_gates)
+for k, cx in enumerate(xprc_columns):
+    via(cx, PR1_Y if k % 2 == 0 else DRAIN_Y, "Metal1", "Metal2", rows=2)
+hwire(2, PR1_Y, xpr_columns[1] - 0.1, xprc_columns[-1] + 0.1)
+hwire(2, DRAIN_Y, xprc_columns[1] - 0.1, res_mid + 0.15)
 
 # dummies, every terminal on vdd
 for x in (LEFT_DUMMY_X, RIGHT_DUMMY_X):
@@ -324,6 +336,6 @@ label(1, "pg",     xpr_gates[2], PMOS_GATE_Y)
 label(1, "vcascp", xprc_gates[5], PMOS_GATE_Y)
 label(1, "vcascn", cascode_gates[24], CASCODE_GATE_Y)
 label(2, "tail",   cascode_columns[24], TAIL_LINE_Y)
-label(2, "vtail",  TAB_X + 1.0, VTAIL_Y)
+label(3, "vtail",  VTAIL_X, (VTAIL_Y + XNEN_Y) / 2)
 
 cell.write(out)
