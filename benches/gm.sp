@@ -19,7 +19,7 @@ Gondola-Bias replica gm and gain, full-rate then low-power
 .param hold_n    = 0
 
 * gain_rel divides the full-rate gain by its typical value, gain_full_rate of
-* the tt run on the 0.55 um unit with the core extracted (1.4795)
+* the tt run on the 0.55 um unit with all five cells extracted (1.4790)
 
 * supply and pins
 * every source ramps in 1 us, and en and range come through 1 kOhm
@@ -94,7 +94,7 @@ else
   else
     let gm_full_rate_ms        = device_gm_ms
     let stage_gm_full_rate_ms  = stage_gm_ms
-    let gain_typ               = 1.4795
+    let gain_typ               = 1.4790
     let gain_rel               = tran1.gain_full_rate/gain_typ
     print gm_full_rate_ms stage_gm_full_rate_ms gain_rel
   end

@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +22,7 @@ TEMPERATURES = [-40, 0, 27, 65, 105]
 NOISE_HZ     = 1e6
 RAMPS        = {"1us": 1e-6, "1ms": 1e-3, "10ms": 10e-3}
 DECK_MINUTES = 10
+WORKERS      = 3                 # block and reference decks run side by side
 OSDI         = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 FIGURE       = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
@@ -156,7 +158,12 @@ def blocks(env, temp_c):
 
 
 def parameters(env):
-    points = {f"{temp:g}": blocks(env, temp) for temp in TEMPERATURES}
+    own_temp = float(env["SIGNOFF_TEMP"])
+    with ThreadPoolExecutor(WORKERS) as pool:
+        started = pool.submit(simulate, env, "startup", "startup.sp", own_temp)
+        points = dict(zip([f"{temp:g}" for temp in TEMPERATURES],
+                          pool.map(lambda temp: blocks(env, temp), TEMPERATURES)))
+        _, startup = started.result()
     temps = [float(key) for key in points]
     result = {
         "corner": env["SIGNOFF_CORNER"],
@@ -165,8 +172,6 @@ def parameters(env):
         "string_lower": model.fit_temperature_coefficients(temps, [p["r_lower"] for p in points.values()]),
         "temperatures": points,
     }
-    own_temp = float(env["SIGNOFF_TEMP"])
-    _, startup = simulate(env, "startup", "startup.sp", own_temp)
     live_supply = figure(startup, "live_supply", "startup")
     settle_time = figure(startup, "settle_time", "startup")
     result["live_supply"] = live_supply
@@ -202,13 +207,15 @@ def main():
         (folder / "model_parameters.json").write_text(json.dumps(params, indent=1))
         params = model.load_parameters(folder / "model_parameters.json")
 
+        cases = [(temp, full_rate) for temp in TEMPERATURES for full_rate in (True, False)]
+        with ThreadPoolExecutor(WORKERS) as pool:
+            measured = list(pool.map(lambda case: reference(env, *case), cases))
+
         rows, pairs = [], []
-        for temp in TEMPERATURES:
-            for full_rate in (True, False):
-                predicted = model.replica_gm(params, temp, full_rate)
-                measured_gm, measured_tail = reference(env, temp, full_rate)
-                pairs.append((predicted["gm_ms"], measured_gm))
-                rows.append((temp, "full_rate" if full_rate else "low_power", predicted, measured_gm, measured_tail))
+        for (temp, full_rate), (measured_gm, measured_tail) in zip(cases, measured):
+            predicted = model.replica_gm(params, temp, full_rate)
+            pairs.append((predicted["gm_ms"], measured_gm))
+            rows.append((temp, "full_rate" if full_rate else "low_power", predicted, measured_gm, measured_tail))
         worst, index = model.worst_error(pairs)
 
         with open(folder / "model_sweep.csv", "w") as sweep:

@@ -403,23 +403,28 @@ is therefore the pull-up typed at a tenth of its length.
 6. Layout
 =========
 
-bias_core and bias_startup are drawn, each by one klayout.db script in layout/
-that places the kit's PCells at explicit coordinates and wires them on Metal1
-to Metal3 (the start-up's timer capacitor also needs Metal5 and TopMetal1 straps
-to its plates). `make layout` writes build/gds/, which is never committed.
-Every bench of signoff/gondola_bias.toml simulates both cells from their
-extracted netlists (capacitance only), and each cell has its own analog
-configuration with DRC, LVS and one row on the extracted cell.
+All five leaf cells are drawn, each by one klayout.db script in layout/ that
+places the kit's PCells at explicit coordinates and wires them on Metal1 to
+Metal3 (the start-up's timer capacitor and the tail's filter capacitors also
+need Metal5 and TopMetal1 straps to their plates). The scripts share the small
+module layout/drawing.py for the layout, via stacks, boxes, gate bars and
+labels. `make layout` writes build/gds/, which is never committed. Every bench
+of signoff/gondola_bias.toml simulates all five cells from their extracted
+netlists (capacitance only), so signoff labels every row as met on extracted
+netlists. Each cell has its own analog configuration with DRC, LVS, one row on
+the extracted cell and one planted layout fault.
 
-The drawn cells are listed in this table, from runs of 2026-12-26 of
-`signoff run signoff/bias_core.toml` on commit ca185ae and of
-`signoff run signoff/bias_startup.toml` on the same tree.
+The drawn cells are listed in this table, with the sizes that `make plots`
+prints from the GDS of commit {commit}.
 
 ============  ===================  =============  ================================
 Cell          Size                 Area           Matching
 ============  ===================  =============  ================================
 bias_core     99.8 um x 50.8 um    5070 um^2      5 x 5 array, ABBA mirror, string
 bias_startup  193.5 um x 18.3 um   3532 um^2      none needed
+bias_cascode  31.8 um x 34.1 um    1084 um^2      copies at the copied fingers
+bias_range    7.9 um x 8.5 um      67 um^2        none needed
+bias_tail     131.9 um x 155.0 um  20448 um^2     sink and diode in one row
 ============  ===================  =============  ================================
 
 The K:1 array is a 5 x 5 grid of 10 um / 0.55 um units, two 5 um fingers
@@ -452,8 +457,36 @@ vertical pitch has since been written as half the unit width plus 1.2 um, so it
 follows the unit; the drawn core is the same shape for shape (KLayout's
 LayoutDiff of the GDS before and after).
 
-layout/rules.py measures LU.b and the wide-metal spacing of the kit on both
-cells, and CI fails on any violation (make rules). Its tests build shapes in
+bias_tail's sink and reference diode share one row of 54 equal fingers of
+10 um / 2 um: an all-vss dummy at each end, 48 sink fingers and the diode's
+four fingers as two pairs around their own vref drain columns, 14 and 40,
+which mirror about the middle of the row. Both devices therefore centre on the
+row's middle, and their 12:1 ratio sets the delivered current. The sink
+cascode is a second row of 48 fingers of 10 um / 1 um above the left half of
+the sink, joined to it by eight 1.5 um Metal2 risers, and the nt1 and tail
+straps are 1.6 um of Metal2. The pMOS copy xpr and its cascode xprc are drawn
+like the core's mirror and cascodes (9 um fingers, the same orientation,
+gates to a bar on top) with a dummy finger on vdd at each side of xpr, in an
+n-well of their own beside the cascode row. The four cap_cmim form a 2 x 2
+block above the rows, the 0.5 um x 76 um rppd runs up its right side, and
+xbyp and xnen sit under the vtail drop from the block. A first placement put
+the device rows in a strip beside the cap block and took 262.9 um x 124.8 um
+(32,812 um^2); with the rows under the block the cell is 131.9 um x 155.0 um.
+
+bias_cascode places its pMOS devices in one n-well and its nMOS below, every
+copy at the finger width and length of the device that it copies (xnq as one
+5 um / 0.55 um finger of the unit, xpda, xpqc and xpcc in 9 um / 0.5 um
+fingers like the core's pMOS cascodes, xpq and xpc as one 9 um / 2 um mirror
+finger, xndc in 12 um / 1 um fingers like xmc2), all at the core's
+orientation. bias_range is its switch of twelve 5 um / 0.13 um fingers, with
+Metal1 and Metal2 straps on rmid and vss that end open at the cell's right
+side, where a second switch and the decode of a third range can continue
+them. A run of its configuration with parasitics = "rc" in a scratch copy
+(2026-12-26, not kept) read the
+ratio about 0.05% below the capacitance-only figure, about 0.5 Ohm of strap.
+
+layout/rules.py measures LU.b and the wide-metal spacing of the kit on all
+five cells, and CI fails on any violation (make rules). Its tests build shapes in
 memory on both sides of every bound. On a comparison layout run through the
 kit's own DRC deck (run_drc.py on one thread, 2026-12-25, the layout not
 kept), two cases were missed by that deck and caught by the script: an N+ strip that starts 4 um from a tie and ends 39 um away (the deck
@@ -616,11 +649,18 @@ to 1.0% below gm(xpr). Against the same transfer built from the operating
 point, gm(xnt)/(1 + gds(xnt)/(gm + gmb + gds)(xntc)), gm(xnr) + gds(xnr) and
 the like for the copy, the pin figures agree within 0.0035% (sink), 0.212%
 (diode) and 0.242% (copy) over core currents of 20 uA to 100 uA at tt, slow
-and fast and the five model temperatures (`make probes`, run R13, on the
-schematic). The model's tail noise moved from 24.5 pA/rtHz to
-23.8 pA/rtHz at tt with the pin figures (`signoff sim
-signoff/gondola_bias.toml model --corner tt --samples 0`, run R13), and its
-replica gm did not move (2.0018 mS, error 0.040%).
+and fast and the five model temperatures, on the schematic. On the drawn and
+extracted bias_tail the same figures equal the schematic's within 0.011% at
+the operating core currents of both ranges. The model's tail noise at tt moved
+from 24.5 pA/rtHz to 23.8 pA/rtHz with the pin figures on the schematic, and
+to 23.6 pA/rtHz with the filter's wiring extracted, while its replica gm did
+not move (2.0018 mS, error 0.040%).
+
+Run R13 is `make probes` on commit ebcd940 and `signoff sim
+signoff/gondola_bias.toml model --samples 0` at tt, slow and fast, with and
+without --schematic, on commit d7eb49d, all of 2026-12-26. The model bench now
+runs its block and reference decks three at a time, which took its tt run on
+the extracted circuit from 445 s to 149 s with the same figures.
 
 The core current solves (1 + m) I R = n Ut [v(I/Is) - v(I/(K Is))], where v is
 the inverse of the EKV forward current, n and Is come from an EKV fit of the

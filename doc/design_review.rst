@@ -423,7 +423,15 @@ fix.
        of bias_tail, shown within 0.5% of the schematic's before the layout
        key is added.
      - the model bench on the extracted bias_tail
-     - open, comes with section 11 of the plan
+     - fixed: tail.sp takes the sink and copy gm from copies of bias_tail
+       driven 1 mV either side and the diode's conductance along the sweep.
+       Against the same transfers built from the devices' operating points
+       they agree within 0.0035%, 0.212% and 0.242% at tt, slow and fast
+       from -40 C to 105 C (`make probes`, run R13). The vtail current with
+       bypass high, the plan's probe for the diode, reads the bypass switch
+       in series and was not used. On the extracted bias_tail the model's
+       mirror figures equal the schematic's within 0.011% at tt, slow and
+       fast (run R13), and the model bench runs on all five extracted cells
    * - X2
      - Any corner, setting 11, 1.08 V to 1.32 V: an uncascoded PTAT loop and
        blend move the laser current by several percent against a 1% row.

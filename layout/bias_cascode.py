@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from drawing import Drawing  # noqa: E402
+from drawing import Drawing, device_width, finger_columns, finger_gates  # noqa: E402
 
 # ============================================================================
 # Constants
@@ -34,17 +34,10 @@ hwire, vwire = cell.hwire, cell.vwire
 GATPOLY, CONT, METAL1, NWELL = "GatPoly", "Cont", "Metal1", "NWell"
 
 
-def width(length, fingers=1):
-    return (length + 0.38) * fingers + 0.3
-
-
 def transistor(kind, x, y, w, length, fingers=1):
     """One PCell; returns its contact columns and gate centres."""
     device(kind, x, y, w=f"{w}u", l=f"{length}u", ng=fingers)
-    pitch = length + 0.38
-    columns = [x + 0.15 + pitch * k for k in range(fingers + 1)]
-    gates = [x + 0.34 + length / 2 + pitch * k for k in range(fingers)]
-    return columns, gates
+    return finger_columns(x, length, fingers), finger_gates(x, length, fingers)
 
 
 def bar(x, length, fingers, top, gates):
@@ -82,11 +75,11 @@ def small_gate(gate, top):
 # except the triode device. Gates of the four vcascp devices share one bar.
 
 XPQ_X = PMOS_X
-XPQC_X = XPQ_X + width(2.0) + GAP
-XPDA_X = XPQC_X + width(0.5, 2) + GAP
-XPDB_X = XPDA_X + width(0.5, 10) + GAP
-XPCC_X = XPDB_X + width(1.5) + GAP
-XPC_X = XPCC_X + width(0.5, 2) + GAP
+XPQC_X = XPQ_X + device_width(2.0) + GAP
+XPDA_X = XPQC_X + device_width(0.5, 2) + GAP
+XPDB_X = XPDA_X + device_width(0.5, 10) + GAP
+XPCC_X = XPDB_X + device_width(1.5) + GAP
+XPC_X = XPCC_X + device_width(0.5, 2) + GAP
 
 pq_columns, pq_gates = transistor("pmos", XPQ_X, PMOS_Y, 9, 2.0)
 pqc_columns, pqc_gates = transistor("pmos", XPQC_X, PMOS_Y, 18, 0.5, 2)
@@ -133,12 +126,12 @@ VCASCP_X = pda_columns[5]
 VCASCC_X = pcc_columns[1]
 
 XNDA_X = VCASCN_X - 0.15 - 1.38
-XNDB_X = XNDA_X - GAP - width(2.0)
-XNEN_X = XNDA_X + width(1.0) + GAP
+XNDB_X = XNDA_X - GAP - device_width(2.0)
+XNEN_X = XNDA_X + device_width(1.0) + GAP
 XNQ_X = VCASCP_X - 0.15 - 0.93
 XNDC_X = VCASCC_X - 0.15
-XNENC_X = XNDC_X - GAP - width(0.13)
-XNDD_X = XNDC_X + width(1.0, 2) + GAP
+XNENC_X = XNDC_X - GAP - device_width(0.13)
+XNDD_X = XNDC_X + device_width(1.0, 2) + GAP
 
 ndb_columns, ndb_gates = transistor("nmos", XNDB_X, NMOS_Y, 7.9, 2.0)
 nda_columns, nda_gates = transistor("nmos", XNDA_X, NMOS_Y, 7.9, 1.0)
@@ -160,7 +153,7 @@ to_bar(ndc_columns[2], NMOS_Y + 12.0, "right")
 to_bar(ndd_columns[0], NMOS_Y + 3.3, "left")
 
 # ng: the bar is widened to the columns for Metal1 area
-gate_bar(XNQ_X + 0.15, XNQ_X + width(0.55) - 0.15, NMOS_Y + 5.38, nq_gates)
+gate_bar(XNQ_X + 0.15, XNQ_X + device_width(0.55) - 0.15, NMOS_Y + 5.38, nq_gates)
 
 # ndx, vcascn and vcascc between neighbours, ncx on Metal2
 bridge(ndb_columns[1], nda_columns[0], NMOS_Y)
@@ -194,7 +187,7 @@ for x, low, high in ((VCASCN_X, HIGH_PICKUP, CASCN_Y),
 # Rails and n-well
 # ============================================================================
 
-CELL_WIDTH = round(max(XPC_X + width(2.0) + 3.0, XNDD_X + width(2.0) + 1.1), 1)
+CELL_WIDTH = round(max(XPC_X + device_width(2.0) + 3.0, XNDD_X + device_width(2.0) + 1.1), 1)
 
 rect(METAL1, 0.0, 0.0, CELL_WIDTH, 2.0)
 device("ptap1", 0.5, 0.5, w=f"{CELL_WIDTH - 1.0:.2f}u", l="1u")

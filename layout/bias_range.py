@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from drawing import Drawing  # noqa: E402
+from drawing import Drawing, device_width, finger_columns, finger_gates  # noqa: E402
 
 # ============================================================================
 # Constants
@@ -14,10 +14,9 @@ from drawing import Drawing  # noqa: E402
 FINGERS        = 12
 FINGER_WIDTH   = 5.0
 FINGER_LENGTH  = 0.13
-FINGER_PITCH   = FINGER_LENGTH + 0.38
 SWITCH_X       = 1.0           # left edge of the switch
 SWITCH_Y       = 2.3           # bottom of its active
-SWITCH_WIDTH   = FINGER_PITCH * FINGERS + 0.3
+SWITCH_WIDTH   = device_width(FINGER_LENGTH, FINGERS)
 CELL_RIGHT     = SWITCH_X + SWITCH_WIDTH + 0.5
 
 RAIL_TOP       = 1.5           # vss rail on Metal1, from y = 0
@@ -42,8 +41,8 @@ METAL1, METAL2 = "Metal1", "Metal2"
 
 device("nmos", SWITCH_X, SWITCH_Y, w=f"{FINGER_WIDTH * FINGERS:g}u", l=f"{FINGER_LENGTH}u",
        ng=FINGERS)
-columns = [SWITCH_X + 0.15 + FINGER_PITCH * k for k in range(FINGERS + 1)]
-gates = [SWITCH_X + 0.34 + FINGER_LENGTH / 2 + FINGER_PITCH * k for k in range(FINGERS)]
+columns = finger_columns(SWITCH_X, FINGER_LENGTH, FINGERS)
+gates = finger_gates(SWITCH_X, FINGER_LENGTH, FINGERS)
 sources, drains = columns[0::2], columns[1::2]
 
 gate_bar(SWITCH_X + 0.34, gates[-1] + FINGER_LENGTH / 2, GATE_Y, gates)

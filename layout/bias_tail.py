@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from drawing import Drawing  # noqa: E402
+from drawing import Drawing, device_width, finger_columns, finger_gates  # noqa: E402
 
 # ============================================================================
 # Constants
@@ -64,14 +64,6 @@ GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5 = "GatPoly", "Metal1", "Metal2",
 TOPMETAL1, NWELL = "TopMetal1", "NWell"
 
 
-def columns(x, length, count):
-    return [x + 0.15 + (length + 0.38) * k for k in range(count + 1)]
-
-
-def gates(x, length, count):
-    return [x + 0.34 + length / 2 + (length + 0.38) * k for k in range(count)]
-
-
 def small_gate(x, y, width, length):
     """Gate of a one-finger device contacted above its active, off to the left."""
     gx = x + 0.34 + length / 2
@@ -92,11 +84,11 @@ def small_gate(x, y, width, length):
 # diode pairs a bar below that ties them to their drain, and the end dummies
 # a bar below on vss.
 
-SINK_WIDTH = 0.3 + (SINK_LENGTH + 0.38) * SINK_FINGERS
+SINK_WIDTH = device_width(SINK_LENGTH, SINK_FINGERS)
 device("nmos", SINK_X, SINK_Y, w=f"{FINGER_WIDTH * SINK_FINGERS:g}u", l=f"{SINK_LENGTH:g}u",
        ng=SINK_FINGERS)
-sink_columns = columns(SINK_X, SINK_LENGTH, SINK_FINGERS)
-sink_gates = gates(SINK_X, SINK_LENGTH, SINK_FINGERS)
+sink_columns = finger_columns(SINK_X, SINK_LENGTH, SINK_FINGERS)
+sink_gates = finger_gates(SINK_X, SINK_LENGTH, SINK_FINGERS)
 last_finger = SINK_FINGERS - 1
 
 
@@ -166,11 +158,11 @@ hwire(2, VREF_LINE_Y, sink_columns[DIODE_COLUMNS[0]] - 0.2, VREF_X + 0.2, width=
 # 48 fingers above the left half of the sink: even columns nt1, odd columns
 # tail. The pMOS copy, bypass and disable take the right half.
 
-CASCODE_WIDTH = 0.3 + (CASCODE_LENGTH + 0.38) * CASCODE_FINGERS
+CASCODE_WIDTH = device_width(CASCODE_LENGTH, CASCODE_FINGERS)
 device("nmos", CASCODE_X, CASCODE_Y, w=f"{FINGER_WIDTH * CASCODE_FINGERS:g}u",
        l=f"{CASCODE_LENGTH:g}u", ng=CASCODE_FINGERS)
-cascode_columns = columns(CASCODE_X, CASCODE_LENGTH, CASCODE_FINGERS)
-cascode_gates = gates(CASCODE_X, CASCODE_LENGTH, CASCODE_FINGERS)
+cascode_columns = finger_columns(CASCODE_X, CASCODE_LENGTH, CASCODE_FINGERS)
+cascode_gates = finger_gates(CASCODE_X, CASCODE_LENGTH, CASCODE_FINGERS)
 CASCODE_GATE_Y = CASCODE_Y + FINGER_WIDTH + 0.38
 gate_bar(CASCODE_X + 0.34, CASCODE_X + CASCODE_WIDTH - 0.34, CASCODE_GATE_Y, cascode_gates)
 
@@ -284,8 +276,8 @@ PR1_Y           = PMOS_Y + 3.5
 PMOS_GATE_Y     = PMOS_Y + 9.38
 
 device("pmos", XPR_X, PMOS_Y, w="45u", l="2u", ng=5)
-xpr_columns = columns(XPR_X, 2.0, 5)
-xpr_gates = gates(XPR_X, 2.0, 5)
+xpr_columns = finger_columns(XPR_X, 2.0, 5)
+xpr_gates = finger_gates(XPR_X, 2.0, 5)
 gate_bar(xpr_gates[0] - 1.0, xpr_gates[-1] + 1.0, PMOS_GATE_Y, xpr_gates)
 for k, cx in enumerate(xpr_columns):
     if k % 2 == 0:
@@ -294,8 +286,8 @@ for k, cx in enumerate(xpr_columns):
         via(cx, PR1_Y, "Metal1", "Metal2", rows=2)
 
 device("pmos", XPRC_X, PMOS_Y, w="90u", l="0.5u", ng=10)
-xprc_columns = columns(XPRC_X, 0.5, 10)
-xprc_gates = gates(XPRC_X, 0.5, 10)
+xprc_columns = finger_columns(XPRC_X, 0.5, 10)
+xprc_gates = finger_gates(XPRC_X, 0.5, 10)
 gate_bar(XPRC_X + 0.34, XPRC_X + XPRC_WIDTH - 0.34, PMOS_GATE_Y, xprc_gates)
 for k, cx in enumerate(xprc_columns):
     via(cx, PR1_Y if k % 2 == 0 else DRAIN_Y, "Metal1", "Metal2", rows=2)

@@ -21,6 +21,23 @@ TEXT_LAYERS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
 METALS = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5"}
 
 
+# fingers of an nmos or pmos PCell placed with its left edge at x
+
+def finger_columns(x, length, fingers):
+    """Centres of the contact columns, sources and drains alternating."""
+    return [x + 0.15 + (length + 0.38) * k for k in range(fingers + 1)]
+
+
+def finger_gates(x, length, fingers):
+    """Centres of the gates."""
+    return [x + 0.34 + length / 2 + (length + 0.38) * k for k in range(fingers)]
+
+
+def device_width(length, fingers=1):
+    """Width of the PCell's active."""
+    return (length + 0.38) * fingers + 0.3
+
+
 class Drawing:
     """One cell: the layout, its top cell and the shapes drawn into it."""
 
