@@ -37,10 +37,11 @@ rrange rgs   range 1k
 vd     vd    0   pwl 0 0 20u 0 20.000005u {delta}
 
 * time-step grid
-* ngspice caps its step at the print step (5 ns), which resolves the 20 us of
-* settling but not a rise of 100 ps to 300 ps. This pulse, on no other node,
-* sets a breakpoint every t_grid for 20 ns after the step, so the rise is
-* sampled finely while the settling keeps its coarse step.
+* The transients cap their step at 20 ns, which resolves the 20 us of settling
+* and keeps points in the 49 ns window before the step, but not a rise of
+* 100 ps to 300 ps. This pulse, on no other node, sets a breakpoint every
+* t_grid for 20 ns after the step, so the rise is sampled finely while the
+* settling keeps its coarse step.
 vgrid  grid  0   pulse(0 1 20u {t_grid} {t_grid} {t_grid} {4*t_grid} {nint(20n/(4*t_grid))})
 
 * first stage
@@ -70,13 +71,13 @@ vgtyp  gtyp  0   {gbw_typ}
 .control
 
 * powered transient from zero supply, for the live check
-tran 5n 20u
+tran 5n 20u 0 20n
 meas tran tail_run avg i(vtail) from=19u to=19.9u
 
 * held start, the step at 20 us
 alterparam powered = 1
 reset
-tran 5n 20.05u
+tran 5n 20.05u 0 20n
 meas tran tail_live avg i(vtail) from=19u to=19.9u
 meas tran tail2_live avg i(vtail2) from=19u to=19.9u
 .include step_bandwidth.control

@@ -59,7 +59,9 @@ rholdn hn    outn {1m + (1-held)*1T}
 * ============================================================================
 
 * powered transient through the loads
-tran 5n 24u
+* Steps grow to 50 ns, a twentieth of the shortest averaging window, where
+* the circuit has settled; the 1 ns input edges set their own breakpoints.
+tran 5n 24u 0 50n
 .include differential_gm.control
 .include pair_gm.control
 meas tran outp_bal find v(outp) at=19.9u
@@ -78,7 +80,7 @@ alterparam held    = 1
 alterparam hold_p  = $&outp_bal
 alterparam hold_n  = $&outn_bal
 reset
-tran 5n 24u
+tran 5n 24u 0 50n
 .include differential_gm.control
 meas tran tail_live avg i(vtail) from=19u to=19.9u
 let device_gm_ms   = tran1.device_gm_ms
@@ -108,7 +110,7 @@ alterparam full_rate = 0
 alterparam powered   = 0
 alterparam held      = 0
 reset
-tran 5n 24u
+tran 5n 24u 0 50n
 .include differential_gm.control
 .include pair_gm.control
 meas tran outp_bal find v(outp) at=19.9u
@@ -121,7 +123,7 @@ alterparam held    = 1
 alterparam hold_p  = $&outp_bal
 alterparam hold_n  = $&outn_bal
 reset
-tran 5n 24u
+tran 5n 24u 0 50n
 .include differential_gm.control
 meas tran tail_live avg i(vtail) from=19u to=19.9u
 let device_gm_ms   = tran3.device_gm_ms

@@ -856,6 +856,42 @@ start that settled into another state would show as a large settle_pct, which
 no run has given. The cause was not looked into in this work; it stays a
 finding for the next change to the start-up bench.
 
+The whole extracted top level
+-----------------------------
+
+Once all five cells were drawn, every bench simulated about twice as many
+devices, because extraction splits each finger into a device of its own and
+bias_tail alone adds about 120. Timed one at a time on 2026-12-26 on commit
+581a338 (the tail before compaction), with `signoff sim
+signoff/gondola_bias.toml` and nothing else running apart from the layout
+helpers' own runs, the gm bench at tt took 107 s a run against 44 s a run
+in R11, the model bench at tt 445 s against 217 s, and one 1 ms start-up at
+slow, full-rate, 68 s against 13 s to 22 s. Scaled over the runs of R11, the
+specification of gondola_bias.toml would have taken about 17,000 CPU seconds,
+about 36 minutes on 8 cores, and .ci/run about 46 minutes.
+
+Two changes cut the cost without changing a row's figure. The gm and bandwidth
+benches were capped at their 5 ns print step for the whole transient, though
+the circuit is settled for most of it. The gm bench now lets its step grow to
+50 ns, a twentieth of its shortest averaging window, and the bandwidth bench
+to 20 ns, which keeps points in its 49 ns window before the step. Edges and
+the bandwidth bench's 10 ps grid set their own breakpoints. The model bench
+runs its block and reference decks three at a time instead of one after
+another. Each change was compared on two copies of commit 3c2f6b1 that differ
+only in the step, with `signoff sim` of the gm bench at the five corners and
+the 27 sweep points of the corner row, of the bandwidth bench at tt, mos_slow
+and mos_fast with its sweep, and of the gm bench at tt with 10 mismatch
+samples, all on 2026-12-26 (run R14). Replica gm moved by at most 1.7e-7 of
+its value, the ratio by 3.1e-7, the gain-bandwidth ratio by 3.5e-7 and the
+gain ratio of the stretch row by 3.3e-5 (slow), and the sigma of the 10
+samples was the same to every digit. A gm run took 10 s alone against 70 s,
+and a bandwidth run 40 s against 72 s. The model bench gave the same figures
+in 149 s against 445 s.
+
+KLU in place of ngspice's default solver was tried on the gm bench at tt and
+was slower (76 s against 70 s), with figures that moved in the sixth digit,
+so it was not used.
+
 12. Unit length
 ===============
 

@@ -108,6 +108,42 @@ def test_every_mirror_keeps_its_finger_width():
     assert not mixed, mixed
 
 
+def configuration(path):
+    """A sign-off configuration with the files it includes merged in, lists added up."""
+    config = tomllib.loads(path.read_text())
+    included = config.pop("include", None)
+    if included:
+        base = configuration(ROOT / included)
+        for key, value in config.items():
+            if isinstance(value, list) and isinstance(base.get(key), list):
+                base[key] = base[key] + value
+            elif isinstance(value, dict) and isinstance(base.get(key), dict):
+                base[key] = {**base[key], **value}
+            else:
+                base[key] = value
+        config = base
+    return config
+
+
+SIMULATING = sorted(path for folder in ("signoff", "crossings") for path in (ROOT / folder).glob("*.toml")
+                    if not path.name.endswith(".limits.toml"))
+
+
+@pytest.mark.parametrize("path", SIMULATING, ids=lambda path: path.name)
+def test_every_drawn_cell_is_simulated_from_its_layout(path):
+    """A cell with a layout script is drawn, so every configuration that lists
+    it must simulate its extracted netlist, not its schematic."""
+    drawn = {script.stem for script in (ROOT / "layout").glob("bias_*.py")}
+    config = configuration(path)
+    library = config.get("library", {})
+    listed = set(library.get("cells", []))
+    own = {cell["name"]: cell for cell in config.get("cell", [])}
+    for name in sorted(listed & drawn):
+        layout = own.get(name, {}).get("layout", library.get("layout", ""))
+        assert layout == f"build/gds/{name}.gds" or layout == "build/gds/{cell}.gds", \
+            f"{path.name} simulates the drawn {name} from its schematic"
+
+
 def test_corners_reach_both_ends_of_the_ranges():
     limits = tomllib.loads((ROOT / "signoff" / "gondola_bias.limits.toml").read_text())
     corners = {corner["name"]: corner for corner in limits["corner"]}
