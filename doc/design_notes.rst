@@ -877,8 +877,8 @@ the circuit is settled for most of it. The gm bench now lets its step grow to
 to 20 ns, which keeps points in its 49 ns window before the step. Edges and
 the bandwidth bench's 10 ps grid set their own breakpoints. The model bench
 runs its block and reference decks three at a time instead of one after
-another. Each change was compared on two copies of commit 3c2f6b1 that differ
-only in the step, with `signoff sim` of the gm bench at the five corners and
+another. The step change was compared on a clone of commit 7a086d9 and a copy
+of it with only the new steps, with `signoff sim` of the gm bench at the five corners and
 the 27 sweep points of the corner row, of the bandwidth bench at tt, mos_slow
 and mos_fast with its sweep, and of the gm bench at tt with 10 mismatch
 samples, all on 2026-12-26 (run R14). Replica gm moved by at most 1.7e-7 of
