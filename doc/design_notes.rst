@@ -660,7 +660,9 @@ Run R13 is `make probes` on commit ebcd940 and `signoff sim
 signoff/gondola_bias.toml model --samples 0` at tt, slow and fast, with and
 without --schematic, on commit d7eb49d, all of 2026-12-26. The model bench now
 runs its block and reference decks three at a time, which took its tt run on
-the extracted circuit from 445 s to 149 s with the same figures.
+the extracted circuit from 445 s to 149 s with the same replica gm and error
+(the tail was compacted between the two runs, which moved only the noise
+estimate, by 0.004%).
 
 The core current solves (1 + m) I R = n Ut [v(I/Is) - v(I/(K Is))], where v is
 the inverse of the EKV forward current, n and Is come from an EKV fit of the
@@ -885,8 +887,8 @@ samples, all on 2026-12-26 (run R14). Replica gm moved by at most 1.7e-7 of
 its value, the ratio by 3.1e-7, the gain-bandwidth ratio by 3.5e-7 and the
 gain ratio of the stretch row by 3.3e-5 (slow), and the sigma of the 10
 samples was the same to every digit. A gm run took 10 s alone against 70 s,
-and a bandwidth run 40 s against 72 s. The model bench gave the same figures
-in 149 s against 445 s.
+and a bandwidth run 40 s against 72 s. The model bench gave the same replica
+gm and error in 149 s against 445 s (section 10).
 
 KLU in place of ngspice's default solver was tried on the gm bench at tt and
 was slower (76 s against 70 s), with figures that moved in the sixth digit,
