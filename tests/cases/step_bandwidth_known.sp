@@ -34,7 +34,7 @@ gmp    outp  0    gp 0 {gm}
 gmn    outn  0    gn 0 {gm}
 
 .control
-tran 5n 20.05u
+tran 5n 20.05u 0 20n
 .include ../../benches/step_bandwidth.control
 if step_ok
   let known_gain    = stage_gain
@@ -46,7 +46,7 @@ end
 * twice the load capacitance: half the bandwidth
 alterparam cl = 318.3099f
 reset
-tran 5n 20.05u
+tran 5n 20.05u 0 20n
 .include ../../benches/step_bandwidth.control
 if step_ok
   let slow_bw_ghz = stage_bw_ghz
@@ -58,7 +58,7 @@ end
 alterparam cl = 159.1549f
 alterparam gm = 3m
 reset
-tran 5n 20.05u
+tran 5n 20.05u 0 20n
 .include ../../benches/step_bandwidth.control
 if step_ok
   let high_gain   = stage_gain

@@ -34,7 +34,7 @@ gmp    outn  0    gp 0 {gm}
 gmn    outp  0    gn 0 {gm}
 
 .control
-tran 5n 20.05u
+tran 5n 20.05u 0 20n
 .include ../../benches/step_bandwidth.control
 if step_ok
   print stage_gain stage_bw_ghz stage_gbw_ghz
