@@ -31,7 +31,7 @@ HIGH_PICKUP = NMOS_Y + 4.0     # vcascn and vcascc on their diodes
 cell = Drawing("bias_cascode")
 device, via, rect, label, gate_bar = cell.device, cell.via, cell.rect, cell.label, cell.gate_bar
 hwire, vwire = cell.hwire, cell.vwire
-GATPOLY, CONT, METAL1, NWELL = "GatPoly", "Cont", "Metal1", "NWell"
+GATPOLY, CONT, METAL1 = "GatPoly", "Cont", "Metal1"
 
 
 def transistor(kind, x, y, w, length, fingers=1):
@@ -193,12 +193,7 @@ rect(METAL1, 0.0, 0.0, CELL_WIDTH, 2.0)
 device("ptap1", 0.5, 0.5, w=f"{CELL_WIDTH - 1.0:.2f}u", l="1u")
 
 rect(METAL1, 0.0, VDD_Y - 0.5, CELL_WIDTH, VDD_Y + 1.5)
-device("ntap1", 0.5, VDD_Y, w=f"{CELL_WIDTH - 1.0:.2f}u", l="1u")
-device("ntap1", 0.5, RING_Y, w=f"{CELL_WIDTH - 1.0:.2f}u", l="1u")
-for x in (0.5, CELL_WIDTH - 1.5):
-    device("ntap1", x, RING_Y + 1.3, w="1u", l=f"{VDD_Y - RING_Y - 1.6:.2f}u")
-    rect(METAL1, x + 0.08, RING_Y + 0.7, x + 0.92, RING_Y + 1.6)
-rect(NWELL, 0.26, RING_Y - 0.24, CELL_WIDTH - 0.26, VDD_Y + 1.24)
+cell.ntap_ring(0.5, CELL_WIDTH - 0.5, RING_Y, VDD_Y)
 
 # ============================================================================
 # Labels

@@ -38,7 +38,7 @@ M2D_DROP_X     = CASCODE_X + 0.8
 cell = Drawing("bias_core")
 device, via, rect, label, gate_bar = cell.device, cell.via, cell.rect, cell.label, cell.gate_bar
 hwire, vwire = cell.hwire, cell.vwire
-GATPOLY, METAL1, METAL2, METAL3, NWELL = "GatPoly", "Metal1", "Metal2", "Metal3", "NWell"
+GATPOLY, METAL1, METAL2, METAL3 = "GatPoly", "Metal1", "Metal2", "Metal3"
 
 # ============================================================================
 # K:1 nMOS array
@@ -323,12 +323,7 @@ device("ptap1", 0.5, 0.5, w=f"{CELL_WIDTH - 1.0}u", l="1u")
 
 rect(METAL1, 0.0, VDD_Y - 0.5, CELL_WIDTH, VDD_Y + 1.5)
 ring_bottom = PMOS_Y - 3.0
-device("ntap1", 0.5, VDD_Y, w=f"{CELL_WIDTH - 1.0}u", l="1u")
-device("ntap1", 0.5, ring_bottom, w=f"{CELL_WIDTH - 1.0}u", l="1u")
-for x in (0.5, CELL_WIDTH - 1.5):
-    device("ntap1", x, ring_bottom + 1.3, w="1u", l=f"{VDD_Y - ring_bottom - 1.6:.2f}u")
-    rect(METAL1, x + 0.08, ring_bottom + 0.7, x + 0.92, ring_bottom + 1.6)
-rect(NWELL, 0.26, ring_bottom - 0.24, CELL_WIDTH - 0.26, VDD_Y + 1.24)
+cell.ntap_ring(0.5, CELL_WIDTH - 0.5, ring_bottom, VDD_Y)
 
 # ============================================================================
 # Labels

@@ -61,7 +61,7 @@ cell = Drawing("bias_tail")
 device, via, rect, label, gate_bar = cell.device, cell.via, cell.rect, cell.label, cell.gate_bar
 hwire, vwire = cell.hwire, cell.vwire
 GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5 = "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5"
-TOPMETAL1, NWELL = "TopMetal1", "NWell"
+TOPMETAL1 = "TopMetal1"
 
 
 def small_gate(x, y, width, length):
@@ -307,14 +307,8 @@ for x in (LEFT_DUMMY_X, RIGHT_DUMMY_X):
 # ntap ring and well
 VDD_Y = PMOS_Y + 11.0
 ring_bottom = PMOS_Y - 3.0
-ring_width = RING_RIGHT - RING_X
 rect(METAL1, RING_X, VDD_Y - 0.5, RING_RIGHT, VDD_Y + 1.5)
-device("ntap1", RING_X, VDD_Y, w=f"{ring_width:.2f}u", l="1u")
-device("ntap1", RING_X, ring_bottom, w=f"{ring_width:.2f}u", l="1u")
-for x in (RING_X, RING_RIGHT - 1.0):
-    device("ntap1", x, ring_bottom + 1.3, w="1u", l=f"{VDD_Y - ring_bottom - 1.6:.2f}u")
-    rect(METAL1, x + 0.08, ring_bottom + 0.7, x + 0.92, ring_bottom + 1.6)
-rect(NWELL, RING_X - 0.24, ring_bottom - 0.24, RING_RIGHT + 0.24, VDD_Y + 1.24)
+cell.ntap_ring(RING_X, RING_RIGHT, ring_bottom, VDD_Y)
 
 # ============================================================================
 # Labels

@@ -92,6 +92,16 @@ class Drawing:
             self.via(gx, y, "GatPoly", "Metal1")
         self.rect("Metal1", x1 + 0.16, y - 0.11, x2 - 0.16, y + 0.11)
 
+    def ntap_ring(self, left, right, bottom, top):
+        """An n-well closed by a 1 um ntap ring (NBL.a), strips at bottom and top."""
+        width = right - left
+        self.device("ntap1", left, top, w=f"{width:.2f}u", l="1u")
+        self.device("ntap1", left, bottom, w=f"{width:.2f}u", l="1u")
+        for x in (left, right - 1.0):
+            self.device("ntap1", x, bottom + 1.3, w="1u", l=f"{top - bottom - 1.6:.2f}u")
+            self.rect("Metal1", x + 0.08, bottom + 0.7, x + 0.92, bottom + 1.6)
+        self.rect("NWell", left - 0.24, bottom - 0.24, right + 0.24, top + 1.24)
+
     def label(self, metal, text, x, y):
         """A port label on a metal's text layer in the top cell."""
         layer = self.layout.layer(*TEXT_LAYERS[METALS[metal]])
