@@ -103,12 +103,12 @@ mos_fast.
 
 Every row of the specification and the project's own rows are listed below with
 their limit and their minimum, typical and maximum over the corners of run
-R11, the clean-clone .ci/run of 2026-12-26 on commit ac55c63. Typical is the value at tt, at 27 C and 1.2 V where the row sweeps them, and
-otherwise the worst over the ramps and ranges that the row runs at tt. In every
-bench bias_core and bias_startup are simulated from their drawn and extracted
-layouts (capacitance only) and the other blocks from their schematics, so
-"extracted" in the last column means that mix. "model" marks the model's own
-prediction.
+R15, the clean-clone .ci/run of 2026-12-26 on commit 45e0964. Typical is the
+value at tt, at 27 C and 1.2 V where the row sweeps them, and otherwise the
+worst over the ramps and ranges that the row runs at tt. In every bench all
+five leaf cells are simulated from their drawn and extracted layouts
+(capacitance only), and the estimated wire loads of the nets between the
+blocks stay in the top level. "model" marks the model's own prediction.
 
 .. include:: characteristics.rst
 
@@ -125,11 +125,11 @@ the bandwidth from the 10% to 90% rise time, inside the powered transient after
 the live check. At tt the stage reads a gain of 1.479 and a bandwidth of
 1.207 GHz, 1.785 GHz of gain-bandwidth against a row of at least 1.4 GHz, and
 over supply and temperature at tt, mos_slow and mos_fast it stays within
-0.933 to 1.036 of that (run R11). The goal of 2.5 GHz is not met and stands in
+0.933 to 1.036 of that (run R15). The goal of 2.5 GHz is not met and stands in
 signoff/pending (section 11).
 
 Replica gm against temperature at 1.2 V is plotted below for the MOS corners,
-from `make curves` of 2026-12-26 on commit ac55c63. Over -40 C to 105 C it
+from `make curves` of 2026-12-26 on commit 45e0964. Over -40 C to 105 C it
 falls by 3.8% to 4.5% at full-rate and by 4.9% to 5.3% in low-power, because
 the rppd string's resistance rises and the unit device moves toward weak
 inversion as it warms. The range ratio stays within 2.006 to 2.048.
@@ -152,10 +152,10 @@ resistor's own thermal noise and the sink's channel noise dominate.
 ===========
 
 The sigma of replica gm over 50 fixed-seed mismatch samples at tt, full-rate,
-untrimmed, is 1.33% of its mean against a limit of 2% and the plan's aim of
-1.5%, in run R11. The histogram below comes from `make curves` of 2026-12-26
-on commit ac55c63, the same 50 samples, and reads 1.329% of a mean of
-1.9912 mS (sigma with n - 1), with samples from 1.922 mS to 2.069 mS. Most of
+untrimmed, is 1.41% of its mean against a limit of 2% and the plan's aim of
+1.5%, in run R15. The histogram below comes from `make curves` of 2026-12-26
+on commit 45e0964, the same 50 samples, and reads 1.414% of a mean of
+1.9918 mS (sigma with n - 1), with samples from 1.927 mS to 2.066 mS. Most of
 the sigma is the K:1 threshold offset of the 0.55 um unit, whose length the
 link sets (section 8); the core alone gives about 1.37% in 200 samples (design
 notes, section 12). The K:1 array is common-centroid with dummies, and the
@@ -171,21 +171,22 @@ While it is below the live level, a kick device pulls current from pg into ng
 and pulls vcascp low, which starts both the mirror and its cascodes. A timer
 then holds the filter bypass on, so the filtered tail gate starts at the
 reference's voltage. After a 1 us ramp at tt the bypass is above half the
-supply from 0.64 us to 2.31 us at full-rate and to 5.07 us in low-power
-(the start-up bench's tt decks of run R11, rerun on 2026-12-26 with the
-bypass node saved). The
+supply from 0.56 us to 2.31 us at full-rate and to 5.05 us in low-power
+(the start-up bench's tt decks with 1 us ramps, written by `signoff sim` on
+commit 45e0964 and rerun by ngspice on 2026-12-26 with the bypass node
+saved). The
 bypass driver's pull-down runs through a copy of the sense diode, so it draws
 no more than one sense current while dly rises slowly. Once running, the
-start-up draws at most 0.177 uA (fast, full-rate, 1 ms ramp, run R11). Under
+start-up draws at most 0.177 uA (fast, full-rate, 1 ms ramp, run R15). Under
 mismatch, 20 fixed-seed samples at fast read 0.171 uA to 0.185 uA with a sigma
 of 0.0035 uA (`signoff sim signoff/gondola_bias.toml startup_branch --corner
-fast --samples 20` on commit ac55c63, 2026-12-26), against the 0.5 uA limit.
+fast --samples 20` on commit 45e0964, 2026-12-26), against the 0.5 uA limit.
 
 The start-up rows of section 4 cover 1 us and 1 ms ramps at every corner in
 both ranges. A 10 ms ramp is run outside CI by `make ramps` at the slow and
 fast corners, and its figures are recorded in the design notes. The tail
 current after ramps of 1 us, 1 ms and 10 ms at tt is plotted below, from the
-`make ramps` of 2026-12-26 on commit ac55c63. At the slow and fast corners a
+`make ramps` of 2026-12-26 on commit 45e0964. At the slow and fast corners a
 10 ms ramp gives a settle_pct of at most 1.18% and a start-up branch current
 of at most 0.177 uA (fast, full-rate).
 
@@ -197,15 +198,15 @@ of at most 0.177 uA (fast, full-rate).
 With en low, the enable inverter drives en_b high, which clamps ng, vcascc,
 vcascn and vtail to vss and pulls pg to vdd, so every branch is off. The
 currents with en low are listed in this table, from `signoff sim
-signoff/gondola_bias.toml powerdown` at the five corners on commit ac55c63,
-2026-12-26.
+signoff/gondola_bias.toml powerdown` at the five corners on commit 45e0964,
+2026-12-26, with every cell extracted.
 
 ==========  ====================  ===================
 Corner      Supply current        Tail pin current
 ==========  ====================  ===================
-tt          16 nA                 106 nA
-mos_slow    0.2 nA                0.6 nA
-slow        0.2 nA                0.6 nA
+tt          16 nA                 105 nA
+mos_slow    0.14 nA               0.54 nA
+slow        0.14 nA               0.54 nA
 mos_fast    1.17 uA               5.1 uA
 fast        1.17 uA               5.1 uA
 ==========  ====================  ===================
@@ -232,15 +233,11 @@ a new unit.
 
 vtail and vcascn may drive at most two further sinks of the tail's own size
 (480 um / 2 um under 480 um / 1 um), each loaded like the bench's CML pair. With
-two further tails the start-up still settles within 5% 5 us after a 1 us ramp
-(row startup_loaded, at most 0.083% in run R11). The start-up bench's further
-tails are still 640 um / 2 um under 640 um / 1 um, the tail's size before the
-unit moved, which puts more gate capacitance on vtail than two sinks of the
-tail's own size; a run with 480 um further sinks was not made. Three or more
-further tails were not simulated, and
-each adds the gate capacitance of a 480 um sink to the filtered line. vtail is
-a high-impedance node behind 40 kOhm, so the further sinks should sit close to
-the generator.
+two such further tails the start-up still settles within 5% 5 us after a 1 us
+ramp (row startup_loaded, at most 0.052% in run R15). Three or more further
+tails were not simulated, and each adds the gate capacitance of a 480 um sink
+to the filtered line. vtail is a high-impedance node behind 40 kOhm, so the
+further sinks should sit close to the generator.
 
 en and range must be driven between 0 V and vdd. An en high level below vdd
 leaves the core's disable pMOS partly on and moves the tail current.
@@ -276,21 +273,21 @@ Mirror chain               delivered tail over 6 core currents, from bias_tail
 Bench pair                 EKV fit of the bench pair's gm against tail current
 =========================  ======================================================
 
-The model's replica gm against the transistors' at tt in run R11 is given in
+The model's replica gm against the transistors' at tt in run R15 is given in
 this table, at three of the five temperatures of the sweep.
 
 ===========  ================  ====================  ================  ====================
 Temperature  Full-rate, model  Full-rate, extracted  Low-power, model  Low-power, extracted
 ===========  ================  ====================  ================  ====================
--40 C        2.0324 mS         2.0326 mS             1.0105 mS         1.0103 mS
+-40 C        2.0323 mS         2.0326 mS             1.0105 mS         1.0103 mS
 27 C         2.0018 mS         2.0025 mS             0.9886 mS         0.9884 mS
 105 C        1.9486 mS         1.9494 mS             0.9579 mS         0.9578 mS
 ===========  ================  ====================  ================  ====================
 
 The worst error over the sweep, in both ranges, is 0.040% at tt, 0.038% at
-mos_slow, 0.106% at mos_fast, 0.037% at slow and 0.105% at fast (run R11),
+mos_slow, 0.106% at mos_fast, 0.038% at slow and 0.105% at fast (run R15),
 against the 3% limit of the model_agreement row. The model also predicts the
-tail noise at 1 MHz, 24.5 pA/rtHz at tt against 24.7 pA/rtHz from .noise, and
+tail noise at 1 MHz, 23.6 pA/rtHz at tt against 24.6 pA/rtHz from .noise, and
 the start-up time after vdd passes 1.08 V: 0.55 us for a 1 us ramp at tt and
 zero for 1 ms and 10 ms ramps, because the tail is within 5% of its final value
 at about 0.85 V of supply.
@@ -303,8 +300,9 @@ pole to the sink. It includes thermal noise only.
 10. Layout
 ==========
 
-bias_core and bias_startup are drawn and extracted. Their sizes are listed in
-this table, from the layouts that run R11 drew.
+All five leaf cells are drawn and extracted, and every bench of section 4
+simulates their extracted netlists (capacitance only). Their sizes, from the
+GDS that `make layout` drew on commit 45e0964, are listed in this table.
 
 ============  ===================  =============  =================================
 Cell          Size                 Area           Matching
@@ -314,24 +312,46 @@ bias_core     99.8 um x 50.8 um    5070 um^2      5 x 5 common-centroid K:1 arra
                                                   interleaved string with end
                                                   dummies
 bias_startup  193.5 um x 18.3 um   3532 um^2      none needed
+bias_cascode  31.8 um x 34.1 um    1084 um^2      every copy at the finger of the
+                                                  device that it copies, at the
+                                                  core's orientation
+bias_range    7.9 um x 8.5 um      67 um^2        none needed
+bias_tail     131.9 um x 155.0 um  20448 um^2     sink and reference diode in one
+                                                  row of equal fingers with the
+                                                  diode's fingers symmetric about
+                                                  its middle and a dummy at each
+                                                  end, pMOS copy drawn like the
+                                                  core's mirror
 ============  ===================  =============  =================================
 
-The pMOS mirror has five two-finger groups a side, so its two devices cannot
-share one centroid, and their centroids lie 0.95 um apart. bias_cascode,
-bias_range and bias_tail are not drawn. The tail's filter capacitor (four
-cap_cmim of 60 um x 60 um) dominates its area. The drawn cells are plotted
-below by `make plots` (layout/plot.py) from the GDS that `make layout` drew
-on commit ac55c63.
+The five cells together take 30,201 um^2, and the tail's filter capacitor,
+four cap_cmim of 60 um x 60 um in a 2 x 2 block, is 14,400 um^2 of it. The
+pMOS mirror of the core has five two-finger groups a side, so its two devices
+cannot share one centroid, and their centroids lie 0.95 um apart. The tail's
+48 sink fingers and 4 diode fingers (10 um / 2 um) share one row of 54 with an
+all-vss dummy at each end. The diode's fingers form two pairs whose drains sit
+at columns 14 and 40 of the row, mirrored about its middle, so both devices
+centre on the row's middle. The sink cascode is a second row of 48 fingers
+above. bias_range ends its rmid and vss straps open at the cell's right side,
+where the decode of a third range can continue them. The cells are plotted
+below by `make plots` (layout/plot.py) from the same GDS.
 
 .. image:: plots/bias_core.png
 
 .. image:: plots/bias_startup.png
 
+.. image:: plots/bias_cascode.png
+
+.. image:: plots/bias_range.png
+
+.. image:: plots/bias_tail.png
+
 11. Open items
 ==============
 
-Two items of the design stand open in signoff/pending, besides the cells and
-the later sections of the plan that are not built yet.
+Two items of the design stand open in signoff/pending, besides the later
+sections of the plan that are not built yet (the quarter-rate range, the
+laser driver's reference and the drawn macro with its integration views).
 
 The plan asks for 50 mV of Vds - Vdsat on every core and tail device. In `make
 margins` on commit ca185ae (schematic only, because extraction renumbers the

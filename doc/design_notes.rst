@@ -299,7 +299,10 @@ Mismatch of the 0.5 um unit
   50 samples differ from the schematic's, while the statistics stay the same.
   The two estimates show the spread of a 50-sample sigma, and 0.5 um sits at
   the aim with none to spare. The unit moved to 10 um / 0.55 um, the next
-  length tried, which read 1.36% on the schematic and 1.33% extracted.
+  length tried, which read 1.36% on the schematic and 1.33% extracted. With
+  all five cells extracted the kit also draws the tail's and the cascode
+  generator's fingers one by one, and run R15 read 1.41% on the row's 50
+  samples, within the aim.
 
 Further tails of the start-up bench at the old sink size
   The review of this change found that benches/startup.sp still gives its
@@ -310,6 +313,17 @@ Further tails of the start-up bench at the old sink size
   not load vtail as the datasheet states. The further tails are now 480 um
   copies of the sink, and the netlist test compares the further tails of both
   benches with bias_tail's sink.
+
+A planted fault that no longer applied
+  tests/faults/string_mistyped.patch changes one line of layout/bias_core.py,
+  and its context lines included the script's own write call. When the five
+  scripts moved their shared code into layout/drawing.py (commit ebcd940),
+  that context changed and the patch stopped applying, so any sign-off of
+  the commits from ebcd940 to e5c6626 would have failed the string fault's
+  three entries at its build. It was found by `git apply --check` on every
+  patch of tests/faults/ before run R15. The patch is now anchored on the
+  drawing module's write call (commit 45e0964), all six patches apply, and
+  R15 caught all eight fault entries.
 
 4. Saturation margins
 =====================
@@ -415,7 +429,8 @@ netlists. Each cell has its own analog configuration with DRC, LVS, one row on
 the extracted cell and one planted layout fault.
 
 The drawn cells are listed in this table, with the sizes that `make plots`
-prints from the GDS of commit {commit}.
+prints from the GDS of commit e5c6626, which an XOR of every layer finds
+identical to the GDS of commit 45e0964.
 
 ============  ===================  =============  ================================
 Cell          Size                 Area           Matching
@@ -446,7 +461,8 @@ slot, with a dummy segment at each end. Extracted gm and ratio at tt equal
 the schematic's to six digits: 2.002513 mS and 2.026063 extracted in run R10,
 2.002512 mS and 2.026063 on the schematic (`signoff sim
 signoff/gondola_bias.toml gm --corner tt --samples 0 --schematic`,
-2026-12-26, on commit ac55c63).
+2026-12-26, on commit ac55c63). With all five cells extracted, run R15 reads
+2.002515 mS and 2.026062.
 
 bias_core's own configuration passes with DRC clean and LVS matched, its
 range ratio at 2.026 (tt), 2.009 (slow) and 2.024 (fast), and the open-unit
@@ -575,17 +591,20 @@ ramp/1e5 for ramps beyond 1 ms, and both take a maximum step that follows the
 ramp (section 11). An earlier table of this section, made on the 2 um unit
 before the maximum step, read at most 0.96% and 0.175 uA.
 
-The results of `make ramps` on 2026-12-26, on commit ac55c63 with the
-0.55 um unit, are given in this table.
+The results of `make ramps` on 2026-12-26, on commit 45e0964 with the
+0.55 um unit and all five cells extracted, are given in this table. The
+plot step of that run first stopped because matplotlib was not installed;
+doc/startup_ramps.py was then run by hand on the same waveforms with the
+Makefile's arguments.
 
 ======  ==========  ======  ===============  ===================  ======
 Corner  Range       Ramp    settle_pct, %    Start-up branch, uA  Result
 ======  ==========  ======  ===============  ===================  ======
-slow    full-rate   10 ms   0.000015         0.078                pass
-slow    low-power   10 ms   0.0000046        0.063                pass
+slow    full-rate   10 ms   0.0000070        0.078                pass
+slow    low-power   10 ms   0.0000015        0.063                pass
 fast    full-rate   10 ms   1.18             0.177                pass
 fast    low-power   10 ms   1.02             0.134                pass
-tt      full-rate   1 us    0.0036           0.112                pass
+tt      full-rate   1 us    0.0028           0.112                pass
 tt      full-rate   1 ms    0.65             0.113                pass
 tt      full-rate   10 ms   0.68             0.112                pass
 ======  ==========  ======  ===============  ===================  ======
@@ -810,24 +829,28 @@ Both runs ended green, every configuration with SIGNOFF PASS and every fault
 caught, and the figures of the four reports were the same to the last digit.
 The times are those that .ci/run printed, in seconds.
 
-==========================================  =======  =======  =======
-Phase                                       R8       R9       R11
-==========================================  =======  =======  =======
-make all (the drawn cells)                  6        7        5
-make test                                   16       18       20
-make rules                                  1        1        1
-bias_core.toml, specification               34       42       42
-bias_core.toml, faults                      5        5        4
-bias_core.toml, whole                       39       47       46
-bias_startup.toml, specification            14       15       11
-bias_startup.toml, faults                   10       11       10
-bias_startup.toml, whole                    25       26       21
-gondola_bias.toml, specification            577      590      813
-gondola_bias.toml, faults                   125      127      184
-gondola_bias.toml, whole                    702      718      997
-skewed.toml, whole                          32       30       43
-.ci/run                                     827      849      1136
-==========================================  =======  =======  =======
+==========================================  =======  =======  =======  =======
+Phase                                       R8       R9       R11      R15
+==========================================  =======  =======  =======  =======
+make all (the drawn cells)                  6        7        5        11
+make test                                   16       18       20       14
+make rules                                  1        1        1        0
+bias_core.toml, specification               34       42       42       6
+bias_core.toml, faults                      5        5        4        3
+bias_core.toml, whole                       39       47       46       9
+bias_startup.toml, specification            14       15       11       9
+bias_startup.toml, faults                   10       11       10       7
+bias_startup.toml, whole                    25       26       21       16
+bias_cascode.toml, whole                    -        -        -        9
+bias_range.toml, whole                      -        -        -        9
+bias_tail.toml, specification               -        -        -        28
+bias_tail.toml, whole                       -        -        -        32
+gondola_bias.toml, specification            577      590      813      590
+gondola_bias.toml, faults                   125      127      184      83
+gondola_bias.toml, whole                    702      718      997      673
+skewed.toml, whole                          32       30       43       11
+.ci/run                                     827      849      1136     787
+==========================================  =======  =======  =======  =======
 
 Run R11 is the `bash .ci/run` of 2026-12-26 in a new clone of commit ac55c63,
 with an empty HOME and CI=true, on 8 cores, after the unit moved to 0.55 um
@@ -893,6 +916,20 @@ gm and error in 149 s against 445 s (section 10).
 KLU in place of ngspice's default solver was tried on the gm bench at tt and
 was slower (76 s against 70 s), with figures that moved in the sixth digit,
 so it was not used.
+
+Run R15 is the `bash .ci/run` of 2026-12-26 in a new clone of commit 45e0964,
+with an empty HOME and CI=true, on 8 cores, with all five cells drawn and
+every bench on their extracted netlists. It ended green in 787 s, every
+configuration with SIGNOFF PASS or, for gondola_bias.toml, SIGNOFF OPEN with
+only the gain-bandwidth goal open and listed, and all eight fault entries
+caught. Its phases are in the R15 column of the table above. The
+configurations run their checks side by side, so a configuration's whole time
+is less than the sum of its phases. The fall of bias_core.toml's
+specification from 42 s to 6 s and of skewed.toml from 43 s to 11 s was not
+broken down by run. With the two cuts above, the specification of
+gondola_bias.toml took 590 s on the whole extracted top level against 813 s in
+R11 with two cells extracted, so no sweep was moved out of CI. Its figures
+are those of the datasheet, section 4.
 
 12. Unit length
 ===============

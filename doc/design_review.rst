@@ -472,8 +472,14 @@ fix.
        that .ci/run prints
      - fixed for both ramp decks and the pull-up fault, with the figures of
        the 10 ns step kept within 0.00013 points and 1 nA, and .ci/run at
-       827 s (R8) and 849 s (R9) against 1885 s (R4); the timing of the
-       whole extracted top level stays open with section 11 of the plan
+       827 s (R8) and 849 s (R9) against 1885 s (R4). On the whole extracted
+       top level the gm bench took 107 s a run, the model 445 s and a 1 ms
+       start-up at slow 68 s, about 46 minutes of CI scaled over R11. The gm
+       and bandwidth benches now let their step grow to 50 ns and 20 ns
+       where the circuit has settled and the model runs three decks at a
+       time, with every row figure kept within 3.3e-5 of its value (run R14),
+       and .ci/run took 787 s in run R15 with all five cells extracted (design
+       notes, section 11)
    * - X6
      - Setting 11 at +3000 ppm/K cannot follow a typical laser at 4167 ppm/K,
        and a sum of PTAT and CTAT currents cannot exceed about +3200 ppm/K.
@@ -533,5 +539,6 @@ fix.
      - low
      - The typical gain is retaken at tt on the new unit.
      - gain_tracking (stretch)
-     - fixed: gain_typ is 1.4795 from the tt run on the 0.55 um unit, and
-       gain_rel reads 0.973 to 1.018 in run R10
+     - fixed: gain_typ is 1.4790 from the tt run on the 0.55 um unit with
+       all five cells extracted (it read 1.4795 with the core and start-up
+       alone extracted), and gain_rel reads 0.973 to 1.018 in run R15

@@ -13,16 +13,21 @@ every CML device is a copy of N = 3 units at the same length and current density
 The unit is an sg13_lv nMOS of 10 um / 0.55 um in two fingers, and its length is
 a limit of use: it is the length of every CML device that the IP biases, and it
 gives the bench stage, driving a copy of itself, a gain-bandwidth of
-1.785 GHz at tt (run R11). The range pin shorts the grounded part of the rppd string. The tail mirror
+1.785 GHz at tt (run R15). The range pin shorts the grounded part of the rppd
+string. The tail mirror
 delivers 6 unit currents through a cascoded sink whose gate line is RC-filtered,
 and the start-up bypasses that filter until the reference has settled.
 
-The core and the start-up are drawn, each by one klayout.db script. The K:1
-units sit in a common-centroid array inside a ring of dummies, the pMOS mirror
-is interdigitated, and the rppd string is eleven equal segments interleaved so
+All five leaf cells are drawn, each by one klayout.db script, and every bench
+simulates them from their extracted netlists. The K:1 units sit in a
+common-centroid array inside a ring of dummies, the pMOS mirror is
+interdigitated, and the rppd string is eleven equal segments interleaved so
 that both of its parts share a centroid. The schematic writes the same eleven
-segments. There is no clocked or synthesised logic, because en and range are
-static pins decoded by transistor-level gates inside the blocks.
+segments. The tail's sink and its reference diode share one row of equal
+fingers, the diode's fingers placed symmetrically about the row's middle, and
+its gate filter of four cap_cmim is a 2 x 2 block above the rows. There is no
+clocked or synthesised logic, because en and range are static pins decoded by
+transistor-level gates inside the blocks.
 
 The signal flow is shown below.
 
@@ -59,69 +64,79 @@ Two commands serve a new user, from the project's root in a fresh clone.
 
 The datasheet, doc/datasheet.rst, gives every row with its minimum, typical and
 maximum over the corners, the curves and the limits of use. The figures below
-come from run R11, the `bash .ci/run` of 2026-12-26 in a clean clone of commit
-ac55c63 with an empty HOME, at the corners tt, mos_slow, mos_fast, slow and
-fast, with 50 fixed-seed mismatch samples. In every bench of that run
-bias_core and bias_startup are simulated from the netlists extracted from their
-drawn layouts (capacitance only), and bias_cascode, bias_range and bias_tail,
-which are not drawn, from their schematics. signoff therefore labels each row
-"met on the schematic". Replica gm is the mean of the two bench-pair devices'
-own gm at balance.
+come from run R15, the `bash .ci/run` of 2026-12-26 in a clean clone of commit
+45e0964 with an empty HOME, at the corners tt, mos_slow, mos_fast, slow and
+fast, with 50 fixed-seed mismatch samples. In every bench of that run all five
+leaf cells are simulated from the netlists extracted from their drawn layouts
+(capacitance only), with the estimated wire loads of the nets between the
+blocks kept in the top level, and signoff labels each row met without a
+schematic mark. Replica gm is the mean of the two bench-pair devices' own gm
+at balance.
 
-| Row | Limit | Worst in R11 | Where | From |
+| Row | Limit | Worst in R15 | Where | From |
 |-----|-------|--------------|-------|------|
-| Replica gm, full-rate, typical | 1.90 mS to 2.10 mS | 2.0025 mS | tt | drawn cells extracted |
-| Replica gm, full-rate, MOS corners, supply and temperature | 1.76 mS to 2.24 mS | 1.926 mS (1.926 to 2.057) | mos_slow, 105 C, 1.08 V | drawn cells extracted |
-| Ratio of full-rate to low-power gm | 1.84 to 2.16 | 2.026 (2.009 to 2.026) | tt | drawn cells extracted |
-| Sigma of replica gm under mismatch | 2% | 1.33% | tt, 50 samples | drawn cells extracted |
-| Tail settling from 5 us after 1.08 V | 5% | 1.15% | fast, full-rate, 1 ms ramp | drawn cells extracted |
-| Start-up branch current | 0.5 uA | 0.177 uA | fast, full-rate, 1 ms ramp | drawn cells extracted |
-| Tail change over 1.08 V to 1.32 V | 3% | 1.40% | mos_slow | drawn cells extracted |
-| Supply current apart from the tail | 200 uA | 178.9 uA | tt | drawn cells extracted |
-| Model against transistors, worst over -40 C to 105 C, both ranges | 3% | 0.106% (0.037 to 0.106) | mos_fast, 105 C, full-rate | model against drawn cells extracted |
+| Replica gm, full-rate, typical | 1.90 mS to 2.10 mS | 2.0025 mS | tt | extracted |
+| Replica gm, full-rate, MOS corners, supply and temperature | 1.76 mS to 2.24 mS | 1.926 mS (1.926 to 2.057) | mos_slow, 105 C, 1.08 V | extracted |
+| Ratio of full-rate to low-power gm | 1.84 to 2.16 | 2.026 (2.009 to 2.026) | tt | extracted |
+| Sigma of replica gm under mismatch | 2% | 1.41% | tt, 50 samples | extracted |
+| Tail settling from 5 us after 1.08 V | 5% | 1.15% | fast, full-rate, 1 ms ramp | extracted |
+| Start-up branch current | 0.5 uA | 0.177 uA | fast, full-rate, 1 ms ramp | extracted |
+| Tail change over 1.08 V to 1.32 V | 3% | 1.40% | mos_slow | extracted |
+| Supply current apart from the tail | 200 uA | 178.9 uA | tt | extracted |
+| Model against transistors, worst over -40 C to 105 C, both ranges | 3% | 0.106% (0.038 to 0.106) | mos_fast, 105 C, full-rate | model against extracted |
 | Replica gm predicted by the model (own row) | 1.90 mS to 2.10 mS | 2.0018 mS | tt | model |
-| Gain gm*RL over its typical value (stretch) | 0.92 to 1.08 | 0.973 (0.973 to 1.018) | fast | drawn cells extracted |
-| Tail current noise at 1 MHz (stretch, from .noise) | 60 pA/rtHz | 24.7 pA/rtHz | tt | drawn cells extracted |
-| Start with vcascp at vdd, 5 us after | 5% | 0.019% | slow | drawn cells extracted |
-| en toggle, 5 us after en rises | 5% | 0.048% | slow | drawn cells extracted |
-| Range change, 5 us after | 5% | 2.62% | slow | drawn cells extracted |
-| Start-up with two further tails on vtail | 5% | 0.083% | mos_slow, full-rate | drawn cells extracted |
-| Stage gain-bandwidth, typical (own row, goal 2.5 GHz) | at least 1.4 GHz | 1.785 GHz | tt | drawn cells extracted |
-| Stage gain-bandwidth over supply and temperature (own row) | 0.85 to 1.15 of typical | 0.933 (0.933 to 1.036) | mos_fast, 105 C, 1.08 V | drawn cells extracted |
-| Ratio at fs, -40 C, 1.2 V (kept from the crossings) | 1.84 to 2.16 | 2.009 | fs_cold | drawn cells extracted |
+| Gain gm*RL over its typical value (stretch) | 0.92 to 1.08 | 0.973 (0.973 to 1.018) | fast | extracted |
+| Tail current noise at 1 MHz (stretch, from .noise) | 60 pA/rtHz | 24.6 pA/rtHz | tt | extracted |
+| Start with vcascp at vdd, 5 us after | 5% | 0.015% | slow | extracted |
+| en toggle, 5 us after en rises | 5% | 0.038% | slow | extracted |
+| Range change, 5 us after | 5% | 2.73% | slow | extracted |
+| Start-up with two further tails on vtail | 5% | 0.052% | mos_slow, full-rate | extracted |
+| Stage gain-bandwidth, typical (own row, goal 2.5 GHz) | at least 1.4 GHz | 1.785 GHz | tt | extracted |
+| Stage gain-bandwidth over supply and temperature (own row) | 0.85 to 1.15 of typical | 0.933 (0.933 to 1.036) | mos_fast, 105 C, 1.08 V | extracted |
+| Ratio at fs, -40 C, 1.2 V (kept from the crossings) | 1.84 to 2.16 | 2.009 | fs_cold | extracted |
 
-Each drawn cell also passes its own configuration of kind analog in R11, with
-zero DRC errors, an LVS match and its own rows on the extracted cell at tt,
-slow and fast. The project's own measurement of the kit's LU.b and wide-metal
-spacing rules (layout/rules.py) finds no violation in either cell.
+Each drawn cell also passes its own configuration of kind analog in R15, with
+zero DRC errors, an LVS match and its own row on the extracted cell alone at
+tt, slow and fast, at the limit of the row that it copies. The project's own
+measurement of the kit's LU.b and wide-metal spacing rules (layout/rules.py)
+finds no violation in any of the five cells.
 
-| Cell | Size | Area | Own row | Worst in R11 |
+| Cell | Size | Area | Own row | Worst in R15 |
 |------|------|------|---------|--------------|
 | bias_core | 99.8 um x 50.8 um | 5070 um^2 | range ratio, 1.84 to 2.16 | 2.026 at tt (2.009 to 2.026) |
 | bias_startup | 193.5 um x 18.3 um | 3532 um^2 | tail settling after a 1 us ramp, 5% | 0.048% at slow, full-rate |
 | bias_startup | | | start-up branch current after a 1 us ramp, 0.5 uA | 0.177 uA at fast, full-rate |
+| bias_cascode | 31.8 um x 34.1 um | 1084 um^2 | start with vcascp at vdd, 5% | 0.013% at slow |
+| bias_range | 7.9 um x 8.5 um | 67 um^2 | range ratio, 1.84 to 2.16 | 2.026 at tt (2.009 to 2.026) |
+| bias_tail | 131.9 um x 155.0 um | 20448 um^2 | tail change over 1.08 V to 1.32 V, 3% | 1.37% at slow |
 
-The three planted faults, in five fault entries, are caught in R11. The
+The six planted faults, in eight fault entries, are caught in R15. The
 string tapped one segment low fails gm_full_rate_typical (1.696 mS at tt),
 gm_ratio (1.704 to 1.716) and the model's own typical row (the model then
 predicts 1.696 mS). The start-up pull-up typed at a tenth of its length fails
-the start-up branch current after 1 us ramps in signoff/bias_startup.toml. A
-unit of the K array without its drain strap fails the LVS of bias_core.
+the start-up branch current after 1 us ramps in signoff/bias_startup.toml
+(0.57 uA to 91.8 uA). Four drawing errors fail the LVS of their cells: a unit
+of the K array without its drain strap, a tail diode pair strapped to the
+sink's drain line, the last drain column of the cascode generator's xpda left
+off its vcascp bar, and two fingers of the range switch with their drains left
+off the rmid strap.
 
 The Python model (model/gondola_bias_model.py) predicts replica gm from block
 simulations of the drawn core, the range switch, the tail mirror and the bench
 pair at the same corner, and agrees with the whole extracted circuit within
-0.106% over -40 C to 105 C in both ranges at every corner. It also predicts the
-tail noise (24.5 pA/rtHz at tt against 24.7 pA/rtHz from .noise) and the
+0.106% over -40 C to 105 C in both ranges at every corner (run R15). It also
+predicts the tail noise (23.6 pA/rtHz at tt against 24.6 pA/rtHz from .noise)
+and the
 start-up time, which is zero after vdd passes 1.08 V for 1 ms and 10 ms ramps.
 
 Every item that is not met stands in signoff/pending, which CI prints: the
 saturation margins of the plan, missed hot with every row met there, and the
 project's 2.5 GHz goal for the stage gain-bandwidth, which a unit short enough
-to meet it misses the 1.5% mismatch aim. The start-up bench's further tails,
-still at the old 640 um sink size, the undrawn cells, the open review
-findings and the later sections of the plan stand there too. The design choices, the unit-length
-trade, the corner crossings, the model and the failures met on the way are in
+to meet it misses the 1.5% mismatch aim. The open review findings and the
+later sections of the plan (the quarter-rate range, the laser driver's
+reference and the drawn macro with its views) stand there too. The design
+choices, the unit-length trade, the corner crossings, the model and the
+failures met on the way are in
 doc/design_notes.rst, and the review findings with their final status in
 doc/design_review.rst.
 
@@ -139,7 +154,7 @@ The top level circuits/gondola_bias.spice has these ports.
 | vss    | ground    | substrate and return |
 | en     | input     | static, high at vdd; high enables the generator, low turns every branch off |
 | range  | input     | static, high at vdd; high selects full-rate (2.0 mS), low selects low-power (1.0 mS) |
-| tail   | output    | cascoded tail sink for one CML stage, 334 uA full-rate and 115 uA low-power at tt (run R11) |
+| tail   | output    | cascoded tail sink for one CML stage, 334 uA full-rate and 115 uA low-power at tt (run R15) |
 | vtail  | output    | filtered tail gate line, for at most two further tails of the same sink size |
 | vcascn | output    | nMOS cascode bias that goes with vtail, for the same two further tails |
 
@@ -162,11 +177,12 @@ The make targets are listed in this table.
 
 | Target | What it does |
 |--------|--------------|
-| `make layout` | draws bias_core and bias_startup into build/gds/ (never committed) |
+| `make layout` | draws the five leaf cells into build/gds/ (never committed) |
 | `make test` | structure tests, the known-answer tests of the gm and step-bandwidth measurements and of the model, the tests of the rule script, and bias_core drawn in eight copies at once |
 | `make rules` | LU.b and wide-metal spacing of the drawn cells, by layout/rules.py |
 | `make typical` | draws the cells, then every bench once at the typical corner, without mismatch samples |
 | `make margins` | Vds - Vdsat of the core and tail devices on the schematic, at the five corners, -40 C and 105 C, 1.08 V and 1.32 V |
+| `make probes` | the model's pin figures of bias_tail against its devices' operating points, on the schematic at tt, slow and fast and the model's five temperatures |
 | `make crossings` | each block's shortest bench at the corner crossings, outside CI |
 | `make kickless` | the line, noise and dead-start benches on a copy with the kick removed |
 | `make plots` | the layout plots in doc/plots/ |
@@ -178,18 +194,21 @@ script, and then `signoff run` whole on each configuration in signoff/,
 printing the time of each phase. The fault check builds each planted fault in
 a copy of its own, which rebuilds the cell that the fault changes and reruns
 only the rows that the fault names, at every corner of those rows. On
-2026-12-26, in a clean clone of commit ac55c63 with an empty HOME on 8 cores,
-.ci/run was green in 1136 s (run R11): the tests took 20 s,
-signoff/gondola_bias.toml 997 s (its specification 813 s and its fault check
-184 s), and the configurations of the two drawn cells 46 s and 21 s. The
-design notes, section 11, give the run by phase against runs R8 and R9.
+2026-12-26, in a clean clone of commit 45e0964 with an empty HOME on 8 cores,
+.ci/run was green in 787 s (run R15), with all five cells extracted in every
+bench: drawing the cells took 11 s, the tests 14 s, the rule script under 1 s,
+signoff/gondola_bias.toml 673 s (its specification 590 s and its fault check
+83 s), the configurations of the five drawn cells 9 s to 32 s each and
+signoff/skewed.toml 11 s. The design notes, section 11, give the run by phase
+against runs R8, R9 and R11, and the cuts that kept the extracted top level
+within the 30 minutes that the plan aims at.
 
 ## 5. Files
 
 | Folder | Contents |
 |--------|----------|
 | circuits/ | one subcircuit a leaf cell, and the top level with its wire loads |
-| layout/ | one klayout.db script a drawn cell, the rule script and the plot script |
+| layout/ | one klayout.db script a drawn cell, the drawing module that they share, the rule script and the plot script |
 | benches/ | ngspice decks, their shared control lines, the CML bench load, and the model bench with its block decks in benches/model/ |
 | model/ | the Python model of replica gm, tail noise and start-up time |
 | signoff/ | the configurations, the locked limits and the pending list |
