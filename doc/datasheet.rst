@@ -170,8 +170,8 @@ After a supply ramp from 0 V the start-up senses the core's cascode current.
 While it is below the live level, a kick device pulls current from pg into ng
 and pulls vcascp low, which starts both the mirror and its cascodes. A timer
 then holds the filter bypass on, so the filtered tail gate starts at the
-reference's voltage. After a 1 us ramp at tt the bypass is above half the
-supply from 0.56 us to 2.31 us at full-rate and to 5.05 us in low-power
+reference's voltage. After a 1 us ramp at tt the bypass is above 0.6 V, half
+the supply, from 0.64 us to 2.31 us at full-rate and to 5.05 us in low-power
 (the start-up bench's tt decks with 1 us ramps, written by `signoff sim` on
 commit 45e0964 and rerun by ngspice on 2026-12-26 with the bypass node
 saved). The
@@ -248,7 +248,7 @@ leaves the core's disable pMOS partly on and moves the tail current.
 model/gondola_bias_model.py predicts replica gm, the tail noise and the start-up
 time from block simulations at the same corner. The model bench
 (benches/model.py) runs those block simulations through the sign-off's own
-header and cell netlists, so the drawn core is simulated extracted, then runs
+header and cell netlists, so every drawn cell is simulated extracted, then runs
 the whole circuit at the same temperatures and prints the worst difference.
 
 The model starts from the unit device's gm at the square law, 2(1 - 1/sqrt(K))/R,

@@ -69,8 +69,8 @@ come from run R15, the `bash .ci/run` of 2026-12-26 in a clean clone of commit
 fast, with 50 fixed-seed mismatch samples. In every bench of that run all five
 leaf cells are simulated from the netlists extracted from their drawn layouts
 (capacitance only), with the estimated wire loads of the nets between the
-blocks kept in the top level, and signoff labels each row met without a
-schematic mark. Replica gm is the mean of the two bench-pair devices' own gm
+blocks kept in the top level, and signoff no longer labels any row as met on
+the schematic. Replica gm is the mean of the two bench-pair devices' own gm
 at balance.
 
 | Row | Limit | Worst in R15 | Where | From |
@@ -122,12 +122,12 @@ off its vcascp bar, and two fingers of the range switch with their drains left
 off the rmid strap.
 
 The Python model (model/gondola_bias_model.py) predicts replica gm from block
-simulations of the drawn core, the range switch, the tail mirror and the bench
-pair at the same corner, and agrees with the whole extracted circuit within
+simulations of the drawn and extracted core, range switch, tail mirror and
+cascode generator and of the bench pair at the same corner, and agrees with the whole extracted circuit within
 0.106% over -40 C to 105 C in both ranges at every corner (run R15). It also
 predicts the tail noise (23.6 pA/rtHz at tt against 24.6 pA/rtHz from .noise)
-and the
-start-up time, which is zero after vdd passes 1.08 V for 1 ms and 10 ms ramps.
+and the start-up time, which is zero after vdd passes 1.08 V for 1 ms and
+10 ms ramps.
 
 Every item that is not met stands in signoff/pending, which CI prints: the
 saturation margins of the plan, missed hot with every row met there, and the
@@ -136,8 +136,7 @@ to meet it misses the 1.5% mismatch aim. The open review findings and the
 later sections of the plan (the quarter-rate range, the laser driver's
 reference and the drawn macro with its views) stand there too. The design
 choices, the unit-length trade, the corner crossings, the model and the
-failures met on the way are in
-doc/design_notes.rst, and the review findings with their final status in
+failures met on the way are in doc/design_notes.rst, and the review findings with their final status in
 doc/design_review.rst.
 
 The IP has no clocked or synthesised logic. en and range are static pins
