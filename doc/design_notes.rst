@@ -421,12 +421,14 @@ All five leaf cells are drawn, each by one klayout.db script in layout/ that
 places the kit's PCells at explicit coordinates and wires them on Metal1 to
 Metal3 (the start-up's timer capacitor and the tail's filter capacitors also
 need Metal5 and TopMetal1 straps to their plates). The scripts share the small
-module layout/drawing.py for the layout, via stacks, boxes, gate bars and
-labels. `make layout` writes build/gds/, which is never committed. Every bench
-of signoff/gondola_bias.toml simulates all five cells from their extracted
-netlists (capacitance only), so signoff labels every row as met on extracted
-netlists. Each cell has its own analog configuration with DRC, LVS, one row on
-the extracted cell and one planted layout fault.
+module layout/drawing.py for the kit's layer map (which layout/rules.py reads
+too), the layout, via stacks, boxes, gate bars and labels. `make layout`
+writes build/gds/, which is never committed. Every bench of
+signoff/gondola_bias.toml simulates all five cells from their extracted
+netlists (capacitance only), so signoff no longer labels any row as met on the
+schematic. Each cell has its own analog configuration with DRC, LVS, its own
+rows on the extracted cell and one planted fault: a drawing error that LVS
+catches, and in bias_startup the pull-up typed at a tenth of its length.
 
 The drawn cells are listed in this table, with the sizes that `make plots`
 prints from the GDS of commit e5c6626, which an XOR of every layer finds

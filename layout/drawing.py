@@ -6,16 +6,23 @@
 # in layout/ draws with these and nothing else.
 import klayout.db as db
 
+# the kit's layer map, for the drawn cells and for layout/rules.py
 LAYERS = {
-    "GatPoly":   (5, 0),
-    "Cont":      (6, 0),
-    "Metal1":    (8, 0),
-    "Metal2":    (10, 0),
-    "Metal3":    (30, 0),
-    "NWell":     (31, 0),
-    "Metal4":    (50, 0),
-    "Metal5":    (67, 0),
-    "TopMetal1": (126, 0),
+    "Activ":       (1, 0),
+    "GatPoly":     (5, 0),
+    "Cont":        (6, 0),
+    "nSD.block":   (7, 21),
+    "Metal1":      (8, 0),
+    "Metal2":      (10, 0),
+    "pSD":         (14, 0),
+    "IND":         (27, 0),
+    "Metal3":      (30, 0),
+    "NWell":       (31, 0),
+    "PWell.block": (46, 21),
+    "Metal4":      (50, 0),
+    "Metal5":      (67, 0),
+    "TopMetal1":   (126, 0),
+    "TopMetal2":   (134, 0),
 }
 TEXT_LAYERS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
 METALS = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5"}

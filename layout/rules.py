@@ -8,23 +8,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-# ----------------------------------------------------------------------------
-# Layers of the kit's layer map
-# ----------------------------------------------------------------------------
-LAYERS = {
-    "Activ":       (1, 0),
-    "nSD.block":   (7, 21),
-    "pSD":         (14, 0),
-    "IND":         (27, 0),
-    "NWell":       (31, 0),
-    "PWell.block": (46, 21),
-    "Metal1":      (8, 0),
-    "Metal2":      (10, 0),
-    "Metal3":      (30, 0),
-    "Metal4":      (50, 0),
-    "Metal5":      (67, 0),
-    "TopMetal2":   (134, 0),
-}
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from drawing import LAYERS  # noqa: E402  the kit's layer map, shared with the drawn cells
 
 # ----------------------------------------------------------------------------
 # Bounds in um
