@@ -2,11 +2,11 @@
 # Makefile : benches, tests and sign-off of Gondola-Bias
 # ----------------------------------------------------------------------------
 CONFIG  := signoff/gondola_bias.toml
-BENCHES := gm bandwidth startup startup_branch line supply noise startup_dead enable range_change
+BENCHES := gm bandwidth startup startup_branch line supply noise startup_dead enable range_change kick_release
 PYTHON  ?= python3
 CELLS   := bias_core bias_startup bias_cascode bias_range bias_tail
 CROSSING_CORNERS := slow_hot,slow_cold_high,fast_cold_low,sf_hot,sf_cold,fs_hot,fs_cold,mos_slow_res_fast,mos_fast_res_slow
-CROSSING_BENCHES := gm startup startup_branch line
+CROSSING_BENCHES := gm startup startup_branch line range_change kick_release
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 # IHP's PCell library writes its modules under fixed names in the temporary

@@ -12,6 +12,7 @@ Gondola-Bias bench stage gain-bandwidth, full-rate, from a step
 .include cml_load.spice
 
 .param full_rate = 1
+.param quarter   = 0
 .param delta     = 2m
 .param powered   = 0
 .param gbw_typ   = 1.785
@@ -29,8 +30,10 @@ vdd    vdd   0   pwl 0 {powered*vdd} 1u {vdd}
 vload  vl    0   pwl 0 {powered*vdd} 1u {vdd}
 ven    ens   0   pwl 0 {powered*vdd} 1u {vdd}
 vrange rgs   0   pwl 0 {powered*full_rate*vdd} 1u {full_rate*vdd}
+vquarter qgs   0   pwl 0 {powered*quarter*vdd} 1u {quarter*vdd}
 ren    ens   en    1k
 rrange rgs   range 1k
+rquarter qgs  quarter 1k
 
 * differential input step
 * +delta at 20 us with a 5 ps edge, through the 50 Ohm halves of cml_load
@@ -45,7 +48,7 @@ vd     vd    0   pwl 0 0 20u 0 20.000005u {delta}
 vgrid  grid  0   pulse(0 1 20u {t_grid} {t_grid} {t_grid} {4*t_grid} {nint(20n/(4*t_grid))})
 
 * first stage
-xdut   vdd 0 en range tail vtail vcascn gondola_bias
+xdut   vdd 0 en range quarter tail vtail vcascn gondola_bias
 vtail  tail  tl  0
 xload  vl 0 tl vd outp outn ip in cml_load
 

@@ -6,6 +6,7 @@ Gondola-Bias enable toggle while running
 .include cml_load.spice
 
 .param full_rate = 1
+.param quarter   = 0
 .param powered   = 0
 
 * supply and pins
@@ -14,11 +15,13 @@ vdd    vdd   0   pwl 0 {powered*vdd} 1u {vdd}
 vload  vl    0   pwl 0 {powered*vdd} 1u {vdd}
 ven    ens   0   pwl 0 {powered*vdd} 1u {vdd} 20u {vdd} 20.001u 0 40u 0 40.001u {vdd}
 vrange rgs   0   pwl 0 {powered*full_rate*vdd} 1u {full_rate*vdd}
+vquarter qgs   0   pwl 0 {powered*quarter*vdd} 1u {quarter*vdd}
 ren    ens   en    1k
 rrange rgs   range 1k
+rquarter qgs  quarter 1k
 vd     vd    0   0
 
-xdut   vdd 0 en range tail vtail vcascn gondola_bias
+xdut   vdd 0 en range quarter tail vtail vcascn gondola_bias
 vtail  tail  tl  0
 xload  vl 0 tl vd outp outn ip in cml_load
 

@@ -1,6 +1,6 @@
-Gondola-Bias replica gm and gain, full-rate then low-power
+Gondola-Bias replica gm and gain, full-rate, low-power, then quarter-rate
 * ----------------------------------------------------------------------------
-* gm.sp : replica gm, range ratio and gain from powered transients
+* gm.sp : replica gm, range ratios and gain from powered transients
 * ----------------------------------------------------------------------------
 * the leaf cells that a configuration supplies are dropped from these includes
 .include ../circuits/bias_core.spice
@@ -12,6 +12,7 @@ Gondola-Bias replica gm and gain, full-rate then low-power
 .include cml_load.spice
 
 .param full_rate = 1
+.param quarter   = 0
 .param delta     = 2m
 .param powered   = 0
 .param held      = 0
@@ -27,14 +28,16 @@ vdd    vdd   0   pwl 0 {powered*vdd} 1u {vdd}
 vload  vl    0   pwl 0 {powered*vdd} 1u {vdd}
 ven    ens   0   pwl 0 {powered*vdd} 1u {vdd}
 vrange rgs   0   pwl 0 {powered*full_rate*vdd} 1u {full_rate*vdd}
+vquarter qgs   0   pwl 0 {powered*quarter*vdd} 1u {quarter*vdd}
 ren    ens   en    1k
 rrange rgs   range 1k
+rquarter qgs  quarter 1k
 
 * differential input steps
 * +delta then -delta around zero, 1 ns edges
 vd     vd    0   pwl 0 0 20u 0 20.001u {delta} 22u {delta} 22.001u {-delta} 24u {-delta} 24.001u 0
 
-xdut   vdd 0 en range tail vtail vcascn gondola_bias
+xdut   vdd 0 en range quarter tail vtail vcascn gondola_bias
 vtail  tail  tl  0
 xload  vl 0 tl vd outp outn ip in cml_load
 
@@ -141,6 +144,50 @@ else
     let stage_gm_low_power_ms = stage_gm_ms
     let gm_ratio              = tran2.gm_full_rate_ms/gm_low_power_ms
     print gm_low_power_ms stage_gm_low_power_ms gm_ratio
+  end
+end
+
+* ============================================================================
+* quarter-rate
+* ============================================================================
+
+* The start from the ramp keeps 10 ns steps, because at 50 ns it stopped
+* with 'timestep too small' in three of 82 runs, always in the first 1.2 us.
+alterparam quarter   = 1
+alterparam powered   = 0
+alterparam held      = 0
+reset
+tran 5n 24u 0 10n
+.include differential_gm.control
+.include pair_gm.control
+meas tran outp_bal find v(outp) at=19.9u
+meas tran outn_bal find v(outn) at=19.9u
+meas tran tail_run avg i(vtail) from=19u to=19.9u
+let stage_gm_ms  = differential_gm_ms
+
+alterparam powered = 1
+alterparam held    = 1
+alterparam hold_p  = $&outp_bal
+alterparam hold_n  = $&outn_bal
+reset
+tran 5n 24u 0 50n
+.include differential_gm.control
+meas tran tail_live avg i(vtail) from=19u to=19.9u
+let device_gm_ms   = tran5.device_gm_ms
+let stage_gm_ms    = tran5.stage_gm_ms
+let live_error_pct = 100*abs(tran5.tail_run - tail_live)/abs(tail_live)
+let held_error_pct = 100*abs(differential_gm_ms - device_gm_ms)/device_gm_ms
+print device_gm_ms differential_gm_ms stage_gm_ms live_error_pct held_error_pct
+if live_error_pct > 5
+  echo "Error: the tail current in quarter-rate is not at its live operating point"
+else
+  if held_error_pct > 0.5
+    echo "Error: the held-drain difference and the operating-point gm disagree in quarter-rate"
+  else
+    let gm_quarter_rate_ms       = device_gm_ms
+    let stage_gm_quarter_rate_ms = stage_gm_ms
+    let gm_ratio_quarter         = tran2.gm_full_rate_ms/gm_quarter_rate_ms
+    print gm_quarter_rate_ms stage_gm_quarter_rate_ms gm_ratio_quarter
   end
 end
 .endc

@@ -23,6 +23,7 @@ NOISE_HZ     = 1e6
 RAMPS        = {"1us": 1e-6, "1ms": 1e-3, "10ms": 10e-3}
 DECK_MINUTES = 10
 WORKERS      = 3                 # block and reference decks run side by side
+PINS         = {"full_rate": (1, 0), "low_power": (0, 0), "quarter_rate": (0, 1)}
 OSDI         = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 FIGURE       = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
@@ -125,7 +126,7 @@ def rising(x, y):
 
 def blocks(env, temp_c):
     folder, core = simulate(env, "core", "core.sp", temp_c)
-    point = {"r_upper": figure(core, "r_upper", "core"), "r_lower": figure(core, "r_lower", "core")}
+    point = {f"r_{part}": figure(core, f"r_{part}", "core") for part in ("upper", "middle", "lower")}
     wide_at = {}
     for level in ("0", "0.05", "0.1", "0.15"):
         sweep = table(folder / f"core_devices_at_{level}", ["unit_current", "wide_current"])
@@ -138,8 +139,10 @@ def blocks(env, temp_c):
 
     folder, switch = simulate(env, "range", "range.sp", temp_c)
     point["switch_on_ohm"] = figure(switch, "switch_on_ohm", "range")
-    leakage = table(folder / "range_leakage", ["leakage"])
-    point["leakage"] = {"tap": leakage["sweep"].tolist(), "current": leakage["leakage"].tolist()}
+    point["low_switch_on_ohm"] = figure(switch, "low_switch_on_ohm", "range")
+    leakage = table(folder / "range_leakage", ["leakage", "low_leakage"])
+    point["leakage"] = {"tap": leakage["sweep"].tolist(), "switch": leakage["leakage"].tolist(),
+                        "low_switch": leakage["low_leakage"].tolist()}
 
     folder, tail = simulate(env, "tail", "tail.sp", temp_c)
     mirror = table(folder / "tail_mirror", ["tail_current", "sink_gm", "diode_gm", "copy_gm"])
@@ -157,21 +160,17 @@ def blocks(env, temp_c):
     return point
 
 
-def parameters(env):
+def parameters(env, startup, points):
     own_temp = float(env["SIGNOFF_TEMP"])
-    with ThreadPoolExecutor(WORKERS) as pool:
-        started = pool.submit(simulate, env, "startup", "startup.sp", own_temp)
-        points = dict(zip([f"{temp:g}" for temp in TEMPERATURES],
-                          pool.map(lambda temp: blocks(env, temp), TEMPERATURES)))
-        _, startup = started.result()
     temps = [float(key) for key in points]
     result = {
         "corner": env["SIGNOFF_CORNER"],
         "vdd": float(env["SIGNOFF_VDD"]),
-        "string_upper": model.fit_temperature_coefficients(temps, [p["r_upper"] for p in points.values()]),
-        "string_lower": model.fit_temperature_coefficients(temps, [p["r_lower"] for p in points.values()]),
         "temperatures": points,
     }
+    for part in ("upper", "middle", "lower"):
+        values = [point[f"r_{part}"] for point in points.values()]
+        result[f"string_{part}"] = model.fit_temperature_coefficients(temps, values)
     live_supply = figure(startup, "live_supply", "startup")
     settle_time = figure(startup, "settle_time", "startup")
     result["live_supply"] = live_supply
@@ -184,9 +183,11 @@ def parameters(env):
 # Transistor reference
 # ============================================================================
 
-def reference(env, temp_c, full_rate):
-    name = "reference_full_rate" if full_rate else "reference_low_power"
-    _, figures = simulate(env, name, "reference.sp", temp_c, [f".param full_rate = {int(full_rate)}"])
+def reference(env, temp_c, range_name):
+    name = f"reference_{range_name}"
+    full_rate, quarter = PINS[range_name]
+    _, figures = simulate(env, name, "reference.sp", temp_c,
+                          [f".param full_rate = {full_rate}", f".param quarter = {quarter}"])
     if figure(figures, "settled_pct", name) > 0.1:
         raise BenchError(f"{name} at {temp_c} C: the tail is still moving ({figures['settled_pct']:.3f}%)")
     return figure(figures, "device_gm_ms", name), abs(figure(figures, "tail_current", name)) * 1e6
@@ -203,46 +204,67 @@ def main():
         if own_temp not in TEMPERATURES:
             raise BenchError(f"the corner's temperature {own_temp:g} C is not in the sweep")
         folder = Path(env["SIGNOFF_DIR"])
-        params = parameters(env)
+
+        # one queue for every deck, the long start-up deck first
+        # A failed deck drops the decks still queued, so the error is not held
+        # back until every reference has run.
+        cases = [(temp, range_name) for temp in TEMPERATURES for range_name in model.RANGES]
+        with ThreadPoolExecutor(WORKERS) as pool:
+            try:
+                started = pool.submit(simulate, env, "startup", "startup.sp", own_temp)
+                points = {f"{temp:g}": pool.submit(blocks, env, temp) for temp in TEMPERATURES}
+                references = [pool.submit(reference, env, *case) for case in cases]
+                params = parameters(env, started.result()[1],
+                                    {key: job.result() for key, job in points.items()})
+                measured = [job.result() for job in references]
+            except BaseException:
+                pool.shutdown(wait=False, cancel_futures=True)
+                raise
         (folder / "model_parameters.json").write_text(json.dumps(params, indent=1))
         params = model.load_parameters(folder / "model_parameters.json")
 
-        cases = [(temp, full_rate) for temp in TEMPERATURES for full_rate in (True, False)]
-        with ThreadPoolExecutor(WORKERS) as pool:
-            measured = list(pool.map(lambda case: reference(env, *case), cases))
+        rows = []
+        for (temp, range_name), (measured_gm, measured_tail) in zip(cases, measured):
+            predicted = model.replica_gm(params, temp, range_name)
+            rows.append((temp, range_name, predicted, measured_gm, measured_tail))
 
-        rows, pairs = [], []
-        for (temp, full_rate), (measured_gm, measured_tail) in zip(cases, measured):
-            predicted = model.replica_gm(params, temp, full_rate)
-            pairs.append((predicted["gm_ms"], measured_gm))
-            rows.append((temp, "full_rate" if full_rate else "low_power", predicted, measured_gm, measured_tail))
-        worst, index = model.worst_error(pairs)
+        # the specification's row covers the two original ranges, quarter-rate has its own
+        original = [row for row in rows if row[1] != "quarter_rate"]
+        quarter = [row for row in rows if row[1] == "quarter_rate"]
+        worst, index = model.worst_error([(row[2]["gm_ms"], row[3]) for row in original])
+        worst_quarter, index_quarter = model.worst_error([(row[2]["gm_ms"], row[3]) for row in quarter])
 
         with open(folder / "model_sweep.csv", "w") as sweep:
             sweep.write("temp_c,range,model_gm_ms,transistor_gm_ms,error_pct,model_tail_ua,transistor_tail_ua,"
-                        "square_law_unit_ms,body_term,inversion_term,pair_term,mirror_gain,resistance_ohm\n")
+                        "square_law_unit_ms,body_term,inversion_term,pair_term,mirror_gain,resistance_ohm,"
+                        "unit_ic,leakage_na,low_leakage_na\n")
             for temp, mode, predicted, measured_gm, measured_tail in rows:
                 sweep.write(f"{temp},{mode},{predicted['gm_ms']:.5f},{measured_gm:.5f},"
                             f"{model.error_pct(predicted['gm_ms'], measured_gm):.3f},"
                             f"{predicted['tail_ua']:.2f},{measured_tail:.2f},"
                             f"{predicted['square_law_unit_ms']:.5f},{predicted['body_term']:.4f},"
                             f"{predicted['inversion_term']:.4f},{predicted['pair_term']:.4f},"
-                            f"{predicted['mirror_gain']:.4f},{predicted['resistance_ohm']:.1f}\n")
-                print(f"sweep {temp:5g} C {mode:9s} model {predicted['gm_ms']:.4f} mS "
+                            f"{predicted['mirror_gain']:.4f},{predicted['resistance_ohm']:.1f},"
+                            f"{predicted['unit_ic']:.4f},{predicted['leakage_na']:.3f},"
+                            f"{predicted['low_leakage_na']:.3f}\n")
+                print(f"sweep {temp:5g} C {mode:12s} model {predicted['gm_ms']:.4f} mS "
                       f"transistors {measured_gm:.4f} mS")
 
-        own = {mode: model.replica_gm(params, own_temp, mode) for mode in (True, False)}
+        own = {mode: model.replica_gm(params, own_temp, mode)["gm_ms"] for mode in model.RANGES}
         noise = model.tail_noise(params, own_temp, NOISE_HZ)
 
-        worst_temp, worst_mode = rows[index][0], rows[index][1]
-        print(f"worst error at {worst_temp:g} C, {worst_mode}")
-        print(f"gm_full_rate_ms = {own[True]['gm_ms']:.6f}")
-        print(f"gm_low_power_ms = {own[False]['gm_ms']:.6f}")
-        print(f"gm_ratio = {own[True]['gm_ms'] / own[False]['gm_ms']:.6f}")
+        print(f"worst error at {original[index][0]:g} C, {original[index][1]}")
+        print(f"worst quarter-rate error at {quarter[index_quarter][0]:g} C")
+        print(f"gm_full_rate_ms = {own['full_rate']:.6f}")
+        print(f"gm_low_power_ms = {own['low_power']:.6f}")
+        print(f"gm_quarter_rate_ms = {own['quarter_rate']:.6f}")
+        print(f"gm_ratio = {own['full_rate'] / own['low_power']:.6f}")
+        print(f"gm_ratio_quarter = {own['full_rate'] / own['quarter_rate']:.6f}")
         print(f"tail_noise_pa = {noise * 1e12:.4f}")
         for label, ramp in RAMPS.items():
             print(f"startup_{label}_us = {1e6 * model.startup_time(params, ramp, params['vdd']):.4f}")
         print(f"gm_error_pct = {worst:.4f}")
+        print(f"gm_error_quarter_pct = {worst_quarter:.4f}")
     except (BenchError, model.ModelError) as error:
         print(f"Error: model bench: {error}")
         return 1

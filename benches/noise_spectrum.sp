@@ -10,16 +10,19 @@ vdd    vdd   0   {vdd}
 vload  vl    0   {vdd}
 ven    ens   0   {vdd}
 vrange rgs   0   {vdd}
+vquarter qgs   0   {quarter*vdd}
 ren    ens   en    1k
 rrange rgs   range 1k
+rquarter qgs  quarter 1k
 vd     vd    0   dc 0 ac 1
 
-xdut   vdd 0 en range tail vtail vcascn gondola_bias
+xdut   vdd 0 en range quarter tail vtail vcascn gondola_bias
 vtail  tail  tl  0
 xload  vl 0 tl vd outp outn ip in cml_load
 
 * live reference, from a held start at the same DC supply
 .param powered = 1
+.param quarter   = 0
 .include live_hold.spice
 
 * tail current as a voltage, 1 V per A

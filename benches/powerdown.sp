@@ -6,6 +6,7 @@ Gondola-Bias supply and tail current with en low
 .include cml_load.spice
 
 .param full_rate = 1
+.param quarter   = 0
 
 * supply and pins
 * en stays low through the ramp, and the bench load has its own supply
@@ -13,11 +14,13 @@ vdd    vdd   0   pwl 0 0 1u {vdd}
 vload  vl    0   pwl 0 0 1u {vdd}
 ven    ens   0   0
 vrange rgs   0   pwl 0 0 1u {full_rate*vdd}
+vquarter qgs   0   pwl 0 0 1u {quarter*vdd}
 ren    ens   en    1k
 rrange rgs   range 1k
+rquarter qgs  quarter 1k
 vd     vd    0   0
 
-xdut   vdd 0 en range tail vtail vcascn gondola_bias
+xdut   vdd 0 en range quarter tail vtail vcascn gondola_bias
 vtail  tail  tl  0
 xload  vl 0 tl vd outp outn ip in cml_load
 

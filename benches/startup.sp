@@ -12,6 +12,7 @@ Gondola-Bias start-up from a supply ramp
 .include cml_load.spice
 
 .param full_rate = 1
+.param quarter   = 0
 .param ramp      = 1u
 .param further   = 0
 .param powered   = 0
@@ -34,11 +35,13 @@ vdd    vdd   0   pwl 0 {powered*vdd} {ramp} {vdd}
 vload  vl    0   pwl 0 {powered*vdd} {ramp} {vdd}
 ven    ens   0   pwl 0 {powered*vdd} {ramp} {vdd}
 vrange rgs   0   pwl 0 {powered*full_rate*vdd} {ramp} {full_rate*vdd}
+vquarter qgs   0   pwl 0 {powered*quarter*vdd} {ramp} {quarter*vdd}
 ren    ens   en    1k
 rrange rgs   range 1k
+rquarter qgs  quarter 1k
 vd     vd    0   0
 
-xdut   vdd 0 en range tail vtail vcascn gondola_bias
+xdut   vdd 0 en range quarter tail vtail vcascn gondola_bias
 vtail  tail  tl  0
 xload  vl 0 tl vd outp outn ip in cml_load
 

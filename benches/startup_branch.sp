@@ -11,6 +11,7 @@ Gondola-Bias start-up branch currents after a supply ramp
 .include cml_load.spice
 
 .param full_rate = 1
+.param quarter   = 0
 .param ramp      = 1u
 .param t_cross   = {ramp*min(1.08/vdd, 1)}
 .param t_stop    = {ramp + 25u}
@@ -25,22 +26,25 @@ vdd    vdd   0   pwl 0 {powered*vdd} {ramp} {vdd}
 vload  vl    0   pwl 0 {powered*vdd} {ramp} {vdd}
 ven    ens   0   pwl 0 {powered*vdd} {ramp} {vdd}
 vrange rgs   0   pwl 0 {powered*full_rate*vdd} {ramp} {full_rate*vdd}
+vquarter qgs   0   pwl 0 {powered*quarter*vdd} {ramp} {quarter*vdd}
 ren    ens   en    1k
 rrange rgs   range 1k
+rquarter qgs  quarter 1k
 vd     vd    0   0
 
 * core and start-up with their next stages
 * the start-up's supply and kick pins go through their own ammeters,
 * because the drawn cell's devices are renumbered in its extracted netlist
-xcore    vdd vss en pg ng vcascp vcascc rmid src           bias_core
+xcore    vdd vss en pg ng vcascp vcascc rmid rlow src      bias_core
 vstartup vdd    vdd_startup    0
 vpg      pg     pg_startup     0
 vng      ng     ng_startup     0
 vvcascp  vcascp vcascp_startup 0
-xstartup vdd_startup vss en en_b pg_startup ng_startup vcascp_startup bypass bias_startup
+xstartup vdd_startup vss en en_b range quarter pg_startup ng_startup vcascp_startup vref bypass
++        bias_startup
 xcascode vdd vss en_b pg ng vcascp vcascn vcascc           bias_cascode
-xrange   rmid vss range                                    bias_range
-xtail    vdd vss en_b bypass pg vcascp vcascn tail vtail   bias_tail
+xrange   vdd vss range quarter rmid rlow                 bias_range
+xtail    vdd vss en_b bypass pg vcascp vcascn tail vtail vref bias_tail
 vss      vss 0 0
 vtail    tail tl 0
 xload    vl 0 tl vd outp outn ip in cml_load
@@ -52,8 +56,13 @@ cw_vcascp vcascp vss 30f
 cw_vcascn vcascn vss 20f
 cw_vcascc vcascc vss 10f
 cw_rmid   rmid   vss 10f
+cw_rlow   rlow   vss 10f
 cw_bypass bypass vss 10f
+cw_vref   vref   vss 10f
 cw_en_b   en_b   vss 15f
+cw_en     en      vss 15f
+cw_range  range   vss 15f
+cw_quarter quarter vss 15f
 
 * held start toward the live point, as benches/live_hold.spice on the top level
 .include live_point.spice

@@ -12,6 +12,7 @@ Gondola-Bias start from the dead state with vcascp at the supply
 .include cml_load.spice
 
 .param full_rate = 1
+.param quarter   = 0
 .param powered   = 1
 
 * supply and pins at their final values from the first instant
@@ -19,11 +20,13 @@ vdd    vdd   0   {vdd}
 vload  vl    0   {vdd}
 ven    ens   0   {vdd}
 vrange rgs   0   {full_rate*vdd}
+vquarter qgs   0   {quarter*vdd}
 ren    ens   en    1k
 rrange rgs   range 1k
+rquarter qgs  quarter 1k
 vd     vd    0   0
 
-xdut   vdd 0 en range tail vtail vcascn gondola_bias
+xdut   vdd 0 en range quarter tail vtail vcascn gondola_bias
 vtail  tail  tl  0
 xload  vl 0 tl vd outp outn ip in cml_load
 

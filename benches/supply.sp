@@ -6,6 +6,7 @@ Gondola-Bias supply current apart from the delivered tail current
 .include cml_load.spice
 
 .param powered = 0
+.param quarter   = 0
 
 * supply and pins
 * the bench load has its own supply, so vdd carries the IP alone
@@ -13,11 +14,13 @@ vdd    vdd   0   pwl 0 {powered*vdd} 1u {vdd}
 vload  vl    0   pwl 0 {powered*vdd} 1u {vdd}
 ven    ens   0   pwl 0 {powered*vdd} 1u {vdd}
 vrange rgs   0   pwl 0 {powered*vdd} 1u {vdd}
+vquarter qgs   0   pwl 0 {powered*quarter*vdd} 1u {quarter*vdd}
 ren    ens   en    1k
 rrange rgs   range 1k
+rquarter qgs  quarter 1k
 vd     vd    0   0
 
-xdut   vdd 0 en range tail vtail vcascn gondola_bias
+xdut   vdd 0 en range quarter tail vtail vcascn gondola_bias
 vtail  tail  tl  0
 xload  vl 0 tl vd outp outn ip in cml_load
 

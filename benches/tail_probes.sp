@@ -10,8 +10,10 @@ Gondola-Bias tail figures at the pins against the devices' own
 * - diode: gm(xnr) + gds(xnr), a diode's conductance;
 * - copy: gm(xpr)/(1 + gds(xpr)/(gm + gmb + gds)(xprc)), the cascoded copy.
 * It prints the largest deviation of each over core currents of 20 uA to
-* 100 uA, which hold every corner's operating point in both ranges, and the
-* deviation of each pin figure from the device's own gm at 54 uA.
+* 100 uA, which hold every corner's operating point at full-rate and
+* low-power, and the deviation of each pin figure from the device's own gm at
+* 54 uA. Quarter-rate's 6 uA to 10 uA lie below that span, where the diode
+* figure departs by up to 1.7% and was not pursued.
 .include cml_load.spice
 .include model/tail.sp
 

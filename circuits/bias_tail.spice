@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * bias_tail.spice : filtered, cascoded tail current mirror
 * ----------------------------------------------------------------------------
-.subckt bias_tail vdd vss en_b bypass pg vcascp vcascn tail vtail
+.subckt bias_tail vdd vss en_b bypass pg vcascp vcascn tail vtail vref
 
 * reference copy
 * half the core current, five of the core mirror's fingers, for the copy-chain matching share

@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "mos_slow", "mos_fast"]
 TEMPS = [-40.0, 0.0, 27.0, 65.0, 105.0]
 GM_VDD = 1.2
-RANGES = [("full_rate", "full-rate"), ("low_power", "low-power")]
+RANGES = [("full_rate", "full-rate"), ("low_power", "low-power"), ("quarter_rate", "quarter-rate")]
 
 # supply ramp of line.sp
 SWEEP = (40e-6, 80e-6)
@@ -100,10 +100,11 @@ def read_gm_temperature(runs):
             no_error(log)
             full = figure(log, "gm_full_rate_ms")
             low = figure(log, "gm_low_power_ms")
+            quarter = figure(log, "gm_quarter_rate_ms")
             need(where in checked, f"{spec / 'values.csv'}: no gm_full_rate_corners value at {where}")
             need(abs(checked[where] - full) <= 1e-6 * abs(full),
                  f"{log}: gm_full_rate_ms {full} differs from values.csv {checked[where]}")
-            gm[corner, temp] = (full, low)
+            gm[corner, temp] = (full, low, quarter)
     return gm, spec
 
 
@@ -165,36 +166,49 @@ def read_noise(runs):
     return freq, density, tail_ua, spec
 
 
+MISMATCH = [("gm_mismatch", "gm_full_rate_ms", "full-rate"),
+            ("gm_mismatch_quarter", "gm_quarter_rate_ms", "quarter-rate")]
+
+
 def read_mismatch(runs):
-    """gm_full_rate_ms of each mismatch sample's run.log; values.csv holds only the
-    row's statistic, which the samples must reproduce."""
+    """Each mismatch sample's replica gm from its run.log, full-rate and quarter-rate;
+    values.csv holds only each row's statistic, which the samples must reproduce."""
     spec = runs / "gm_mismatch" / "spec"
-    limits = tomllib.loads((ROOT / "signoff" / "gondola_bias.limits.toml").read_text())
-    row = [row for row in limits["spec"] if row["name"] == "gm_mismatch"]
-    need(len(row) == 1 and "samples" in row[0] and row[0].get("statistic") == "sigma/mean",
-         "signoff/gondola_bias.limits.toml: no gm_mismatch row with samples and sigma/mean")
-    samples = row[0]["samples"]
+    rows = spec_rows()
     folders = {}
     for folder in (spec / "gm").glob("tt_*sample_*"):
         found = re.fullmatch(r"tt_temp_27\.0_vdd_1\.2_sample_(\d+)", folder.name)
         need(found, f"{folder}: not a mismatch sample of tt at 27 C and 1.2 V")
         folders[int(found.group(1))] = folder
-    need(sorted(folders) == list(range(1, samples + 1)),
-         f"{spec / 'gm'}: samples {sorted(folders)}, the row asks for 1 to {samples}")
-    values = []
-    for index in range(1, samples + 1):
-        log = folders[index] / "run.log"
-        no_error(log)
-        values.append(figure(log, "gm_full_rate_ms"))
-    statistic = [value for name, where, value in values_csv(spec) if name == "gm_mismatch"]
-    need(len(statistic) == 1, f"{spec / 'values.csv'}: {len(statistic)} gm_mismatch values, not one")
-    mean, sigma = sigma_over_mean(values)
-    need(abs(sigma / mean - statistic[0]) <= 1e-6 * statistic[0],
-         f"{spec}: sigma/mean of the samples' logs {sigma / mean} differs from values.csv {statistic[0]}")
     nominal_log = spec / "gm" / "tt_temp_27.0_vdd_1.2" / "run.log"
     no_error(nominal_log)
-    nominal = figure(nominal_log, "gm_full_rate_ms")
-    return values, nominal, spec
+    result = {}
+    for name, vector, label in MISMATCH:
+        row = [row for row in rows if row["name"] == name]
+        need(len(row) == 1 and "samples" in row[0] and row[0].get("statistic") == "sigma/mean",
+             f"no {name} row with samples and sigma/mean in signoff/")
+        samples = row[0]["samples"]
+        need(sorted(folders)[:samples] == list(range(1, samples + 1)),
+             f"{spec / 'gm'}: samples {sorted(folders)}, the row {name} asks for 1 to {samples}")
+        values = []
+        for index in range(1, samples + 1):
+            log = folders[index] / "run.log"
+            no_error(log)
+            values.append(figure(log, vector))
+        statistic = [value for row_name, where, value in values_csv(spec) if row_name == name]
+        need(len(statistic) == 1, f"{spec / 'values.csv'}: {len(statistic)} {name} values, not one")
+        mean, sigma = sigma_over_mean(values)
+        need(abs(sigma / mean - statistic[0]) <= 1e-6 * statistic[0],
+             f"{spec}: sigma/mean of the samples' logs {sigma / mean} differs from values.csv {statistic[0]}")
+        result[label] = (values, figure(nominal_log, vector))
+    return result, spec
+
+
+def spec_rows():
+    rows = []
+    for config in ("gondola_bias.limits.toml", "gondola_bias.toml"):
+        rows += tomllib.loads((ROOT / "signoff" / config).read_text()).get("spec", [])
+    return rows
 
 
 def interpolate(xs, ys, x):
@@ -225,7 +239,7 @@ CORNER_TEMPS = {"tt": "27 C", "mos_slow": "-40 C", "mos_fast": "105 C"}
 
 def new_figure(columns=1):
     import matplotlib.pyplot as plt
-    figure_, axes = plt.subplots(1, columns, figsize=(6, 4), dpi=100)
+    figure_, axes = plt.subplots(1, columns, figsize=(3 * max(columns, 2), 4), dpi=100)
     return plt, figure_, axes
 
 
@@ -238,13 +252,13 @@ def save(plt, figure_, path):
     return path
 
 
-def finish_pair(plt, figure_, axes_pair, ylabel, title, path):
-    """Shared look of the two-range figures: full-rate left, low-power right."""
-    for axes, (_, label) in zip(axes_pair, RANGES):
+def finish_ranges(plt, figure_, axes_row, ylabel, title, path):
+    """Shared look of the figures with a panel a range, full-rate first."""
+    for axes, (_, label) in zip(axes_row, RANGES):
         axes.set_title(label, fontsize=9)
         axes.grid(True, alpha=0.3)
-    axes_pair[0].set_ylabel(ylabel)
-    axes_pair[0].legend(fontsize=8)
+    axes_row[0].set_ylabel(ylabel)
+    axes_row[0].legend(fontsize=8)
     figure_.suptitle(title, fontsize=10)
     save(plt, figure_, path)
 
@@ -256,33 +270,35 @@ def sigma_over_mean(values):
 
 
 def plot_gm_temperature(gm, caption, out):
-    plt, figure_, axes_pair = new_figure(2)
-    for index, axes in enumerate(axes_pair):
+    plt, figure_, axes_row = new_figure(len(RANGES))
+    for index, axes in enumerate(axes_row):
         for corner in CORNERS:
             axes.plot(TEMPS, [gm[corner, temp][index] for temp in TEMPS],
                       marker="o", color=COLOURS[corner], label=corner)
         axes.set_xlabel("temperature (C)")
         axes.set_xticks(TEMPS)
-    finish_pair(plt, figure_, axes_pair, "replica gm (mS)",
+    finish_ranges(plt, figure_, axes_row, "replica gm (mS)",
                 f"Replica gm against temperature, 1.2 V\n{caption}", out / "gm_temperature.png")
 
     rows = []
     for corner in CORNERS:
         for temp in TEMPS:
-            full, low = gm[corner, temp]
-            rows.append([corner, f"{temp:g}", f"{full:.4f}", f"{low:.4f}", f"{full / low:.4f}"])
+            full, low, quarter = gm[corner, temp]
+            rows.append([corner, f"{temp:g}", f"{full:.4f}", f"{low:.4f}", f"{quarter:.4f}",
+                         f"{full / low:.4f}", f"{full / quarter:.4f}"])
     return ("Replica gm against temperature, 1.2 V (gm_temperature.png)\n"
-            + table(rows, ["corner", "temp C", "full-rate mS", "low-power mS", "ratio"]))
+            + table(rows, ["corner", "temp C", "full-rate mS", "low-power mS", "quarter-rate mS",
+                           "full/low", "full/quarter"]))
 
 
 def plot_tail_supply(curves, changes, caption, out):
-    plt, figure_, axes_pair = new_figure(2)
-    for axes, (key, _) in zip(axes_pair, RANGES):
+    plt, figure_, axes_row = new_figure(len(RANGES))
+    for axes, (key, _) in zip(axes_row, RANGES):
         for corner in CORNERS:
             vdd, tail = curves[corner, key]
             axes.plot(vdd, tail, color=COLOURS[corner], label=f"{corner} ({CORNER_TEMPS[corner]})")
         axes.set_xlabel("supply (V)")
-    finish_pair(plt, figure_, axes_pair, "delivered tail current (uA)",
+    finish_ranges(plt, figure_, axes_row, "delivered tail current (uA)",
                 f"Tail current against supply\n{caption}", out / "tail_supply.png")
 
     rows = []
@@ -313,25 +329,27 @@ def plot_noise(freq, density, tail_ua, caption, out):
             + table(rows, ["freq Hz", "pA/rtHz"]))
 
 
-def plot_mismatch(values, nominal, caption, out):
-    plt, figure_, axes = new_figure()
-    mean, sigma = sigma_over_mean(values)
-    axes.hist(values, bins=12, color="tab:blue", edgecolor="white")
-    axes.axvline(mean, color="black", linewidth=1, label=f"mean {mean:.4f} mS")
-    axes.axvline(nominal, color="tab:red", linewidth=1, linestyle="--", label=f"no mismatch {nominal:.4f} mS")
-    axes.legend(fontsize=8)
-    axes.set_xlabel("replica gm, full-rate (mS)")
-    axes.set_ylabel("samples")
-    axes.set_title(f"Replica gm under mismatch, tt, full-rate, {len(values)} samples\n"
-                   f"mean {mean:.4f} mS, sigma/mean {100 * sigma / mean:.2f}%; {caption}", fontsize=10)
-    axes.grid(True, alpha=0.3)
+def plot_mismatch(mismatch, caption, out):
+    plt, figure_, axes_row = new_figure(len(mismatch))
+    tables = []
+    for axes, (label, (values, nominal)) in zip(axes_row, mismatch.items()):
+        mean, sigma = sigma_over_mean(values)
+        axes.hist(values, bins=12, color="tab:blue", edgecolor="white")
+        axes.axvline(mean, color="black", linewidth=1, label=f"mean {mean:.4f} mS")
+        axes.axvline(nominal, color="tab:red", linewidth=1, linestyle="--", label=f"no mismatch {nominal:.4f} mS")
+        axes.legend(fontsize=7)
+        axes.set_xlabel(f"replica gm, {label} (mS)")
+        axes.set_title(f"{label}, sigma/mean {100 * sigma / mean:.2f}%", fontsize=9)
+        axes.grid(True, alpha=0.3)
+        rows = [["samples", str(len(values))], ["no mismatch mS", f"{nominal:.4f}"], ["mean mS", f"{mean:.4f}"],
+                ["sigma mS", f"{sigma:.4f}"], ["sigma/mean %", f"{100 * sigma / mean:.3f}"],
+                ["min mS", f"{min(values):.4f}"], ["max mS", f"{max(values):.4f}"]]
+        tables.append(f"Replica gm under mismatch, tt, {label}, 1.2 V, 27 C (gm_mismatch.png; sigma with n-1)\n"
+                      + table(rows, ["figure", "value"]))
+    axes_row[0].set_ylabel("samples")
+    figure_.suptitle(f"Replica gm under mismatch, tt, {len(values)} samples\n{caption}", fontsize=10)
     save(plt, figure_, out / "gm_mismatch.png")
-
-    rows = [["samples", str(len(values))], ["no mismatch mS", f"{nominal:.4f}"], ["mean mS", f"{mean:.4f}"], ["sigma mS", f"{sigma:.4f}"],
-            ["sigma/mean %", f"{100 * sigma / mean:.3f}"], ["min mS", f"{min(values):.4f}"],
-            ["max mS", f"{max(values):.4f}"]]
-    return ("Replica gm under mismatch, tt, full-rate, 1.2 V, 27 C (gm_mismatch.png; sigma with n-1)\n"
-            + table(rows, ["figure", "value"]))
+    return "\n\n".join(tables)
 
 
 def main():
@@ -346,7 +364,7 @@ def main():
         gm, gm_spec = read_gm_temperature(runs)
         curves, changes, line_spec = read_tail_supply(runs)
         freq, density, tail_ua, noise_spec = read_noise(runs)
-        mismatch, nominal, mismatch_spec = read_mismatch(runs)
+        mismatch, mismatch_spec = read_mismatch(runs)
         caption = f"make curves, {run_date([gm_spec, line_spec, noise_spec, mismatch_spec])}"
 
         import matplotlib
@@ -356,7 +374,7 @@ def main():
             plot_gm_temperature(gm, caption, out),
             plot_tail_supply(curves, changes, caption, out),
             plot_noise(freq, density, tail_ua, caption, out),
-            plot_mismatch(mismatch, nominal, caption, out),
+            plot_mismatch(mismatch, caption, out),
         ]
     except Missing as error:
         print(f"curves.py: error: {error}", file=sys.stderr)

@@ -11,10 +11,11 @@ from drawing import Drawing  # noqa: E402
 # Constants
 # ============================================================================
 
-SEGMENT_LENGTH = 2.635         # rppd segment length, um
+SEGMENT_LENGTH = 2.605         # rppd segment length, um
 SEGMENT_WIDTH  = 2.0
 UPPER_COUNT    = 5             # segments from src to rmid
-LOWER_COUNT    = 6             # segments from rmid to vss
+MIDDLE_COUNT   = 6             # segments from rmid to rlow
+LOWER_COUNT    = 13            # segments from rlow to vss
 
 UNIT_WIDTH     = 10.0          # K:1 unit, two fingers
 UNIT_LENGTH    = 0.55
@@ -24,8 +25,9 @@ ARRAY_X        = 3.0
 ARRAY_Y        = 3.5
 TIE_X          = 19.0          # substrate tie right of the array
 STRING_X       = 21.5          # left edge of the first dummy segment
-STRING_Y       = 19.0          # bottom of the segment bodies
-SEGMENT_PITCH  = 3.0
+STRING_Y       = 22.0          # bottom of the segment bodies
+SEGMENT_PITCH  = 2.9
+TRACK_PITCH    = 0.8           # strap levels beyond a row of heads
 CASCODE_X      = 73.0
 PMOS_X         = 3.0           # left edge of xpc1
 PMOS_GAP       = 1.5           # between the cascodes and the mirror
@@ -246,72 +248,111 @@ via(NG_TRUNK_X, NG_BUS_Y, "Metal2", "Metal3")
 # ============================================================================
 # Source string
 # ============================================================================
-# slots 0 to 10 alternate grounded and upper segments, so both parts share
-# slot 5 as their centroid; slots -1 and 11 are dummies tied to vss.
-# Upper chain: src at 1 bottom, then 1-3 top, 3-5 bottom, ..., rmid at 9 top.
-# Grounded chain: rmid at 10 top, then 10-8 bottom, 8-6 top, ..., vss at 0 top.
+# One row of 25 slots between the end dummies. With five and thirteen
+# segments no row of 24 centres all three parts, so the middle slot holds a
+# third dummy and each part is centred on it exactly. The upper part runs
+# from src left to right, the middle part from rmid right to left and the
+# lower part from rlow left to right, each alternating between top and
+# bottom heads. Every strap gets the first free Metal2 track at its end, and
+# the vss rail runs outside the top tracks.
 
-assert LOWER_COUNT == UPPER_COUNT + 1, "the interleave needs one grounded segment more"
-SLOTS = UPPER_COUNT + LOWER_COUNT
-upper = [2 * k + 1 for k in range(UPPER_COUNT)]
-lower = [2 * k for k in range(LOWER_COUNT)][::-1]
+PATTERN = "LMULLMULLMLLDULMLULMLLUML"
+slots_of = {part: [slot for slot, kind in enumerate(PATTERN) if kind == part] for part in "UMLD"}
+centre = (len(PATTERN) - 1) / 2
+for part, count in (("U", UPPER_COUNT), ("M", MIDDLE_COUNT), ("L", LOWER_COUNT)):
+    assert len(slots_of[part]) == count, f"part {part} needs {count} slots"
+    assert sum(slots_of[part]) == centre * count, f"part {part} is off the common centroid"
+upper, middle, lower = slots_of["U"], slots_of["M"][::-1], slots_of["L"]
+dummies = [-1, len(PATTERN)] + slots_of["D"]
 
 BOTTOM_HEAD = STRING_Y - 0.28
 TOP_HEAD = STRING_Y + SEGMENT_LENGTH + 0.28
-NEAR, FAR, RAIL = 0.9, 1.8, 2.7
+NEAR = 0.9
 
 
 def slot_x(slot):
     return STRING_X + SEGMENT_PITCH * (slot + 1) + SEGMENT_WIDTH / 2
 
 
-def riser(slot, end, offset):
+def other(end):
+    return "bottom" if end == "top" else "top"
+
+
+def level(end, track):
+    offset = NEAR + TRACK_PITCH * track
+    return TOP_HEAD + offset if end == "top" else BOTTOM_HEAD - offset
+
+
+def riser(slot, end, y):
     """Metal1 from a segment head to a strap level, with a via to Metal2."""
     x = slot_x(slot)
-    head, level = (TOP_HEAD, TOP_HEAD + offset) if end == "top" else (BOTTOM_HEAD, BOTTOM_HEAD - offset)
-    vwire(1, x, head, level, width=0.4)
-    via(x, level, "Metal1", "Metal2")
-    return x, level
+    vwire(1, x, TOP_HEAD if end == "top" else BOTTOM_HEAD, y, width=0.4)
+    via(x, y, "Metal1", "Metal2")
+    return x
 
 
-def strap(slot_a, slot_b, end, offset):
-    xa, level = riser(slot_a, end, offset)
-    xb, _ = riser(slot_b, end, offset)
-    hwire(2, level, xa - 0.145, xb + 0.145)
+def on_riser(slot, end):
+    """A point on the Metal1 riser at one end of a segment, for a label."""
+    return slot_x(slot), TOP_HEAD + 0.5 if end == "top" else BOTTOM_HEAD - 0.5
 
 
-for slot in range(-1, SLOTS + 1):
+for slot in range(-1, len(PATTERN) + 1):
     device("rppd", STRING_X + SEGMENT_PITCH * (slot + 1), STRING_Y,
            w=f"{SEGMENT_WIDTH}u", l=f"{SEGMENT_LENGTH}u")
 
+# chains and taps
+straps = {"top": [], "bottom": []}
 
-def chain(slots, first_end, offset):
-    end = "top" if first_end == "bottom" else "bottom"
+
+def chain(slots, entry):
+    """Straps along one part; returns the end at which its last segment leaves."""
+    end = other(entry)
     for a, b in zip(slots, slots[1:]):
-        strap(a, b, end, offset)
-        end = "bottom" if end == "top" else "top"
+        straps[end].append((a, b))
+        end = other(end)
+    return end
 
 
-chain(upper, "bottom", NEAR)
-chain(lower, "top", FAR)
+SRC_END = "top"
+straps[SRC_END].append((upper[0], upper[0]))
+upper_exit = chain(upper, SRC_END)
+straps[upper_exit].append((upper[-1], middle[0]))
+middle_exit = chain(middle, upper_exit)
+straps[middle_exit].append((middle[-1], lower[0]))
+lower_exit = chain(lower, middle_exit)
+assert lower_exit == "top", "the lower part must end under the vss rail"
+
+# tracks by first fit, which is optimal for intervals
+tracks = {}
+track_count = {}
+for end, spans in straps.items():
+    track_ends = []
+    for a, b in sorted(spans, key=min):
+        track = next((k for k, right in enumerate(track_ends) if right < min(a, b)), len(track_ends))
+        track_ends[track:track + 1] = [max(a, b)]
+        tracks[a, b] = (end, track)
+    track_count[end] = len(track_ends)
+
+for (a, b), (end, track) in tracks.items():
+    y = level(end, track)
+    xs = [riser(slot, end, y) for slot in {a, b}]
+    hwire(2, y, min(xs) - 0.145, max(xs) + 0.145)
 
 # src from the first upper segment up to the bus over the array
-src_x, src_level = riser(upper[0], "bottom", RAIL)
-via(src_x, src_level, "Metal1", "Metal3")
-vwire(3, src_x, src_level, SRC_BUS_Y + 0.15)
+src_x, src_y = slot_x(upper[0]), level(*tracks[upper[0], upper[0]])
+via(src_x, src_y, "Metal1", "Metal3")
+vwire(3, src_x, src_y, SRC_BUS_Y + 0.15)
 via(src_x, SRC_BUS_Y, "Metal2", "Metal3")
 hwire(2, SRC_BUS_Y, first + LINE_X["src"] - 0.15, src_x + 0.15, width=0.4)
 
-# rmid between the last upper and the first grounded segment
-strap(upper[-1], lower[0], "top", NEAR)
-
-# vss at the last grounded segment and the dummies, over to the array's tie
-for slot in (lower[-1], -1, SLOTS):
-    riser(slot, "top", RAIL)
-for slot in (-1, SLOTS):
+# vss at the last lower segment and the dummies, over to the array's tie
+RAIL_Y = level("top", track_count["top"])
+for slot in [lower[-1]] + dummies:
+    riser(slot, "top", RAIL_Y)
+for slot in dummies:
     vwire(1, slot_x(slot), BOTTOM_HEAD, TOP_HEAD, width=0.4)
-hwire(2, TOP_HEAD + RAIL, TIE_X + 0.35, slot_x(SLOTS) + 0.145, width=0.4)
-via(TIE_X + 0.5, TOP_HEAD + RAIL, "Metal1", "Metal2")
+hwire(2, RAIL_Y, TIE_X + 0.35, slot_x(len(PATTERN)) + 0.145, width=0.4)
+via(TIE_X + 0.5, RAIL_Y, "Metal1", "Metal2")
 
 # ============================================================================
 # Rails and n-well
@@ -336,7 +377,8 @@ label(1, "pg",     mirror_gates[len(GROUPS)], PMOS_Y + 9.38)
 label(2, "ng",     NG_TRUNK_X + 1.0, NG_BUS_Y)
 label(1, "vcascp", XPC1_X + 1.5, PMOS_Y + 9.38)
 label(1, "vcascc", CASCODE_X + 5.0, CASCODE_Y + 12.38)
-label(1, "rmid",   slot_x(upper[-1]), TOP_HEAD + 0.5)
-label(3, "src",    src_x, (SRC_BUS_Y + src_level) / 2)
+label(1, "rmid",   *on_riser(upper[-1], upper_exit))
+label(1, "rlow",   *on_riser(middle[-1], middle_exit))
+label(3, "src",    src_x, (SRC_BUS_Y + src_y) / 2)
 
 cell.write(out)

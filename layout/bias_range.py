@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# bias_range.py : layout of the range switch
+# bias_range.py : layout of the range switches and their decode
 # ----------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -8,72 +8,176 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from drawing import Drawing, device_width, finger_columns, finger_gates  # noqa: E402
 
 # ============================================================================
-# Constants
+# Constants (um)
 # ============================================================================
 
-FINGERS        = 12
 FINGER_WIDTH   = 5.0
 FINGER_LENGTH  = 0.13
-SWITCH_X       = 1.0           # left edge of the switch
-SWITCH_Y       = 2.3           # bottom of its active
-SWITCH_WIDTH   = device_width(FINGER_LENGTH, FINGERS)
-CELL_RIGHT     = SWITCH_X + SWITCH_WIDTH + 0.5
-
-RAIL_TOP       = 1.5           # vss rail on Metal1, from y = 0
-TAP_Y          = 0.25
-SOURCE_VIA_Y   = SWITCH_Y + 1.15
-DRAIN_VIA_Y    = SWITCH_Y + 3.85
+SWITCHES       = [            # name, fingers, drain net, gate net
+    ("xsw",  4, "rmid", "range"),
+    ("xswl", 5, "rlow", "lowon"),
+]
+SWITCH_X       = 1.0
+SWITCH_GAP     = 1.2
+DRAIN_VIA_Y    = 2.5
 VIA_ROWS       = 5
-STRAP_GAP_Y    = SWITCH_Y + 2.5 # between the vss and rmid straps on Metal2
-RMID_TOP       = SWITCH_Y + 6.2
-GATE_Y         = SWITCH_Y + FINGER_WIDTH + 0.38
+STRAP_Y        = (1.5, 3.5)    # drain straps on Metal2
+GATE_Y         = FINGER_WIDTH + 0.38
+
+RAIL_Y         = (-1.3, -0.5)  # vss and vdd rails on Metal1
+DECODE_GAP     = 2.0
+JOG            = 0.6
+GAP            = 0.5
+GROUP_GAP      = 3.0
+
+TRACKS         = ["range", "quarter", "range_b", "lowon"]
+TRACK_Y0       = 6.6
+TRACK_PITCH    = 0.8
+TRACK_WIDTH    = 0.3
+STUB           = 0.3
+
+# decode: name, w, left net, gate net, right net, at l = 0.13 um
+NMOS = [
+    ("xnri", 0.3, "vss",     "range",   "range_b"),
+    ("xnnb", 0.3, "vss",     "quarter", "nna"),
+    ("xnna", 0.3, "nna",     "range_b", "lowon"),
+]
+PMOS = [
+    ("xpri", 0.3, "vdd",     "range",   "range_b"),
+    ("xpnb", 0.3, "vdd",     "quarter", "lowon"),
+    ("xpna", 0.3, "lowon",   "range_b", "vdd"),
+]
 
 cell = Drawing("bias_range")
 device, via, rect, label, gate_bar = cell.device, cell.via, cell.rect, cell.label, cell.gate_bar
-METAL1, METAL2 = "Metal1", "Metal2"
+pcell, place = cell.pcell, cell.place
+GATPOLY, CONT, METAL1, METAL2, METAL3, NWELL = "GatPoly", "Cont", "Metal1", "Metal2", "Metal3", "NWell"
+VIA12 = pcell("via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=1)
+VIA23 = pcell("via_stack", b_layer="Metal2", t_layer="Metal3", vn_columns=1, vn_rows=1)
+
+
+def track_y(net):
+    return TRACK_Y0 + TRACK_PITCH * TRACKS.index(net)
+
+
+stubs = {net: [] for net in TRACKS}
+
+
+def stub_up(net, x, y):
+    """Via at (x, y) and a Metal2 stub up to the net's track."""
+    place(VIA12, x, y)
+    rect(METAL2, x - STUB / 2, y - 0.15, x + STUB / 2, track_y(net) + 0.15)
+    place(VIA23, x, track_y(net))
+    stubs[net].append(x)
+
 
 # ============================================================================
-# Switch
+# Switches
 # ============================================================================
-# Even columns are sources on vss, odd columns drains on rmid. Both straps
-# reach the right edge and stop there, so that a second switch and its decode
-# can be placed beside this one and continue them.
+# Even columns are sources, dropped to the vss rail on Metal1; odd columns are
+# drains, raised to their own Metal2 strap. Each gate bar rises to its track.
 
-device("nmos", SWITCH_X, SWITCH_Y, w=f"{FINGER_WIDTH * FINGERS:g}u", l=f"{FINGER_LENGTH}u",
-       ng=FINGERS)
-columns = finger_columns(SWITCH_X, FINGER_LENGTH, FINGERS)
-gates = finger_gates(SWITCH_X, FINGER_LENGTH, FINGERS)
-sources, drains = columns[0::2], columns[1::2]
+x = SWITCH_X
+straps = {}
+for name, fingers, drain, gate in SWITCHES:
+    device("nmos", x, 0.0, w=f"{FINGER_WIDTH * fingers:g}u", l=f"{FINGER_LENGTH}u", ng=fingers)
+    columns = finger_columns(x, FINGER_LENGTH, fingers)
+    gates = finger_gates(x, FINGER_LENGTH, fingers)
+    width = device_width(FINGER_LENGTH, fingers)
 
-gate_bar(SWITCH_X + 0.34, gates[-1] + FINGER_LENGTH / 2, GATE_Y, gates)
+    gate_bar(x + 0.34, gates[-1] + FINGER_LENGTH / 2, GATE_Y, gates)
+    stub_up(gate, (gates[0] + gates[-1]) / 2, GATE_Y)
 
-# sources down to the rail and up to the vss strap
-for cx in sources:
-    rect(METAL1, cx - 0.08, RAIL_TOP - 0.1, cx + 0.08, SWITCH_Y)
-    via(cx, SOURCE_VIA_Y, METAL1, METAL2, rows=VIA_ROWS)
-
-# drains up to the rmid strap
-for cx in drains:
-    via(cx, DRAIN_VIA_Y, METAL1, METAL2, rows=VIA_ROWS)
+    for cx in columns[0::2]:
+        rect(METAL1, cx - 0.08, RAIL_Y[1] - 0.1, cx + 0.08, 0.0)
+    for cx in columns[1::2]:
+        via(cx, DRAIN_VIA_Y, METAL1, METAL2, rows=VIA_ROWS)
+    rect(METAL2, x - 0.2, STRAP_Y[0], x + width + 0.2, STRAP_Y[1])
+    straps[drain] = x + width / 2
+    x += width + SWITCH_GAP
 
 # ============================================================================
-# Straps, rail and ties
+# Decode
+# ============================================================================
+# One row, nMOS left and pMOS right in one well, as in the start-up cell.
+# Sources on a rail drop to it on Metal1, every other terminal rises on a
+# Metal2 stub to its net's Metal3 track; nna joins two neighbours on Metal1.
+
+
+def transistor(kind, x, w, left, gate, right, rail):
+    """One finger with its left side at x; returns its right edge and pads."""
+    part = pcell(kind, w=f"{w}u", l=f"{FINGER_LENGTH}u", ng=1)
+    place(part, x, 0.0)
+    strips = sorted((shape.dbbox() for shape in part.shapes(cell.layer(METAL1)).each()),
+                    key=lambda strip: strip.left)
+    poly = part.dbbox_per_layer(cell.layer(GATPOLY))
+    left_strip, right_strip = strips[0].moved(x, 0), strips[-1].moved(x, 0)
+    middle = left_strip.center().y
+
+    gate_x = x + poly.center().x
+    gate_y = max(w, 0.3) + 0.7
+    neck = min(poly.width() / 2, 0.15)
+    rect(GATPOLY, gate_x - neck, poly.top - 0.01, gate_x + neck, gate_y)
+    rect(GATPOLY, gate_x - 0.15, gate_y - 0.15, gate_x + 0.15, gate_y + 0.15)
+    rect(CONT, gate_x - 0.08, gate_y - 0.08, gate_x + 0.08, gate_y + 0.08)
+    rect(METAL1, gate_x - 0.2, gate_y - 0.2, gate_x + 0.2, gate_y + 0.2)
+    stub_up(gate, gate_x, gate_y)
+
+    pads = {}
+    for side, strip, net in (("left", left_strip, left), ("right", right_strip, right)):
+        outer = strip.left - JOG if side == "left" else strip.right + JOG
+        via_x = strip.left - JOG / 2 if side == "left" else strip.right + JOG / 2
+        inner = strip.right if side == "left" else strip.left
+        rect(METAL1, outer, middle - 0.2, inner, middle + 0.2)
+        pads[side] = (outer, middle)
+        if net == rail:
+            rect(METAL1, outer, middle, inner, RAIL_Y[1])
+        elif net in TRACKS:
+            stub_up(net, via_x, middle)
+    return right_strip.right + JOG, pads
+
+
+def row(devices, kind, x, rail):
+    """Devices side by side; a net shared only by neighbours is a Metal1 bridge."""
+    start, previous = x, None
+    for name, w, left, gate, right in devices:
+        x, pads = transistor(kind, x + JOG + 0.07, w, left, gate, right, rail)
+        if previous and previous[0] == left and left not in TRACKS and left != rail:
+            (x0, y0), (x1, y1) = previous[1], pads["left"]
+            rect(METAL1, x0, min(y0, y1) - 0.2, x1, max(y0, y1) + 0.2)
+        previous = (right, pads["right"])
+        x += GAP
+    return start, x
+
+
+nmos_start, nmos_end = row(NMOS, "nmos", x + DECODE_GAP - SWITCH_GAP, "vss")
+pmos_start, pmos_end = row(PMOS, "pmos", nmos_end + GROUP_GAP, "vdd")
+CELL_RIGHT = pmos_end + 0.5
+
+# ============================================================================
+# Rails, ties and tracks
 # ============================================================================
 
-rect(METAL2, SWITCH_X - 0.2, 0.2, CELL_RIGHT, STRAP_GAP_Y - 0.2)
-rect(METAL2, SWITCH_X - 0.2, STRAP_GAP_Y + 0.2, CELL_RIGHT, RMID_TOP)
+rect(METAL1, 0.0, RAIL_Y[0], nmos_end, RAIL_Y[1])
+device("ptap1", 0.25, RAIL_Y[0] + 0.01, w=f"{nmos_end - 0.5:.2f}u", l="0.78u")
 
-rect(METAL1, 0.0, 0.0, CELL_RIGHT, RAIL_TOP)
-device("ptap1", 0.25, TAP_Y, w=f"{CELL_RIGHT - 0.5:.2f}u", l="1u")
-for cx in sources:
-    via(cx, RAIL_TOP / 2, METAL1, METAL2, rows=2)
+rect(METAL1, pmos_start, RAIL_Y[0], CELL_RIGHT, RAIL_Y[1])
+device("ntap1", pmos_start + 0.5, RAIL_Y[0] - 0.1, w=f"{pmos_end - pmos_start - 1.0:.2f}u", l="1u")
+rect(NWELL, pmos_start - 0.5, RAIL_Y[0] - 0.6, pmos_end + 0.3, 2.0)
+
+for net, xs in stubs.items():
+    y = track_y(net)
+    rect(METAL3, min(xs) - 0.3, y - TRACK_WIDTH / 2, max(xs) + 0.3, y + TRACK_WIDTH / 2)
 
 # ============================================================================
 # Labels
 # ============================================================================
 
-label(1, "vss",   0.5, RAIL_TOP / 2)
-label(2, "rmid",  SWITCH_X + SWITCH_WIDTH / 2, RMID_TOP - 0.5)
-label(1, "range", (gates[0] + gates[-1]) / 2, GATE_Y)
+label(1, "vss",     0.5, sum(RAIL_Y) / 2)
+label(1, "vdd",     pmos_start + 0.3, sum(RAIL_Y) / 2)
+label(2, "rmid",    straps["rmid"], sum(STRAP_Y) / 2)
+label(2, "rlow",    straps["rlow"], sum(STRAP_Y) / 2)
+label(3, "range",   min(stubs["range"]), track_y("range"))
+label(3, "quarter", min(stubs["quarter"]), track_y("quarter"))
 
 cell.write(out)

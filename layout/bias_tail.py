@@ -323,5 +323,6 @@ label(1, "vcascp", xprc_gates[5], PMOS_GATE_Y)
 label(1, "vcascn", cascode_gates[24], CASCODE_GATE_Y)
 label(2, "tail",   cascode_columns[24], TAIL_LINE_Y)
 label(3, "vtail",  VTAIL_X, (VTAIL_Y + XNEN_Y) / 2)
+label(3, "vref",   VREF_X, (VREF_LINE_Y + DRAIN_Y) / 2)
 
 cell.write(out)

@@ -5,10 +5,11 @@
 
 The beta-multiplier core holds the unit device's gm near 2(1 - 1/sqrt(K))/R.
 The model starts from that square-law figure and adds, in turn, the string's
-temperature coefficients, the body effect of the wide branch, moderate
-inversion of the unit device (EKV), the range switch's on-resistance and
-leakage, the output conductance of the mirror chain, and the bench pair's own
-moderate inversion at the delivered tail current.
+temperature coefficients, the body effect of the wide branch, moderate and
+weak inversion of the unit device (EKV), which carry gm*R toward ln K in
+quarter-rate, the range switches' on-resistance and leakage, the output
+conductance of the mirror chain, and the bench pair's own inversion level at
+the delivered tail current.
 """
 import json
 import math
@@ -26,6 +27,7 @@ PAIR_UNITS = 3                  # units in one bench-pair device
 TAIL_UNITS = 2 * PAIR_UNITS     # delivered tail over the core current
 FIRST_FIT  = (1e-6, 200e-6)     # unit current window of the first EKV guess, A
 SETTLE_LOG = math.log(20.0)     # 5% of a first-order step
+RANGES     = ("full_rate", "low_power", "quarter_rate")
 
 
 class ModelError(Exception):
@@ -86,7 +88,7 @@ def fit_ekv(gate, current, ut, low, high):
     """
     current, gate = window(current, gate, low, high, 5)
     best = None
-    for specific in np.geomspace(current.min() / 50, current.max(), 300):
+    for specific in np.geomspace(current.min() / 50, current.max() * 100, 500):
         slope, offset = np.polyfit(gate, ekv_voltage(current / specific), 1)
         if slope <= 0:
             continue
@@ -193,32 +195,77 @@ def ratio_k(point, current):
 
 
 # ============================================================================
+# Source string and range switches
+# ============================================================================
+
+def parallel(first, second):
+    return first * second / (first + second)
+
+
+def string_parts(parameters, temp_c):
+    return {part: resistance_at(parameters[f"string_{part}"], temp_c)
+            for part in ("upper", "middle", "lower")}
+
+
+def string_resistance(parts, point, range_name, current=None):
+    """Source voltage over core current, and the leakage of each switch.
+
+    In full-rate both switches are on. In low-power xsw is off and leaks at
+    rmid, and in quarter-rate xswl leaks at rlow as well. Each leakage leaves
+    the string at its tap, so the parts below it carry less than the core
+    current, and the taps are found by iteration. Without a current the
+    leakage is left out.
+    """
+    upper, middle, lower = parts["upper"], parts["middle"], parts["lower"]
+    switch_on, low_switch_on = point["switch_on_ohm"], point["low_switch_on_ohm"]
+    leakage = point["leakage"]
+    if range_name == "full_rate":
+        return upper + parallel(switch_on, middle + parallel(low_switch_on, lower)), 0.0, 0.0
+    if range_name == "low_power":
+        # xswl closed across the lower part, so only rmid is a leaking tap
+        middle, lower = middle + parallel(low_switch_on, lower), 0.0
+    elif range_name != "quarter_rate":
+        raise ModelError(f"no range {range_name}, only {', '.join(RANGES)}")
+    if current is None:
+        return upper + middle + lower, 0.0, 0.0
+
+    # taps from the bottom up
+    mid_leakage = low_leakage = 0.0
+    for _ in range(20):
+        low_tap = (current - mid_leakage - low_leakage) * lower
+        mid_tap = low_tap + (current - mid_leakage) * middle
+        mid_leakage = interpolate(mid_tap, leakage["tap"], leakage["switch"], "xsw leakage")
+        if range_name == "quarter_rate":
+            low_leakage = interpolate(low_tap, leakage["tap"], leakage["low_switch"], "xswl leakage")
+    low_tap = (current - mid_leakage - low_leakage) * lower
+    mid_tap = low_tap + (current - mid_leakage) * middle
+    return upper + mid_tap / current, mid_leakage, low_leakage
+
+
+# ============================================================================
 # Replica gm
 # ============================================================================
 
-def replica_gm(parameters, temp_c, full_rate):
+def replica_gm(parameters, temp_c, range_name):
     """Replica gm at one temperature and range, with each term of the model."""
     point = parameters["temperatures"].get(_key(temp_c))
     if point is None:
         raise ModelError(f"no block simulation at {temp_c} C")
+    if range_name not in RANGES:
+        raise ModelError(f"no range {range_name}, only {', '.join(RANGES)}")
     ut = thermal_voltage(temp_c)
-    upper = resistance_at(parameters["string_upper"], temp_c)
-    lower = resistance_at(parameters["string_lower"], temp_c)
-    switch_on = point["switch_on_ohm"]
+    parts = string_parts(parameters, temp_c)
     unit = point["unit"]
 
     # first guess over a wide window, then a fit over the currents the loop spans
     device = fit_ekv(unit["gate"], unit["current"], ut, *FIRST_FIT)
-    resistance = upper + switch_on if full_rate else upper + lower
-    k, body, leakage = 8.0, 0.0, 0.0
+    resistance, _, _ = string_resistance(parts, point, range_name)
+    k, body = 8.0, 0.0
     for _ in range(4):
         current, ic = solve_core(device, k, body, resistance, ut)
         device = fit_ekv(unit["gate"], unit["current"], ut, current / k / 1.4, current * 1.4)
         k = ratio_k(point, current)
-        if not full_rate:
-            tap = (current - leakage) * lower
-            leakage = interpolate(tap, point["leakage"]["tap"], point["leakage"]["current"], "switch leakage")
-            resistance = upper + lower * (1.0 - leakage / current)
+        resistance, mid_leakage, low_leakage = string_resistance(parts, point, range_name, current)
         body = body_coefficient(point, current, current * resistance)
     current, ic = solve_core(device, k, body, resistance, ut)
     unit_gm = current * float(ekv_gm_factor(ic)) / (device["slope"] * ut)
@@ -245,8 +292,10 @@ def replica_gm(parameters, temp_c, full_rate):
         "pair_term":          gm / (PAIR_UNITS * unit_gm),
         "mirror_gain":        gain,
         "resistance_ohm":     resistance,
-        "switch_on_ohm":      switch_on if full_rate else 0.0,
-        "leakage_na":         0.0 if full_rate else 1e9 * leakage,
+        "switch_on_ohm":      point["switch_on_ohm"] if range_name == "full_rate" else 0.0,
+        "low_switch_on_ohm":  0.0 if range_name == "quarter_rate" else point["low_switch_on_ohm"],
+        "leakage_na":         1e9 * mid_leakage,
+        "low_leakage_na":     1e9 * low_leakage,
         "k":                  k,
         "body":               body,
         "slope":              device["slope"],
@@ -276,7 +325,7 @@ def tail_noise(parameters, temp_c, frequency):
     point = parameters["temperatures"].get(_key(temp_c))
     if point is None:
         raise ModelError(f"no block simulation at {temp_c} C")
-    terms = replica_gm(parameters, temp_c, True)
+    terms = replica_gm(parameters, temp_c, "full_rate")
     current = terms["core_ua"] * 1e-6
     mirror = point["mirror"]
     sink_gm = interpolate(current, mirror["core"], mirror["sink_gm"], "sink gm")
@@ -356,8 +405,9 @@ def _key(temp_c):
     return f"{float(temp_c):g}"
 
 
-REQUIRED = ["switch_on_ohm", "unit", "wide_at", "leakage", "mirror", "pair",
-            "filter_ohm", "filter_pole_hz"]
+REQUIRED = ["switch_on_ohm", "low_switch_on_ohm", "unit", "wide_at", "leakage", "mirror",
+            "pair", "filter_ohm", "filter_pole_hz"]
+STRING   = ["string_upper", "string_middle", "string_lower"]
 
 
 def load_parameters(path):
@@ -368,7 +418,7 @@ def load_parameters(path):
         parameters = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise ModelError(f"{path}: not JSON ({error})") from None
-    for key in ("corner", "string_upper", "string_lower", "temperatures", "live_supply", "release_time"):
+    for key in ("corner", *STRING, "temperatures", "live_supply", "release_time"):
         if key not in parameters:
             raise ModelError(f"{path}: no '{key}'")
     for temp, point in parameters["temperatures"].items():
@@ -385,10 +435,10 @@ def main(argv):
     try:
         parameters = load_parameters(argv[0])
         for temp in sorted(parameters["temperatures"], key=float):
-            for full_rate in (True, False):
-                terms = replica_gm(parameters, float(temp), full_rate)
-                name = "full-rate " if full_rate else "low-power "
-                print(f"{float(temp):6.1f} C {name} gm {terms['gm_ms']:.4f} mS  core {terms['core_ua']:.2f} uA")
+            for range_name in RANGES:
+                terms = replica_gm(parameters, float(temp), range_name)
+                print(f"{float(temp):6.1f} C {range_name:12s} gm {terms['gm_ms']:.4f} mS  "
+                      f"core {terms['core_ua']:.2f} uA")
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -111,21 +111,27 @@ def test_interpolation_outside_the_simulation_fails():
 # Whole model on synthetic blocks
 # ============================================================================
 
-def synthetic_parameters(body=0.1, k=8):
-    """Blocks that follow the EKV model exactly, with an ideal mirror."""
-    unit_gate, unit_current = synthetic_device()
+def synthetic_parameters(body=0.1, k=8, specific=2e-6, leakage_ohm=math.inf):
+    """Blocks that follow the EKV model exactly, with an ideal mirror.
+
+    Each switch leaks as a resistor of leakage_ohm when off.
+    """
+    unit_gate, unit_current = synthetic_device(specific=specific)
     wide_at = {}
     for level in ("0", "0.05", "0.1", "0.15"):
-        gate, current = synthetic_device(source=float(level), body=body)
+        gate, current = synthetic_device(specific=specific, source=float(level), body=body)
         wide_at[level] = {"gate": gate.tolist(), "current": (k * current).tolist()}
-    core = np.linspace(1e-6, 150e-6, 300)
-    pair_tail = np.linspace(10e-6, 1.5e-3, 600)
+    core = np.geomspace(0.5e-6, 150e-6, 300)
+    pair_tail = np.geomspace(2e-6, 1.5e-3, 600)
     pair_gm = pair_tail / 2 * model.ekv_gm_factor(pair_tail / 2 / (3 * 2e-6)) / (1.25 * UT)
+    tap = np.linspace(0.0, 0.2, 41)
     point = {
         "switch_on_ohm": 10.0,
+        "low_switch_on_ohm": 12.0,
         "unit": {"gate": unit_gate.tolist(), "current": unit_current.tolist()},
         "wide_at": wide_at,
-        "leakage": {"tap": [0.0, 0.2], "current": [0.0, 0.0]},
+        "leakage": {"tap": tap.tolist(), "switch": (tap / leakage_ohm).tolist(),
+                    "low_switch": (tap / leakage_ohm).tolist()},
         "mirror": {"core": core.tolist(), "tail": (6 * core).tolist(),
                    "sink_gm": (core * 250).tolist(), "diode_gm": (core * 16).tolist(),
                    "copy_gm": (core * 10).tolist()},
@@ -133,17 +139,19 @@ def synthetic_parameters(body=0.1, k=8):
         "filter_ohm": 40e3,
         "filter_pole_hz": 150e3,
     }
-    flat = {"nominal": 5e3, "tc1": 0.0, "tc2": 0.0}
-    return {"corner": "tt", "vdd": 1.2, "string_upper": flat,
-            "string_lower": {"nominal": 6e3, "tc1": 0.0, "tc2": 0.0},
+    return {"corner": "tt", "vdd": 1.2,
+            "string_upper":  {"nominal": 5e3, "tc1": 0.0, "tc2": 0.0},
+            "string_middle": {"nominal": 6e3, "tc1": 0.0, "tc2": 0.0},
+            "string_lower":  {"nominal": 13e3, "tc1": 0.0, "tc2": 0.0},
             "temperatures": {"27": point}, "live_supply": 0.8, "release_time": 1e-6}
 
 
 def test_replica_gm_matches_the_loop_on_ideal_blocks():
     parameters = synthetic_parameters()
-    terms = model.replica_gm(parameters, 27, True)
+    terms = model.replica_gm(parameters, 27, "full_rate")
     device = {"slope": 1.25, "specific": 2e-6}
-    current, ic = model.solve_core(device, 8, 0.1, 5e3 + 10.0, UT)
+    below = model.parallel(10.0, 6e3 + model.parallel(12.0, 13e3))
+    current, ic = model.solve_core(device, 8, 0.1, 5e3 + below, UT)
     unit_gm = current * float(model.ekv_gm_factor(ic)) / (1.25 * UT)
     assert terms["k"] == pytest.approx(8, rel=1e-3)
     assert terms["body"] == pytest.approx(0.1, rel=0.02)
@@ -165,17 +173,73 @@ def test_k_is_taken_at_the_wide_branch_gate():
     assert unit_gate - wide_gate > 0.05
 
 
-def test_low_power_uses_the_whole_string():
+def test_each_range_uses_its_own_string():
     parameters = synthetic_parameters()
-    full = model.replica_gm(parameters, 27, True)
-    low = model.replica_gm(parameters, 27, False)
-    assert low["resistance_ohm"] == pytest.approx(11e3)
+    full = model.replica_gm(parameters, 27, "full_rate")
+    low = model.replica_gm(parameters, 27, "low_power")
+    quarter = model.replica_gm(parameters, 27, "quarter_rate")
+    assert full["resistance_ohm"] == pytest.approx(5e3 + 10.0, abs=0.1)
+    assert low["resistance_ohm"] == pytest.approx(11e3 + model.parallel(12.0, 13e3))
+    assert quarter["resistance_ohm"] == pytest.approx(24e3)
     assert 1.5 < full["gm_ms"] / low["gm_ms"] < 2.2
+    assert 3.0 < full["gm_ms"] / quarter["gm_ms"] < 4.5
 
 
-def test_missing_temperature_fails():
+def test_unknown_range_or_temperature_fails():
     with pytest.raises(model.ModelError):
-        model.replica_gm(synthetic_parameters(), 105, True)
+        model.replica_gm(synthetic_parameters(), 105, "full_rate")
+    with pytest.raises(model.ModelError, match="no range"):
+        model.replica_gm(synthetic_parameters(), 27, "half_rate")
+
+
+# ============================================================================
+# Quarter-rate
+# ============================================================================
+
+def test_quarter_rate_tends_to_ln_k_in_weak_inversion():
+    # a specific current far above the core current puts every range in weak inversion
+    body, k = 0.1, 8
+    terms = model.replica_gm(synthetic_parameters(body=body, k=k, specific=1e-3), 27, "quarter_rate")
+    resistance = terms["resistance_ohm"]
+    assert terms["unit_ic"] < 0.01
+    assert terms["unit_gm_ms"] * 1e-3 * resistance == pytest.approx(math.log(k) / (1 + body), rel=0.02)
+    assert terms["core_ua"] * 1e-6 * resistance == pytest.approx(1.25 * UT * math.log(k) / (1 + body), rel=0.02)
+
+
+def test_inversion_term_rises_toward_quarter_rate():
+    parameters = synthetic_parameters()
+    terms = [model.replica_gm(parameters, 27, name) for name in model.RANGES]
+    inversion = [term["inversion_term"] for term in terms]
+    assert inversion[0] < inversion[1] < inversion[2]
+    assert terms[2]["unit_ic"] < terms[1]["unit_ic"] < terms[0]["unit_ic"]
+    # gm*R times (1 + m) lies between the square law and ln K
+    gm_times_r = terms[2]["unit_gm_ms"] * 1e-3 * terms[2]["resistance_ohm"] * (1 + terms[2]["body"])
+    assert 2 * (1 - 1 / math.sqrt(8)) < gm_times_r < math.log(8)
+
+
+def test_leakage_of_both_switches_matches_a_resistor_network():
+    leakage_ohm = 2e6
+    parameters = synthetic_parameters(leakage_ohm=leakage_ohm)
+    point = parameters["temperatures"]["27"]
+    parts = model.string_parts(parameters, 27)
+    resistance, mid_leakage, low_leakage = model.string_resistance(parts, point, "quarter_rate", 7e-6)
+    below = model.parallel(6e3 + model.parallel(13e3, leakage_ohm), leakage_ohm)
+    assert resistance == pytest.approx(5e3 + below, rel=1e-9)
+    mid_tap = 7e-6 * below
+    assert mid_leakage == pytest.approx(mid_tap / leakage_ohm, rel=1e-6)
+    low_tap = (7e-6 - mid_leakage) * model.parallel(13e3, leakage_ohm)
+    assert low_leakage == pytest.approx(low_tap / leakage_ohm, rel=1e-6)
+
+
+def test_leakage_raises_quarter_rate_gm():
+    tight = model.replica_gm(synthetic_parameters(), 27, "quarter_rate")
+    leaky = model.replica_gm(synthetic_parameters(leakage_ohm=2e6), 27, "quarter_rate")
+    full = model.replica_gm(synthetic_parameters(leakage_ohm=2e6), 27, "full_rate")
+    assert tight["leakage_na"] == 0.0 and tight["low_leakage_na"] == 0.0
+    assert leaky["leakage_na"] > 0.0 and leaky["low_leakage_na"] > 0.0
+    assert leaky["resistance_ohm"] < tight["resistance_ohm"]
+    assert leaky["gm_ms"] > tight["gm_ms"]
+    assert full["leakage_na"] == 0.0
 
 
 def test_startup_time_of_slow_ramps_is_zero():

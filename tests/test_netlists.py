@@ -67,7 +67,7 @@ def test_top_level_instantiates_each_leaf_once_with_its_ports():
     top = subcircuits(ROOT / "circuits" / "gondola_bias.spice")
     assert list(top) == ["gondola_bias"]
     ports, body = top["gondola_bias"]
-    assert ports == ["vdd", "vss", "en", "range", "tail", "vtail", "vcascn"]
+    assert ports == ["vdd", "vss", "en", "range", "quarter", "tail", "vtail", "vcascn"]
     used = {}
     for name, nodes, model, parameters in instances(body):
         assert model in LEAVES, f"{name} is a {model}"

@@ -14,7 +14,7 @@ xload  vl 0 tl vd outp outn ip in cml_load
 .control
 set wr_singlescale
 set wr_vecnames
-dc itail 30u 700u 2u
+dc itail 4u 700u 2u
 let device_gm = @n.xload.xpair.xm1a.nsg13_lv_nmos[gm] + @n.xload.xpair.xm1b.nsg13_lv_nmos[gm] + @n.xload.xpair.xm1c.nsg13_lv_nmos[gm]
 wrdata pair_gm device_gm
 .endc

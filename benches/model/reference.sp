@@ -2,6 +2,7 @@
 * reference.sp : replica gm of the whole circuit, one range
 * ----------------------------------------------------------------------------
 .param full_rate = 1
+.param quarter   = 0
 
 * supply and pins
 * every source ramps in 1 us, and en and range come through 1 kOhm
@@ -9,11 +10,13 @@ vdd    vdd   0   pwl 0 0 1u {vdd}
 vload  vl    0   pwl 0 0 1u {vdd}
 ven    ens   0   pwl 0 0 1u {vdd}
 vrange rgs   0   pwl 0 0 1u {full_rate*vdd}
+vquarter qgs   0   pwl 0 0 1u {quarter*vdd}
 ren    ens   en    1k
 rrange rgs   range 1k
+rquarter qgs  quarter 1k
 vd     vd    0   0
 
-xdut   vdd 0 en range tail vtail vcascn gondola_bias
+xdut   vdd 0 en range quarter tail vtail vcascn gondola_bias
 vtail  tail  tl  0
 xload  vl 0 tl vd outp outn ip in cml_load
 

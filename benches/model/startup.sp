@@ -5,15 +5,18 @@
 * its final value. A 1 us ramp then gives the time the start-up takes from
 * there to a tail within 5%.
 .param ramp = 100u
+.param quarter   = 0
 vdd    vdd   0   pwl 0 0 {ramp} {vdd}
 vload  vl    0   pwl 0 0 {ramp} {vdd}
 ven    ens   0   pwl 0 0 {ramp} {vdd}
 vrange rgs   0   pwl 0 0 {ramp} {vdd}
+vquarter qgs   0   pwl 0 0 {ramp} {quarter*vdd}
 ren    ens   en    1k
 rrange rgs   range 1k
+rquarter qgs  quarter 1k
 vd     vd    0   0
 
-xdut   vdd 0 en range tail vtail vcascn gondola_bias
+xdut   vdd 0 en range quarter tail vtail vcascn gondola_bias
 vtail  tail  tl  0
 xload  vl 0 tl vd outp outn ip in cml_load
 

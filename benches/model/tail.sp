@@ -10,8 +10,8 @@
 * source voltage at every current.
 *
 * Every figure of bias_tail is taken at its pins, because extraction renames
-* its devices. Copies of the tail share pg, vcascp and
-* vcascn with the one under test:
+* its devices. Copies of the tail share pg, vcascp and vcascn with the one
+* under test, and each has its own vref:
 * - sink gm: tail current of two copies whose gate line is driven 1 mV either
 *   side of the tested tail's, with bypass low and the tail pin held at the
 *   tested tail's source voltage; this is the cascoded sink's transconductance;
@@ -32,9 +32,9 @@ ven_b  en_b  0   0
 vbyp   bypass 0  0
 iref   pg    rs  54u
 vsense rs    0   0
-xcore    vdd 0 en pg ng vcascp 0 vdd vdd bias_core
+xcore    vdd 0 en pg ng vcascp 0 vdd vdd vdd bias_core
 xcascode vdd 0 en_b pg ng vcascp vcascn vcascc bias_cascode
-xtail    vdd 0 en_b bypass pg vcascp vcascn tail vtail bias_tail
+xtail    vdd 0 en_b bypass pg vcascp vcascn tail vtail vref bias_tail
 vtailpin tail tl 0
 xload    vl 0 tl vd outp outn ip in cml_load
 
@@ -44,9 +44,9 @@ vsup  dup   0     1m
 esdn  gdn   ddn   vtail 0 1
 vsdn  ddn   0     -1m
 estl  tlx   0     tl    0 1
-xsup  vdd 0 en_b bypass pg vcascp vcascn tup gup bias_tail
+xsup  vdd 0 en_b bypass pg vcascp vcascn tup gup rup bias_tail
 vtup  tup   tlx   0
-xsdn  vdd 0 en_b bypass pg vcascp vcascn tdn gdn bias_tail
+xsdn  vdd 0 en_b bypass pg vcascp vcascn tdn gdn rdn bias_tail
 vtdn  tdn   tlx   0
 
 * copy probe: bypass high, vtail 0.2 V below vss, pg 1 mV above and below
@@ -55,9 +55,9 @@ vcup  cup   0     1m
 ecdn  pdn   cdn   pg    0 1
 vcdn  cdn   0     -1m
 vlow  vlo   0     -0.2
-xcup  vdd 0 en_b vdd pup vcascp vcascn vdd vcpu bias_tail
+xcup  vdd 0 en_b vdd pup vcascp vcascn vdd vcpu rcpu bias_tail
 vrcu  vcpu  vlo   0
-xcdn  vdd 0 en_b vdd pdn vcascp vcascn vdd vcpd bias_tail
+xcdn  vdd 0 en_b vdd pdn vcascp vcascn vdd vcpd rcpd bias_tail
 vrcd  vcpd  vlo   0
 
 * filter resistor alone, and a test current into the filtered gate line
@@ -73,7 +73,7 @@ set wr_vecnames
 
 * mirror chain against the core current
 option reltol=1e-6
-dc iref 5u 130u 1u
+dc iref 1u 130u 1u
 let tail_current = i(vtailpin)
 let sink_gm = (i(vtdn) - i(vtup))/2m
 let copy_gm = (i(vrcd) - i(vrcu))/2m

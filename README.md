@@ -4,8 +4,8 @@
 
 Gondola-Bias is a constant-gm bias generator in IHP SG13G2 for the CML receiver
 and driver stages of a 1.2 V optical-link transceiver. It holds the replica gm of
-each stage device at 2.0 mS in full-rate range and 1.0 mS in low-power range, over
-process, 1.08 V to 1.32 V and -40 C to 105 C. The circuit is hand-written SPICE
+each stage device at 2.0 mS in full-rate range, 1.0 mS in low-power range and
+0.5 mS in quarter-rate range, over process, 1.08 V to 1.32 V and -40 C to 105 C. The circuit is hand-written SPICE
 of sg13_lv MOS, rppd resistors and cap_cmim capacitors.
 
 A K:1 beta-multiplier (K = 8) sets gm = 2(1 - 1/sqrt(K))/R on its unit nMOS, and
@@ -13,39 +13,43 @@ every CML device is a copy of N = 3 units at the same length and current density
 The unit is an sg13_lv nMOS of 10 um / 0.55 um in two fingers, and its length is
 a limit of use: it is the length of every CML device that the IP biases, and it
 gives the bench stage, driving a copy of itself, a gain-bandwidth of
-1.785 GHz at tt (run R15). The range pin shorts the grounded part of the rppd
-string. The tail mirror
-delivers 6 unit currents through a cascoded sink whose gate line is RC-filtered,
-and the start-up bypasses that filter until the reference has settled.
+1.785 GHz at tt (run R15). The range and quarter pins set how much of the rppd
+string forms R: bias_range shorts it at rmid in full-rate and at rlow in
+low-power, and leaves all of it in quarter-rate, where the core runs near weak
+inversion. The tail mirror delivers 6 unit currents through a cascoded sink
+whose gate line is RC-filtered. The start-up bypasses that filter until the
+reference has settled, again after every change of range, and boosts the
+filter's charging current after power-up.
 
 All five leaf cells are drawn, each by one klayout.db script, and every bench
 simulates them from their extracted netlists. The K:1 units sit in a
 common-centroid array inside a ring of dummies, the pMOS mirror is
-interdigitated, and the rppd string is eleven equal segments interleaved so
-that both of its parts share a centroid. The schematic writes the same eleven
-segments. The tail's sink and its reference diode share one row of equal
+interdigitated, and the rppd string is twenty-four equal segments in three
+parts, interleaved in one row of 25 slots around a centre dummy so that all
+three parts share a centroid. The schematic writes the same 24 segments. The tail's sink and its reference diode share one row of equal
 fingers, the diode's fingers placed symmetrically about the row's middle, and
 its gate filter of four cap_cmim is a 2 x 2 block above the rows. There is no
-clocked or synthesised logic, because en and range are static pins decoded by
-transistor-level gates inside the blocks.
+clocked or synthesised logic, because en, range and quarter are static pins
+decoded by static CMOS gates inside the blocks.
 
 The signal flow is shown below.
 
 ```
-          en  range (static pins)
+          en  range, quarter (static pins)
            |    |
    +-------v----|---------+  pg, ng, vcascp   +-----------------------+
    | bias_startup|         |  kick at zero I   | bias_core             |
    | sense, kick,|         |------------------>| K:1 beta-multiplier,  |
    | bypass timer|         |<------------------| cascoded pMOS mirror, |
-   +-------+-----|---------+  sense           | wide-branch cascode   |
-           |     |                             +--+--------+----------+
-           |  +--v-----------+            rmid   |        | pg, ng
+   | re-arm,     |         |  sense           | wide-branch cascode   |
+   | vref boost  |         |                   +--+--------+----------+
+   +-------+-----|---------+           rmid, rlow |        | pg, ng
+           |  +--v-----------+                   |        |
            |  | bias_range   |<------------------+    +---v-------------+
-           |  | nMOS shorts  |                        | bias_cascode    |
-           |  | grounded R   |                        | vcascp, vcascn, |
+           |  | decode, two  |                        | bias_cascode    |
+           |  | nMOS shorts  |                        | vcascp, vcascn, |
            |  +--------------+                        | vcascc          |
-           | bypass                  pg, vcascp,      +---+-------------+
+           | bypass, vref boost      pg, vcascp,      +---+-------------+
            |                         vcascn               |
    +-------v----------------------------------------------v-+
    | bias_tail: reference diode, RC gate filter with bypass,|--> tail
@@ -139,9 +143,10 @@ choices, the unit-length trade, the corner crossings, the model and the
 failures met on the way are in doc/design_notes.rst, and the review findings with their final status in
 doc/design_review.rst.
 
-The IP has no clocked or synthesised logic. en and range are static pins
-decoded by transistor-level gates inside the blocks, so there is no logic
-bench, logic flow or logic fault.
+The IP has no clocked or synthesised logic. en, range and quarter are static
+pins decoded by static CMOS gates inside the blocks, and the re-arm of the
+filter bypass is a static CMOS gate on each pin and its RC-delayed copy, so
+there is no logic bench, logic flow or logic fault.
 
 ## 3. Ports
 
@@ -152,7 +157,8 @@ The top level circuits/gondola_bias.spice has these ports.
 | vdd    | supply    | 1.08 V to 1.32 V |
 | vss    | ground    | substrate and return |
 | en     | input     | static, high at vdd; high enables the generator, low turns every branch off |
-| range  | input     | static, high at vdd; high selects full-rate (2.0 mS), low selects low-power (1.0 mS) |
+| range  | input     | static, high at vdd; high selects full-rate (2.0 mS), low selects low-power (1.0 mS) or, with quarter high, quarter-rate (0.5 mS) |
+| quarter | input    | static, high at vdd; with range low, high selects quarter-rate; no effect with range high; tied low, the IP is the two-range IP |
 | tail   | output    | cascoded tail sink for one CML stage, 334 uA full-rate and 115 uA low-power at tt (run R15) |
 | vtail  | output    | filtered tail gate line, for at most two further tails of the same sink size |
 | vcascn | output    | nMOS cascode bias that goes with vtail, for the same two further tails |
