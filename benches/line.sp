@@ -41,7 +41,7 @@ xload  vl 0 tl vd outp outn ip in cml_load
 save i(vtail) v(vdd)
 
 * full-rate sweep, then its live point at the corner supply
-tran 10n 90u
+tran 10n 90u 0 100n
 wrdata line_full_rate.txt v(vdd) i(vtail)
 meas tran tail_start avg i(vtail) from=15u to=20u
 meas tran tail_max max i(vtail) from=35u to=90u
@@ -49,7 +49,7 @@ meas tran tail_min min i(vtail) from=35u to=90u
 let change_full_rate_pct = 100*(tail_max-tail_min)/abs(tail_max)
 alterparam powered = 1
 reset
-tran 10n 20u
+tran 10n 20u 0 50n
 meas tran tail_live avg i(vtail) from=15u to=20u
 let live_full_rate_pct = 100*abs(tran1.tail_start-tail_live)/abs(tail_live)
 
@@ -57,7 +57,7 @@ let live_full_rate_pct = 100*abs(tran1.tail_start-tail_live)/abs(tail_live)
 alterparam full_rate = 0
 alterparam powered   = 0
 reset
-tran 10n 90u
+tran 10n 90u 0 100n
 wrdata line_low_power.txt v(vdd) i(vtail)
 meas tran tail_start avg i(vtail) from=15u to=20u
 meas tran tail_max max i(vtail) from=35u to=90u
@@ -65,7 +65,7 @@ meas tran tail_min min i(vtail) from=35u to=90u
 let change_low_power_pct = 100*(tail_max-tail_min)/abs(tail_max)
 alterparam powered = 1
 reset
-tran 10n 20u
+tran 10n 20u 0 50n
 meas tran tail_live avg i(vtail) from=15u to=20u
 let live_low_power_pct = 100*abs(tran3.tail_start-tail_live)/abs(tail_live)
 
@@ -73,7 +73,7 @@ let live_low_power_pct = 100*abs(tran3.tail_start-tail_live)/abs(tail_live)
 alterparam quarter = 1
 alterparam powered = 0
 reset
-tran 10n 90u
+tran 10n 90u 0 100n
 wrdata line_quarter_rate.txt v(vdd) i(vtail)
 meas tran tail_start avg i(vtail) from=15u to=20u
 meas tran tail_max max i(vtail) from=35u to=90u
@@ -81,7 +81,7 @@ meas tran tail_min min i(vtail) from=35u to=90u
 let change_quarter_rate_pct = 100*(tail_max-tail_min)/abs(tail_max)
 alterparam powered = 1
 reset
-tran 10n 20u
+tran 10n 20u 0 50n
 meas tran tail_live avg i(vtail) from=15u to=20u
 let live_quarter_rate_pct = 100*abs(tran5.tail_start-tail_live)/abs(tail_live)
 

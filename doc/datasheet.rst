@@ -7,69 +7,79 @@ Gondola-Bias constant-gm bias generator
 
 Gondola-Bias biases the CML stages of a 1.2 V optical-link transceiver in IHP
 SG13G2. It holds the transconductance of each stage's input device (replica gm)
-at 2.0 mS in full-rate range or 1.0 mS in low-power range over process, a
-1.08 V to 1.32 V supply and -40 C to 105 C, so the stage's gain gm*RL tracks its
-rppd load. The circuit is built of sg13_lv MOS, rppd resistors and cap_cmim
-capacitors, and it contains no clocked or synthesised logic.
+at 2.0 mS in full-rate range, 1.0 mS in low-power range or 0.5 mS in
+quarter-rate range over process, a 1.08 V to 1.32 V supply and -40 C to
+105 C, so the stage's gain gm*RL tracks its rppd load. The circuit is built
+of sg13_lv MOS, rppd resistors and cap_cmim capacitors, and it contains no
+clocked or synthesised logic.
 
 A K:1 beta-multiplier core (K = 8) sets gm = 2(1 - 1/sqrt(K))/R on its unit nMOS,
 where R is an rppd string. Every CML input device is a copy of N = 3 units at the
 unit's length and current density, so it inherits the unit's gm times N. The
 unit is 10 um / 0.55 um in two fingers, so every CML device that the IP biases
-is 0.55 um long (section 8). The
-range pin shorts the grounded part of the string with an nMOS switch. A
+is 0.55 um long (section 8). The string has three parts of 5, 6 and 13 equal
+segments. The range and quarter pins decode to two nMOS switches in
+bias_range, which short the string at rmid in full-rate and at rlow in
+low-power and leave the whole of it in quarter-rate, where the core runs near
+weak inversion. A
 wide-swing generator biases the pMOS cascodes of the core mirror, the
 wide-branch nMOS cascode and the tail cascode. The tail mirror delivers 6 unit
 currents through a cascoded sink whose gate line is RC-filtered, and the
-start-up kicks the core out of its zero-current state and bypasses the filter
-until the reference has settled.
+start-up kicks the core out of its zero-current state, bypasses the filter
+until the reference has settled and again for one timer period after every
+change of range, and speeds the filter's charge after power-up with a short
+boost into the reference diode.
 
 The blocks are shown below.
 
 ::
 
-              en  range (static pins)
+              en  range, quarter (static pins)
                |    |
      +---------v----|-------+  pg, ng, vcascp  +-----------------------+
      | bias_startup |       |  kick at zero I  | bias_core             |
      | sense, kick, |       |----------------->| K:1 beta multiplier,  |
      | bypass timer |       |<-----------------| cascoded pMOS mirror, |
-     +--------+-----|-------+  sense           | wide-branch cascode   |
-              |     |                          +--+--------+-----------+
-              |  +--v-----------+          rmid   |        | pg, ng
+     | re-arm, vref |       |  sense           | wide-branch cascode   |
+     | boost        |       |                  +--+--------+-----------+
+     +--------+-----|-------+        rmid, rlow   |        | pg, ng
+              |  +--v-----------+                 |        |
               |  | bias_range   |<----------------+   +----v------------+
-              |  | nMOS shorts  |                     | bias_cascode    |
-              |  | grounded R   |                     | vcascp, vcascn, |
+              |  | decode, two  |                     | bias_cascode    |
+              |  | nMOS shorts  |                     | vcascp, vcascn, |
               |  +--------------+                     | vcascc          |
-              | bypass                pg, vcascp,     +----+------------+
+              | bypass, vref          pg, vcascp,     +----+------------+
               |                       vcascn               |
      +--------v--------------------------------------------v--+
      | bias_tail: reference diode, RC gate filter with bypass, |--> tail
      | cascoded sink of 6 unit currents                        |--> vtail, vcascn
      +---------------------------------------------------------+
 
-en and range are static pins. They are decoded inside the blocks by
-transistor-level gates (the enable inverter of bias_startup, the range switch
-of bias_range), so the IP has no logic bench, no logic flow and no logic fault.
+en, range and quarter are static pins. They are decoded inside the blocks by
+static CMOS gates (the enable inverter and the re-arm gate of bias_startup,
+the range decode of bias_range), so the IP has no logic bench, no logic flow
+and no logic fault.
 
 2. Ports
 ========
 
 The top level, circuits/gondola_bias.spice, has these ports.
 
-======  =========  ==============================================================
-Port    Direction  Description
-======  =========  ==============================================================
-vdd     supply     1.08 V to 1.32 V
-vss     ground     substrate and return
-en      input      static, high at vdd enables the generator, low turns every
-                   branch off
-range   input      static, high at vdd selects full-rate (2.0 mS), low selects
-                   low-power (1.0 mS)
-tail    output     cascoded tail sink for one CML stage
-vtail   output     filtered sink gate line, for at most two further tails
-vcascn  output     nMOS cascode bias that goes with vtail
-======  =========  ==============================================================
+=======  =========  ==============================================================
+Port     Direction  Description
+=======  =========  ==============================================================
+vdd      supply     1.08 V to 1.32 V
+vss      ground     substrate and return
+en       input      static, high at vdd enables the generator, low turns every
+                    branch off
+range    input      static, high at vdd selects full-rate (2.0 mS), low selects
+                    low-power (1.0 mS) or quarter-rate
+quarter  input      static, with range low, high at vdd selects quarter-rate
+                    (0.5 mS); no effect with range high
+tail     output     cascoded tail sink for one CML stage
+vtail    output     filtered sink gate line, for at most two further tails
+vcascn   output     nMOS cascode bias that goes with vtail
+=======  =========  ==============================================================
 
 bias_core also brings out src, the top of its source string, which the model's
 block simulation uses to measure the string. It has no connection at the top
@@ -85,7 +95,7 @@ Condition                  Value
 =========================  ======================================================
 Supply                     1.08 V to 1.32 V
 Temperature                -40 C to 105 C
-en and range levels        0 V and vdd, driven through up to 1 kOhm
+en, range, quarter levels  0 V and vdd, driven through up to 1 kOhm
 Supply ramp                1 us to 10 ms from 0 V
 Load on tail               one CML pair of 2 x 3 units (10 um / 0.55 um, 2
                            fingers each) with rppd loads of 4 um x 12 um to vdd
