@@ -41,8 +41,8 @@ xnng  ng   en_b vss vss sg13_lv_nmos w=1u l=0.13u
 xnsr  sense en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * bypass timer
-* 1/200 of the mirror into 0.2 pF, about 2 us at full-rate, 3.5 us in low-power
-* and 10 us in quarter-rate
+* 1/200 of the mirror into 0.2 pF, about 1.7 us at full-rate, 4.4 us in
+* low-power and 11 us in quarter-rate at tt
 xpd   pd1  pg vdd vdd sg13_lv_pmos w=0.6u l=6.6u
 xpdc  dly  vcascp pd1 vdd sg13_lv_pmos w=0.6u l=0.5u
 xcd   dly  vss cap_cmim w=11.3u l=11.3u
@@ -58,7 +58,7 @@ xnbs  bn1  sense vss vss sg13_lv_nmos w=0.15u l=1u
 
 * timer re-arm on every edge of range and quarter
 * Each pin against a copy of itself delayed by a weak inverter into a gate
-* capacitor, about 30 ns. An AOI gate is low while either pin differs from
+* capacitor, about 8 ns. An AOI gate is low while either pin differs from
 * its delayed copy, and its inverter then empties the timer capacitor, so the
 * bypass runs one timer period after every change of range.
 xpra  ra_b  range  vdd vdd sg13_lv_pmos w=0.3u  l=0.13u

@@ -8,7 +8,9 @@ Gondola-Bias design notes
 The first simulation replaced the estimates of the plan, later revisions
 re-centred the string on replica gm measured as the pair device's own gm, and
 the unit then moved to the link's device length (section 12). The figures of
-the last column come from run R10 (section 12) at the typical corner.
+the last column come from run R10 (section 12) at the typical corner, and those
+of the string and the supply from run R18 after quarter-rate was added
+(section 13).
 
 The values that moved are listed in this table.
 
@@ -21,19 +23,21 @@ Unit device                12 um^2 or more         W/L = 10 um / 0.55 um,
 K                          8                       8
 Unit current, full-rate    gm*Vov/(2N) or more     about 55 uA
 Upper string part          R_full                  5 rppd segments 2 um x
-                                                   2.635 um
-Grounded string part       1.3 R_full              6 equal segments, 1.2 times
+                                                   2.605 um
+Middle string part         1.3 R_full              6 equal segments, 1.2 times
+Lower string part          about 14 segments       13 equal segments
 Tail reference             quarter current         half a core current
 Tail sink                  16 unit currents        6 unit currents, W/L =
                                                    480 um / 2 um, 334 uA
 Load RL                    for headroom hot        rppd 4 um x 12 um, about 800 Ohm
-Supply overhead            155 uA estimate         178.9 uA
+Supply overhead            155 uA estimate         178.7 uA
 =========================  ======================  ==============================
 
-Replica gm reads 2.0025 mS at tt with the core extracted and the range ratio
-2.026. The first design had N = 8 units of 12 um / 2 um at about 19 uA, a
-tail reference of one unit current and a 640 um sink (run R4); section 12
-gives the trade that moved it.
+Replica gm reads 2.0016 mS at tt with every cell extracted, the ratio to
+low-power 2.017 and the ratio to quarter-rate 3.967 (run R18). The first
+design had N = 8 units of 12 um / 2 um at about 19 uA, a tail reference of one
+unit current and a 640 um sink (run R4); section 12 gives the trade that moved
+it.
 
 2. Changes to the architecture
 ==============================
@@ -302,7 +306,12 @@ Mismatch of the 0.5 um unit
   length tried, which read 1.36% on the schematic and 1.33% extracted. With
   all five cells extracted the kit also draws the tail's and the cascode
   generator's fingers one by one, and run R15 read 1.41% on the row's 50
-  samples, within the aim.
+  samples, within the aim. After the quarter-rate change run R18 reads 1.59%
+  on the same row, above the aim and within the 2% limit. Schematic runs
+  of 50 samples made while that change was designed read 1.37% to 1.54%.
+  The change left the K:1 units, which dominate the sigma, as they were, so
+  the rise is taken as the spread of a 50-sample estimate; it was not
+  investigated further.
 
 Further tails of the start-up bench at the old sink size
   The review of this change found that benches/startup.sp still gives its
@@ -324,6 +333,48 @@ A planted fault that no longer applied
   patch of tests/faults/ before run R15. The patch is now anchored on the
   drawing module's write call (commit 45e0964), all six patches apply, and
   R15 caught all eight fault entries.
+
+Kick held on in quarter-rate at mos_fast, -40 C
+  The first quarter-rate runs read gm 1.8% high at mos_fast, -40 C and
+  1.32 V, and a probe of the schematic showed the kick node at 0.53 V with
+  the core running. The sense diode xnsd is one 0.15 um finger and the kick
+  pull-down xnsi was one 6 um finger, so the 40:1 mirror between them was far
+  from 40 at low current, where this kit's narrow and wide devices differ in
+  threshold. xnsi is now fingers of the sense diode's own width, and
+  benches/kick_release.sp measures by the pins at which share of the live
+  mirror current the kick lets go (section 13).
+
+Kick pull-up at 30 um
+  To lower the kick's release point the four 20 um pull-up pMOS were first
+  lengthened to 30 um. Transients of the gm bench then stopped with
+  'timestep too small' in one of 27 corner runs, and a dump of every node
+  before the stop showed an inner node of the chain at -3.7 V. The pull-up is
+  now six 20 um devices, the same 120 um of channel.
+
+Re-arm pull-downs on the timer capacitor
+  The first re-arm pulled dly down directly through two series nMOS a pin
+  edge. The en_toggle bench then stopped with 'timestep too small' at the en
+  edge at mos_fast and fast, and moving those eight devices off dly removed
+  the stop. They now form the pull-down of a static AOI gate with its
+  complementary pull-up, and one nMOS driven by its inverter empties dly.
+
+Boost re-armed by the kick
+  The first vref boost was re-armed by the kick as well as by en. At slow,
+  quarter-rate, the kick lets go only about 3 us after the supply passes
+  1.08 V, while vtail is already charged by then, so the boost started late
+  and pushed the tail to 1.6 times its final value (2.39% at the window's
+  start, against 0.19% on the first cut without a boost). The boost timer
+  now integrates the mirror current from the start, as the filter's charge
+  does, and only en re-arms it.
+
+Quarter-rate ramp starts of the gm bench
+  With the quarter-rate section added to benches/gm.sp, its start from the
+  supply ramp stopped with 'timestep too small' in three of 82 runs at the
+  50 ns step cap, always within the first 1.2 us and always in that
+  transient. That transient now keeps a 10 ns cap, and all 82 runs (27
+  corner points, 5 corners and 50 mismatch samples) completed on the
+  schematic. The corner and ratio rows read the same figures as before the
+  change, to the last printed digit.
 
 4. Saturation margins
 =====================
@@ -1036,3 +1087,104 @@ The string segments are 2.635 um long, which centres replica gm at 2.0025 mS
 at tt on the extracted core, with a range ratio of 2.026 (run R10). The short
 segments raise the share of the rppd head resistance, so the string's TC1 falls
 to about 67 ppm/K.
+
+13. Quarter-rate
+================
+
+Quarter-rate holds replica gm at 0.5 mS with the whole string as R. At the
+0.55 um unit the core then carries about 7.4 uA a unit at tt, not the plan's
+2.5 uA, and drops about 66 mV across the string, close to n*Ut*ln K, so the
+core runs near weak inversion. The tail delivers about 45 uA there.
+
+String
+  The third part hangs below a new tap rlow, so the string is five upper,
+  six middle and thirteen lower segments of one size. Thirteen segments read
+  0.5045 mS at tt on the schematic, 0.9% high, and fourteen read 0.482 mS on
+  the first cut, so thirteen was kept. The shorter range switch (below) adds
+  about 20 Ohm to R in full-rate, and the segments went from 2.635 um to
+  2.605 um to take it back: full-rate gm reads 2.0016 mS at tt on the
+  schematic against 2.0025 mS before. The drawn string is one row of 25
+  slots with a dummy in the middle, because five and thirteen segments
+  cannot share the centre of 24 slots, and every part is centred on it
+  exactly (layout/bias_core.py asserts it).
+
+Range switches
+  The two switches are in parallel to vss: xsw shorts rmid in full-rate and
+  xswl shorts rlow in full-rate and low-power. A stacked pair (rmid to rlow,
+  rlow to vss) was considered and not taken, because its upper switch would
+  short only the six middle segments, 2.23 kOhm, and need about 40 um for
+  the 1% budget, which leaks more than the parallel pair. At minimum length
+  one 10 um switch reads 90 Ohm at ss, 105 C and 1.08 V and leaks 15.7 nA at
+  135 mV at ff, 105 C and 1.32 V (DC operating points of one device). xsw is
+  20 um, 45 Ohm or 0.64% of the 7.07 kOhm it shorts, and xswl 25 um, 36 Ohm
+  or 0.74% of 4.84 kOhm. In quarter-rate the taps sit at 66 mV and 45 mV at
+  mos_fast, 105 C and 1.32 V, where both switches leak 48.7 nA together,
+  0.53% of the 9.25 uA branch (0.47% at fast), from a probe of the whole
+  circuit on the schematic. The decode is an inverter and a NAND gate of
+  minimum devices.
+
+Kick release
+  In quarter-rate the sense current is about a seventh of its full-rate value
+  and the narrow sense mirror was far from its ratio (section 3). xnsi is now
+  60 fingers of the sense diode's 0.15 um, and the pull-up is 120 um of
+  channel in six devices. benches/kick_release.sp holds copies of bias_core
+  and bias_startup at the live pg, ng and vcascp of quarter-rate and raises
+  pg until the kick sinks 1% of the mirror current from vcascp. The row
+  kick_release_quarter takes the mirror share there, at most 0.5. It reads
+  0.07 to 0.35 on the schematic, worst at slow, and 0.070 to 0.351 with the
+  cells extracted in run R18.
+
+Re-arm of the bypass
+  A change from full-rate to quarter-rate left the tail 7.0% off 5 us later at
+  slow (4.5% at mos_fast) on the schematic, because the filtered gate has to
+  fall about 100 mV through 40 kOhm with the reference diode at low current.
+  Each of range and quarter is compared with a copy delayed by a weak inverter
+  into a 2 um x 2 um gate capacitor, about 8 ns, and a static AOI gate is low
+  while either pin differs from its copy. Its inverter then empties the timer
+  capacitor, so the bypass runs one timer period after every change, about 11
+  us in quarter-rate at tt. benches/range_change.sp makes the six changes
+  between the three ranges one pin at a time. The re-arm pulse is 7.4 ns wide
+  at tt, 8.9 ns at slow and 8.1 ns at fast (schematic, the bench's decks
+  rerun by ngspice with rearm saved). The changes read at most 0.084% on the
+  schematic and 0.083% at mos_fast in run R18, where the two-range design read
+  2.73% at slow for its two changes (run R15).
+
+vref boost
+  Review finding X4 expected the tail to settle 5.2 us after the supply
+  passes 1.08 V at slow in quarter-rate, because only the reference copy
+  charges the filter. On this design the reference copy is about 2.6 uA at
+  slow, not 1.8 uA, and without a boost the tail came within 5% 3.8 us
+  after the crossing with two further tails (first cut, schematic). The fix
+  of the plan, a boost ended at half the timer period, would fail the row it
+  was meant for: with the bypass on, the reference diode sets vtail at the
+  copy plus the boost, so a boost still running 5 us after the crossing
+  (the bypass lasts about 16 us there) holds the tail above its final value
+  by the boost over the copy. The boost therefore has a timer of its own: a
+  copy of 1/130 of the mirror into 0.1 pF, which integrates the mirror
+  current from power-up as the filter's charge does and ends where the copy
+  alone would have charged the filter, in every range. It is about six
+  tenths of the reference copy. On the final schematic at slow, quarter-rate,
+  1 us ramp and two further tails, the tail is within 5% 3.99 us after the
+  crossing against 4.69 us with the boost switch held off; at tt, 1.23 us
+  against 2.36 us. No overshoot was seen, the peak equalling the
+  final value within 0.02%.
+
+Mismatch
+  Review finding X3 expected 1.8% to 3% in quarter-rate. Fifty schematic
+  samples at tt read 2.34% (commit b443927, `signoff sim
+  signoff/gondola_bias.toml gm --schematic`), and the row reads 2.38% with
+  the cells extracted in run R18, against 5% and the 3% goal.
+
+Supply and temperature
+  Replica gm in quarter-rate reads 0.4782 mS to 0.5250 mS over the MOS
+  corners, supply and temperature, and the ratio to full-rate 3.865 to 3.967
+  over the five corners (run R18). The model agrees within 0.23% in
+  quarter-rate (mos_fast, run R18), and its block decks add only the five
+  quarter-rate reference runs.
+
+Saturation margins in quarter-rate
+  `make margins` with quarter = 1 on the schematic puts the tail diode xnr
+  at -50 mV, xm2a at -47 mV, the sink xnt at -20 mV and xpc2 at -19 mV at
+  mos_fast and 105 C. Near weak inversion PSP's Vdsat is a few Ut whatever
+  the current, so these figures say little about the rows, which are met;
+  they stand with the other margins in signoff/pending.

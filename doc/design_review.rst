@@ -448,7 +448,9 @@ fix.
      - The quarter-rate mismatch row is the project's own at 5% with a goal of
        3%, checked with 50 schematic samples before it lands.
      - gm_mismatch_quarter
-     - open, comes with section 12 of the plan
+     - fixed: 50 schematic samples at tt read 2.34% before the row landed
+       (commit b443927), and the row reads 2.38% with every cell extracted
+       in run R18, within the 3% goal (design notes, section 13)
    * - X4
      - slow, quarter-rate, 1 us ramp: only the reference copy charges the
        filter while the bypass is on, and the tail settles about 5.2 us after
@@ -457,7 +459,15 @@ fix.
      - A pMOS boost copy of about eight unit currents into vref, gated by the
        bypass and ended at half the timer period.
      - startup_settle_quarter, startup_loaded_quarter
-     - open, comes with section 12 of the plan
+     - fixed another way: on this design the reference copy is about 2.6 uA
+       at slow and the tail settled 3.8 us after the crossing without a
+       boost. A boost ended at half the timer period would still run inside
+       the window and hold the tail high by its share, so the boost (about
+       six tenths of the copy) has its own timer that integrates the mirror
+       current and ends before the filter is charged; it brings the settling
+       at slow with two further tails from 4.69 us to 3.99 us after the
+       crossing on the schematic, and the rows read at most 1.38% and 0.38%
+       in run R18 (design notes, section 13)
    * - X5
      - Run R4: the pull-up fault's row ran the 1 ms ramps of
        startup_branch.sp at a 10 ns step for the whole millisecond, so the

@@ -13,7 +13,7 @@ every CML device is a copy of N = 3 units at the same length and current density
 The unit is an sg13_lv nMOS of 10 um / 0.55 um in two fingers, and its length is
 a limit of use: it is the length of every CML device that the IP biases, and it
 gives the bench stage, driving a copy of itself, a gain-bandwidth of
-1.785 GHz at tt (run R15). The range and quarter pins set how much of the rppd
+1.784 GHz at tt (run R18). The range and quarter pins set how much of the rppd
 string forms R: bias_range shorts it at rmid in full-rate and at rlow in
 low-power, and leaves all of it in quarter-rate, where the core runs near weak
 inversion. The tail mirror delivers 6 unit currents through a cascoded sink
@@ -68,67 +68,73 @@ Two commands serve a new user, from the project's root in a fresh clone.
 
 The datasheet, doc/datasheet.rst, gives every row with its minimum, typical and
 maximum over the corners, the curves and the limits of use. The figures below
-come from run R15, the `bash .ci/run` of 2026-12-26 in a clean clone of commit
-45e0964 with an empty HOME, at the corners tt, mos_slow, mos_fast, slow and
-fast, with 50 fixed-seed mismatch samples. In every bench of that run all five
-leaf cells are simulated from the netlists extracted from their drawn layouts
-(capacitance only), with the estimated wire loads of the nets between the
-blocks kept in the top level, and signoff no longer labels any row as met on
-the schematic. Replica gm is the mean of the two bench-pair devices' own gm
-at balance.
+come from run R18, `signoff run signoff/gondola_bias.toml --only spec` of
+2026-12-26 on commit b443927, at the corners tt, mos_slow, mos_fast, slow and
+fast, with 50 fixed-seed mismatch samples. Run R19, the `bash .ci/run` in a
+clean clone of commit 538f3fa with an empty HOME, gave the same values and
+the verdicts below. In every bench all five leaf cells are simulated from the
+netlists extracted from their drawn layouts (capacitance only), with the
+estimated wire loads of the nets between the blocks kept in the top level.
+Replica gm is the mean of the two bench-pair devices' own gm at balance.
 
-| Row | Limit | Worst in R15 | Where | From |
+| Row | Limit | Worst in R18 | Where | From |
 |-----|-------|--------------|-------|------|
-| Replica gm, full-rate, typical | 1.90 mS to 2.10 mS | 2.0025 mS | tt | extracted |
-| Replica gm, full-rate, MOS corners, supply and temperature | 1.76 mS to 2.24 mS | 1.926 mS (1.926 to 2.057) | mos_slow, 105 C, 1.08 V | extracted |
-| Ratio of full-rate to low-power gm | 1.84 to 2.16 | 2.026 (2.009 to 2.026) | tt | extracted |
-| Sigma of replica gm under mismatch | 2% | 1.41% | tt, 50 samples | extracted |
-| Tail settling from 5 us after 1.08 V | 5% | 1.15% | fast, full-rate, 1 ms ramp | extracted |
-| Start-up branch current | 0.5 uA | 0.177 uA | fast, full-rate, 1 ms ramp | extracted |
-| Tail change over 1.08 V to 1.32 V | 3% | 1.40% | mos_slow | extracted |
-| Supply current apart from the tail | 200 uA | 178.9 uA | tt | extracted |
-| Model against transistors, worst over -40 C to 105 C, both ranges | 3% | 0.106% (0.038 to 0.106) | mos_fast, 105 C, full-rate | model against extracted |
-| Replica gm predicted by the model (own row) | 1.90 mS to 2.10 mS | 2.0018 mS | tt | model |
-| Gain gm*RL over its typical value (stretch) | 0.92 to 1.08 | 0.973 (0.973 to 1.018) | fast | extracted |
+| Replica gm, full-rate, typical | 1.90 mS to 2.10 mS | 2.0016 mS | tt | extracted |
+| Replica gm, full-rate, MOS corners, supply and temperature | 1.76 mS to 2.24 mS | 1.918 mS (1.918 to 2.060) | mos_slow, 105 C, 1.08 V | extracted |
+| Ratio of full-rate to low-power gm | 1.84 to 2.16 | 2.017 (2.000 to 2.017) | tt | extracted |
+| Sigma of replica gm under mismatch | 2% | 1.59% | tt, 50 samples | extracted |
+| Tail settling from 5 us after 1.08 V | 5% | 1.55% | fast, full-rate, 1 ms ramp | extracted |
+| Start-up branch current | 0.5 uA | 0.207 uA | fast, full-rate, 1 ms ramp | extracted |
+| Tail change over 1.08 V to 1.32 V | 3% | 1.94% | mos_slow | extracted |
+| Supply current apart from the tail | 200 uA | 178.7 uA | tt | extracted |
+| Model against transistors, worst over -40 C to 105 C, full-rate and low-power | 3% | 0.050% (0.028 to 0.050) | mos_fast | model against extracted |
+| Replica gm predicted by the model (own row) | 1.90 mS to 2.10 mS | 2.0009 mS | tt | model |
+| Gain gm*RL over its typical value (stretch) | 0.92 to 1.08 | 0.971 (0.971 to 1.017) | fast | extracted |
 | Tail current noise at 1 MHz (stretch, from .noise) | 60 pA/rtHz | 24.6 pA/rtHz | tt | extracted |
-| Start with vcascp at vdd, 5 us after | 5% | 0.015% | slow | extracted |
-| en toggle, 5 us after en rises | 5% | 0.038% | slow | extracted |
-| Range change, 5 us after | 5% | 2.73% | slow | extracted |
-| Start-up with two further tails on vtail | 5% | 0.052% | mos_slow, full-rate | extracted |
-| Stage gain-bandwidth, typical (own row, goal 2.5 GHz) | at least 1.4 GHz | 1.785 GHz | tt | extracted |
-| Stage gain-bandwidth over supply and temperature (own row) | 0.85 to 1.15 of typical | 0.933 (0.933 to 1.036) | mos_fast, 105 C, 1.08 V | extracted |
-| Ratio at fs, -40 C, 1.2 V (kept from the crossings) | 1.84 to 2.16 | 2.009 | fs_cold | extracted |
+| Start with vcascp at vdd, 5 us after | 5% | 0.016% | slow | extracted |
+| en toggle, 5 us after en rises | 5% | 0.045% | mos_slow | extracted |
+| Every change between the three ranges, 5 us after (own row) | 5% | 0.083% | mos_fast | extracted |
+| Start-up with two further tails on vtail | 5% | 0.038% | slow, full-rate | extracted |
+| Stage gain-bandwidth, typical (own row, goal 2.5 GHz) | at least 1.4 GHz | 1.784 GHz | tt | extracted |
+| Stage gain-bandwidth over supply and temperature (own row) | 0.85 to 1.15 of typical | 0.931 (0.931 to 1.037) | mos_fast, 105 C, 1.08 V | extracted |
+| Replica gm, quarter-rate, typical (own row) | 0.475 mS to 0.525 mS | 0.5045 mS | tt | extracted |
+| Replica gm, quarter-rate, MOS corners, supply and temperature (own row) | 0.44 mS to 0.56 mS | 0.4782 mS (0.4782 to 0.5250) | mos_slow, 105 C, 1.08 V | extracted |
+| Ratio of full-rate to quarter-rate gm (own row) | 3.68 to 4.32 | 3.865 (3.865 to 3.967) | mos_fast | extracted |
+| Sigma of replica gm under mismatch, quarter-rate (own row, goal 3%) | 5% | 2.38% | tt, 50 samples | extracted |
+| Tail settling from 5 us after 1.08 V, quarter-rate (own row) | 5% | 1.38% | mos_fast, 1 ms ramp | extracted |
+| Start-up branch current, quarter-rate (own row) | 0.5 uA | 0.181 uA | fast, 1 us ramp | extracted |
+| Start-up with two further tails, quarter-rate (own row) | 5% | 0.379% | slow | extracted |
+| Tail change over 1.08 V to 1.32 V, quarter-rate (own row) | 3% | 1.49% | mos_fast | extracted |
+| Model against transistors, quarter-rate (own row) | 3% | 0.227% (0.098 to 0.227) | mos_fast | model against extracted |
+| Mirror share at which the kick lets go, quarter-rate (own row) | 0.5 | 0.351 (0.070 to 0.351) | slow | extracted |
+| Ratio at fs, -40 C, 1.2 V (kept from the crossings) | 1.84 to 2.16 | @SKEW@ | fs_cold | extracted |
 
-Each drawn cell also passes its own configuration of kind analog in R15, with
-zero DRC errors, an LVS match and its own row on the extracted cell alone at
+Each drawn cell also passes its own configuration of kind analog in R19, with
+zero DRC errors, an LVS match and its own rows on the extracted cell alone at
 tt, slow and fast, at the limit of the row that it copies. The project's own
 measurement of the kit's LU.b and wide-metal spacing rules (layout/rules.py)
 finds no violation in any of the five cells.
 
-| Cell | Size | Area | Own row | Worst in R15 |
+| Cell | Size | Area | Own row | Worst in R19 |
 |------|------|------|---------|--------------|
-| bias_core | 99.8 um x 50.8 um | 5070 um^2 | range ratio, 1.84 to 2.16 | 2.026 at tt (2.009 to 2.026) |
-| bias_startup | 193.5 um x 18.3 um | 3532 um^2 | tail settling after a 1 us ramp, 5% | 0.048% at slow, full-rate |
-| bias_startup | | | start-up branch current after a 1 us ramp, 0.5 uA | 0.177 uA at fast, full-rate |
-| bias_cascode | 31.8 um x 34.1 um | 1084 um^2 | start with vcascp at vdd, 5% | 0.013% at slow |
-| bias_range | 7.9 um x 8.5 um | 67 um^2 | range ratio, 1.84 to 2.16 | 2.026 at tt (2.009 to 2.026) |
-| bias_tail | 131.9 um x 155.0 um | 20448 um^2 | tail change over 1.08 V to 1.32 V, 3% | 1.37% at slow |
+| bias_core | 99.8 um x 50.8 um | 5070 um^2 | ratio to low-power, 1.84 to 2.16 | @CORE_RATIO@ |
+| bias_core | | | ratio to quarter-rate, 3.68 to 4.32 | @CORE_RATIOQ@ |
+| bias_startup | 367.1 um x 27.9 um | 10261 um^2 | tail settling after a 1 us ramp, 5% | @ST_SETTLE@ |
+| bias_startup | | | the same in quarter-rate, 5% | @ST_SETTLEQ@ |
+| bias_startup | | | start-up branch current after a 1 us ramp, 0.5 uA | @ST_CUR@ |
+| bias_startup | | | the same in quarter-rate, 0.5 uA | @ST_CURQ@ |
+| bias_cascode | 31.8 um x 34.1 um | 1084 um^2 | start with vcascp at vdd, 5% | @CASC@ |
+| bias_range | 27.9 um x 11.1 um | 309 um^2 | ratio to low-power, 1.84 to 2.16 | @RANGE_RATIO@ |
+| bias_range | | | ratio to quarter-rate, 3.68 to 4.32 | @RANGE_RATIOQ@ |
+| bias_tail | 131.9 um x 155.0 um | 20448 um^2 | tail change over 1.08 V to 1.32 V, 3% | @TAIL@ |
 
-The six planted faults, in eight fault entries, are caught in R15. The
-string tapped one segment low fails gm_full_rate_typical (1.696 mS at tt),
-gm_ratio (1.704 to 1.716) and the model's own typical row (the model then
-predicts 1.696 mS). The start-up pull-up typed at a tenth of its length fails
-the start-up branch current after 1 us ramps in signoff/bias_startup.toml
-(0.57 uA to 91.8 uA). Four drawing errors fail the LVS of their cells: a unit
-of the K array without its drain strap, a tail diode pair strapped to the
-sink's drain line, the last drain column of the cascode generator's xpda left
-off its vcascp bar, and two fingers of the range switch with their drains left
-off the rmid strap.
+@FAULTS@
 
 The Python model (model/gondola_bias_model.py) predicts replica gm from block
-simulations of the drawn and extracted core, range switch, tail mirror and
-cascode generator and of the bench pair at the same corner, and agrees with the whole extracted circuit within
-0.106% over -40 C to 105 C in both ranges at every corner (run R15). It also
+simulations of the drawn and extracted core, range switches, tail mirror and
+cascode generator and of the bench pair at the same corner, and agrees with
+the whole extracted circuit within 0.050% over -40 C to 105 C at full-rate and
+low-power and within 0.227% in quarter-rate at every corner (run R18). It also
 predicts the tail noise (23.6 pA/rtHz at tt against 24.6 pA/rtHz from .noise)
 and the start-up time, which is zero after vdd passes 1.08 V for 1 ms and
 10 ms ramps.
@@ -137,11 +143,11 @@ Every item that is not met stands in signoff/pending, which CI prints: the
 saturation margins of the plan, missed hot with every row met there, and the
 project's 2.5 GHz goal for the stage gain-bandwidth, which a unit short enough
 to meet it misses the 1.5% mismatch aim. The open review findings and the
-later sections of the plan (the quarter-rate range, the laser driver's
-reference and the drawn macro with its views) stand there too. The design
-choices, the unit-length trade, the corner crossings, the model and the
-failures met on the way are in doc/design_notes.rst, and the review findings with their final status in
-doc/design_review.rst.
+later sections of the plan (the laser driver's reference and the drawn macro
+with its views) stand there too. The design choices, the unit-length trade,
+the quarter-rate range, the corner crossings, the model and the failures met
+on the way are in doc/design_notes.rst, and the review findings with their
+final status in doc/design_review.rst.
 
 The IP has no clocked or synthesised logic. en, range and quarter are static
 pins decoded by static CMOS gates inside the blocks, and the re-arm of the
@@ -159,7 +165,7 @@ The top level circuits/gondola_bias.spice has these ports.
 | en     | input     | static, high at vdd; high enables the generator, low turns every branch off |
 | range  | input     | static, high at vdd; high selects full-rate (2.0 mS), low selects low-power (1.0 mS) or, with quarter high, quarter-rate (0.5 mS) |
 | quarter | input    | static, high at vdd; with range low, high selects quarter-rate; no effect with range high; tied low, the IP is the two-range IP |
-| tail   | output    | cascoded tail sink for one CML stage, 334 uA full-rate and 115 uA low-power at tt (run R15) |
+| tail   | output    | cascoded tail sink for one CML stage, 334 uA full-rate, 116 uA low-power and 45 uA quarter-rate at tt (run R18) |
 | vtail  | output    | filtered tail gate line, for at most two further tails of the same sink size |
 | vcascn | output    | nMOS cascode bias that goes with vtail, for the same two further tails |
 
@@ -191,8 +197,8 @@ The make targets are listed in this table.
 | `make crossings` | each block's shortest bench at the corner crossings, outside CI |
 | `make kickless` | the line, noise and dead-start benches on a copy with the kick removed |
 | `make plots` | the layout plots in doc/plots/ |
-| `make curves` | the datasheet's curves (gm against temperature, tail against supply, noise spectrum, mismatch histogram), outside CI |
-| `make ramps` | start-up after 10 ms ramps at slow and fast, and the 1 us, 1 ms and 10 ms waveforms at tt, outside CI |
+| `make curves` | the datasheet's curves (gm against temperature and tail against supply in the three ranges, noise spectrum, mismatch histograms at full-rate and quarter-rate), outside CI |
+| `make ramps` | start-up after 10 ms ramps at slow and fast in the three ranges, and the 1 us, 1 ms and 10 ms waveforms at tt, outside CI |
 
 CI runs `bash .ci/run`, which draws the cells, runs the tests and the rule
 script, and then `signoff run` whole on each configuration in signoff/,
