@@ -58,6 +58,8 @@ end adds the rppd head resistance of about 17.5 Ohm and its -950 ppm/K, so one
 long resistor would read about 2% low in R against the drawn string. The plan's
 four and five segments gave a ratio of 2.054 once replica gm was measured as the
 device's own gm, outside the 2% centring aim, so the split moved to five and six.
+Quarter-rate added a lower part of thirteen segments below a tap rlow, and
+every segment is now 2.605 um long (section 13).
 
 Replica gm is the mean of the two pair devices' own gm at balance, each the sum
 of the gm of its eight units from the operating point of the powered transient.
@@ -482,16 +484,15 @@ rows on the extracted cell and one planted fault: a drawing error that LVS
 catches, and in bias_startup the pull-up typed at a tenth of its length.
 
 The drawn cells are listed in this table, with the sizes that `make plots`
-prints from the GDS of commit e5c6626, which an XOR of every layer finds
-identical to the GDS of commit 45e0964.
+prints from the GDS of commit 538f3fa, after quarter-rate was added.
 
 ============  ===================  =============  ================================
 Cell          Size                 Area           Matching
 ============  ===================  =============  ================================
 bias_core     99.8 um x 50.8 um    5070 um^2      5 x 5 array, ABBA mirror, string
-bias_startup  193.5 um x 18.3 um   3532 um^2      none needed
+bias_startup  367.1 um x 27.9 um   10261 um^2     kick mirror by its diode
 bias_cascode  31.8 um x 34.1 um    1084 um^2      copies at the copied fingers
-bias_range    7.9 um x 8.5 um      67 um^2        none needed
+bias_range    27.9 um x 11.1 um    309 um^2       none needed
 bias_tail     131.9 um x 155.0 um  20448 um^2     sink and diode in one row
 ============  ===================  =============  ================================
 
@@ -507,10 +508,12 @@ n-well, abutted so that they share their end diffusions. With five groups a
 side no order gives the two devices one centroid, so the centroids of xp1 and
 xp2 lie 0.95 um apart about the middle of the mirror. The cascodes xpc1 and
 xpc2 are two islands placed symmetrically beside it, and the wide-branch
-cascode xmc2 is a 16-finger island of its own. The string is thirteen 2 um by
-2.635 um rppd segments at a 3 um pitch, the upper five in the odd slots and
+cascode xmc2 is a 16-finger island of its own. The string was thirteen 2 um
+by 2.635 um rppd segments at a 3 um pitch, the upper five in the odd slots and
 the grounded six in the even slots so that both parts centre on the middle
-slot, with a dummy segment at each end. Extracted gm and ratio at tt equal
+slot, with a dummy segment at each end. Since quarter-rate it is one row of
+25 slots at a 2.9 um pitch, with the five, six and thirteen segments of
+2.605 um interleaved about a dummy in the middle slot (section 13). Extracted gm and ratio at tt equal
 the schematic's to six digits: 2.002513 mS and 2.026063 extracted in run R10,
 2.002512 mS and 2.026063 on the schematic (`signoff sim
 signoff/gondola_bias.toml gm --corner tt --samples 0 --schematic`,
@@ -547,12 +550,13 @@ copy at the finger width and length of the device that it copies (xnq as one
 5 um / 0.55 um finger of the unit, xpda, xpqc and xpcc in 9 um / 0.5 um
 fingers like the core's pMOS cascodes, xpq and xpc as one 9 um / 2 um mirror
 finger, xndc in 12 um / 1 um fingers like xmc2), all at the core's
-orientation. bias_range is its switch of twelve 5 um / 0.13 um fingers, with
-Metal1 and Metal2 straps on rmid and vss that end open at the cell's right
-side, where a second switch and the decode of a third range can continue
-them. A run of its configuration with parasitics = "rc" in a scratch copy
-(2026-12-26, not kept) read the
-ratio about 0.05% below the capacitance-only figure, about 0.5 Ohm of strap.
+orientation. bias_range was one switch of twelve 5 um / 0.13 um fingers. A
+run of its configuration with parasitics = "rc" in a scratch copy
+(2026-12-26, not kept) read the ratio about 0.05% below the capacitance-only
+figure, about 0.5 Ohm of strap. Since quarter-rate it holds the two switches
+of 5 um fingers side by side, each with its own drain strap, and the decode
+as one row of single fingers drawn like the start-up's, with the shared
+finger drawing of layout/drawing.py.
 
 layout/rules.py measures LU.b and the wide-metal spacing of the kit on all
 five cells, and CI fails on any violation (make rules). Its tests build shapes in
@@ -882,28 +886,28 @@ Both runs ended green, every configuration with SIGNOFF PASS and every fault
 caught, and the figures of the four reports were the same to the last digit.
 The times are those that .ci/run printed, in seconds.
 
-==========================================  =======  =======  =======  =======
-Phase                                       R8       R9       R11      R15
-==========================================  =======  =======  =======  =======
-make all (the drawn cells)                  6        7        5        11
-make test                                   16       18       20       14
-make rules                                  1        1        1        0
-bias_core.toml, specification               34       42       42       6
-bias_core.toml, faults                      5        5        4        3
-bias_core.toml, whole                       39       47       46       9
-bias_startup.toml, specification            14       15       11       9
-bias_startup.toml, faults                   10       11       10       7
-bias_startup.toml, whole                    25       26       21       16
-bias_cascode.toml, whole                    -        -        -        9
-bias_range.toml, whole                      -        -        -        9
-bias_tail.toml, specification               -        -        -        28
-bias_tail.toml, whole                       -        -        -        32
-gondola_bias.toml, specification            577      590      813      590
-gondola_bias.toml, faults                   125      127      184      83
-gondola_bias.toml, whole                    702      718      997      673
-skewed.toml, whole                          32       30       43       11
-.ci/run                                     827      849      1136     787
-==========================================  =======  =======  =======  =======
+==========================================  =======  =======  =======  =======  =======
+Phase                                       R8       R9       R11      R15      R19
+==========================================  =======  =======  =======  =======  =======
+make all (the drawn cells)                  6        7        5        11       10
+make test                                   16       18       20       14       13
+make rules                                  1        1        1        0        1
+bias_core.toml, specification               34       42       42       6        15
+bias_core.toml, faults                      5        5        4        3        3
+bias_core.toml, whole                       39       47       46       9        18
+bias_startup.toml, specification            14       15       11       9        27
+bias_startup.toml, faults                   10       11       10       7        12
+bias_startup.toml, whole                    25       26       21       16       40
+bias_cascode.toml, whole                    -        -        -        9        9
+bias_range.toml, whole                      -        -        -        9        10
+bias_tail.toml, specification               -        -        -        28       13
+bias_tail.toml, whole                       -        -        -        32       17
+gondola_bias.toml, specification            577      590      813      590      1366
+gondola_bias.toml, faults                   125      127      184      83       144
+gondola_bias.toml, whole                    702      718      997      673      1511
+skewed.toml, whole                          32       30       43       11       29
+.ci/run                                     827      849      1136     787      1660
+==========================================  =======  =======  =======  =======  =======
 
 Run R11 is the `bash .ci/run` of 2026-12-26 in a new clone of commit ac55c63,
 with an empty HOME and CI=true, on 8 cores, after the unit moved to 0.55 um
@@ -983,6 +987,22 @@ broken down by run. With the two cuts above, the specification of
 gondola_bias.toml took 590 s on the whole extracted top level against 813 s in
 R11 with two cells extracted, so no sweep was moved out of CI. Its figures
 are those of the datasheet, section 4.
+
+Run R19 is the `bash .ci/run` of 2026-12-26 in a new clone of commit 538f3fa,
+with an empty HOME and CI=true, on 8 cores, after quarter-rate was added
+(section 13). It ended green in 1660 s, every configuration with SIGNOFF PASS
+or, for gondola_bias.toml, SIGNOFF OPEN with only the gain-bandwidth goal
+open and listed, and all eight fault entries caught. The specification of
+gondola_bias.toml grew from 590 s to 1366 s: the gm bench runs three ranges
+in each of its 82 runs, with the quarter-rate ramp start at a 10 ns step cap
+(section 3), the start-up and branch benches run fifteen and ten more decks,
+the line and range-change benches each run a third range, the model bench
+five more reference decks, and the kick release bench is new. The run stays
+within the plan's 30 minutes, so no sweep was moved out of CI. Its
+spec/values.csv equals that of run R18, the `signoff run
+signoff/gondola_bias.toml --only spec` of the same day on commit b443927,
+except the quarter-rate line row at slow and fast, which moved by less than
+0.0001 points when the line bench's steps were capped between the two runs.
 
 12. Unit length
 ===============
@@ -1083,8 +1103,9 @@ source string's drop, about 0.5 V, which the 1.08 V supply does not leave
 above xmc2 hot. The offset is centred out at tt by the string, and m2d follows
 ng within 40 mV over the corners, about 1.6% of gm.
 
-The string segments are 2.635 um long, which centres replica gm at 2.0025 mS
-at tt on the extracted core, with a range ratio of 2.026 (run R10). The short
+The string segments were 2.635 um long, which centred replica gm at
+2.0025 mS at tt on the extracted core, with a range ratio of 2.026 (run R10).
+They are 2.605 um since quarter-rate (section 13). The short
 segments raise the share of the rppd head resistance, so the string's TC1 falls
 to about 67 ppm/K.
 

@@ -488,8 +488,9 @@ fix.
        and bandwidth benches now let their step grow to 50 ns and 20 ns
        where the circuit has settled and the model runs three decks at a
        time, with every row figure kept within 3.3e-5 of its value (run R14),
-       and .ci/run took 787 s in run R15 with all five cells extracted (design
-       notes, section 11)
+       and .ci/run took 787 s in run R15 with all five cells extracted and
+       1660 s in run R19 with the quarter-rate rows added (design notes,
+       section 11)
    * - X6
      - Setting 11 at +3000 ppm/K cannot follow a typical laser at 4167 ppm/K,
        and a sum of PTAT and CTAT currents cannot exceed about +3200 ppm/K.

@@ -51,7 +51,7 @@ PMOS = [
 cell = Drawing("bias_range")
 device, via, rect, label, gate_bar = cell.device, cell.via, cell.rect, cell.label, cell.gate_bar
 pcell, place = cell.pcell, cell.place
-GATPOLY, CONT, METAL1, METAL2, METAL3, NWELL = "GatPoly", "Cont", "Metal1", "Metal2", "Metal3", "NWell"
+METAL1, METAL2, METAL3, NWELL = "Metal1", "Metal2", "Metal3", "NWell"
 VIA12 = pcell("via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=1)
 VIA23 = pcell("via_stack", b_layer="Metal2", t_layer="Metal3", vn_columns=1, vn_rows=1)
 
@@ -106,35 +106,18 @@ for name, fingers, drain, gate in SWITCHES:
 
 def transistor(kind, x, w, left, gate, right, rail):
     """One finger with its left side at x; returns its right edge and pads."""
-    part = pcell(kind, w=f"{w}u", l=f"{FINGER_LENGTH}u", ng=1)
-    place(part, x, 0.0)
-    strips = sorted((shape.dbbox() for shape in part.shapes(cell.layer(METAL1)).each()),
-                    key=lambda strip: strip.left)
-    poly = part.dbbox_per_layer(cell.layer(GATPOLY))
-    left_strip, right_strip = strips[0].moved(x, 0), strips[-1].moved(x, 0)
-    middle = left_strip.center().y
-
-    gate_x = x + poly.center().x
-    gate_y = max(w, 0.3) + 0.7
-    neck = min(poly.width() / 2, 0.15)
-    rect(GATPOLY, gate_x - neck, poly.top - 0.01, gate_x + neck, gate_y)
-    rect(GATPOLY, gate_x - 0.15, gate_y - 0.15, gate_x + 0.15, gate_y + 0.15)
-    rect(CONT, gate_x - 0.08, gate_y - 0.08, gate_x + 0.08, gate_y + 0.08)
-    rect(METAL1, gate_x - 0.2, gate_y - 0.2, gate_x + 0.2, gate_y + 0.2)
-    stub_up(gate, gate_x, gate_y)
+    gate_at, jogs, middle = cell.finger(kind, x, w, FINGER_LENGTH, JOG)
+    stub_up(gate, *gate_at)
 
     pads = {}
-    for side, strip, net in (("left", left_strip, left), ("right", right_strip, right)):
-        outer = strip.left - JOG if side == "left" else strip.right + JOG
-        via_x = strip.left - JOG / 2 if side == "left" else strip.right + JOG / 2
-        inner = strip.right if side == "left" else strip.left
-        rect(METAL1, outer, middle - 0.2, inner, middle + 0.2)
+    for side, net in (("left", left), ("right", right)):
+        outer, via_x, inner = jogs[side]
         pads[side] = (outer, middle)
         if net == rail:
             rect(METAL1, outer, middle, inner, RAIL_Y[1])
         elif net in TRACKS:
             stub_up(net, via_x, middle)
-    return right_strip.right + JOG, pads
+    return jogs["right"][0], pads
 
 
 def row(devices, kind, x, rail):

@@ -184,36 +184,18 @@ def shapes_by_column(part, layer, x):
 # ----------------------------------------------------------------------------
 def device(kind, x, w, l, left, gate, right, rail):
     """One transistor with its left side at x; returns its right edge and pads."""
-    part = pcell(kind, w=f"{w}u", l=f"{l}u", ng=1)
-    place(part, x, 0)
-    strips = shapes_by_column(part, METAL1, x)
-    poly = part.dbbox_per_layer(drawing.layer(GATPOLY))
-    left_strip, right_strip = strips[0], strips[-1]
-    middle = left_strip.center().y
+    gate_at, jogs, middle = drawing.finger(kind, x, w, l, JOG)
+    stub(gate, *gate_at)
 
-    # gate contact above the active
-    gate_x = x + poly.center().x
-    gate_y = max(w, 0.3) + 0.7
-    neck = min(poly.width() / 2, 0.15)
-    box(GATPOLY, gate_x - neck, poly.top - 0.01, gate_x + neck, gate_y)
-    box(GATPOLY, gate_x - 0.15, gate_y - 0.15, gate_x + 0.15, gate_y + 0.15)
-    box(CONT, gate_x - 0.08, gate_y - 0.08, gate_x + 0.08, gate_y + 0.08)
-    box(METAL1, gate_x - 0.2, gate_y - 0.2, gate_x + 0.2, gate_y + 0.2)
-    stub(gate, gate_x, gate_y)
-
-    # source and drain jogs
     pads = {}
-    for side, strip, net in (("left", left_strip, left), ("right", right_strip, right)):
-        outer = strip.left - JOG if side == "left" else strip.right + JOG
-        via_x = strip.left - JOG / 2 if side == "left" else strip.right + JOG / 2
-        box(METAL1, outer, middle - 0.2, strip.right if side == "left" else strip.left, middle + 0.2)
+    for side, net in (("left", left), ("right", right)):
+        outer, via_x, inner = jogs[side]
         pads[side] = (outer, middle)
         if net == rail:
-            inner = strip.right if side == "left" else strip.left
             box(METAL1, outer, middle, inner, RAIL_Y[1])
         elif net in TRACKS:
             stub(net, via_x, middle)
-    return right_strip.right + JOG, pads
+    return jogs["right"][0], pads
 
 
 def fingers(kind, x, w, l, count, left, gate, right, rail, rows=1):

@@ -109,6 +109,32 @@ class Drawing:
             self.rect("Metal1", x + 0.08, bottom + 0.7, x + 0.92, bottom + 1.6)
         self.rect("NWell", left - 0.24, bottom - 0.24, right + 0.24, top + 1.24)
 
+    def finger(self, kind, x, w, l, jog):
+        """One nmos or pmos finger with its left side at x, a gate contact above
+        its active and a Metal1 jog out of each side. Returns the gate contact,
+        the (outer end, via point, inner end) of each jog and the active's middle."""
+        part = self.pcell(kind, w=f"{w}u", l=f"{l}u", ng=1)
+        self.place(part, x, 0)
+        strips = sorted((shape.dbbox().moved(x, 0) for shape in part.shapes(self.layer("Metal1")).each()),
+                        key=lambda strip: strip.left)
+        poly = part.dbbox_per_layer(self.layer("GatPoly"))
+        left, right = strips[0], strips[-1]
+        middle = left.center().y
+
+        gate_x = x + poly.center().x
+        gate_y = max(w, 0.3) + 0.7
+        neck = min(poly.width() / 2, 0.15)
+        self.rect("GatPoly", gate_x - neck, poly.top - 0.01, gate_x + neck, gate_y)
+        self.rect("GatPoly", gate_x - 0.15, gate_y - 0.15, gate_x + 0.15, gate_y + 0.15)
+        self.rect("Cont", gate_x - 0.08, gate_y - 0.08, gate_x + 0.08, gate_y + 0.08)
+        self.rect("Metal1", gate_x - 0.2, gate_y - 0.2, gate_x + 0.2, gate_y + 0.2)
+
+        jogs = {"left": (left.left - jog, left.left - jog / 2, left.right),
+                "right": (right.right + jog, right.right + jog / 2, right.left)}
+        for outer, _, inner in jogs.values():
+            self.rect("Metal1", outer, middle - 0.2, inner, middle + 0.2)
+        return (gate_x, gate_y), jogs, middle
+
     def label(self, metal, text, x, y):
         """A port label on a metal's text layer in the top cell."""
         layer = self.layout.layer(*TEXT_LAYERS[METALS[metal]])

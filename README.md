@@ -71,8 +71,9 @@ maximum over the corners, the curves and the limits of use. The figures below
 come from run R18, `signoff run signoff/gondola_bias.toml --only spec` of
 2026-12-26 on commit b443927, at the corners tt, mos_slow, mos_fast, slow and
 fast, with 50 fixed-seed mismatch samples. Run R19, the `bash .ci/run` in a
-clean clone of commit 538f3fa with an empty HOME, gave the same values and
-the verdicts below. In every bench all five leaf cells are simulated from the
+clean clone of commit 538f3fa with an empty HOME, gave the same values but
+for the quarter-rate line row at slow and fast, which moved by less than 0.0001
+points with the line bench's step cap, and the verdicts below. In every bench all five leaf cells are simulated from the
 netlists extracted from their drawn layouts (capacitance only), with the
 estimated wire loads of the nets between the blocks kept in the top level.
 Replica gm is the mean of the two bench-pair devices' own gm at balance.
@@ -107,7 +108,7 @@ Replica gm is the mean of the two bench-pair devices' own gm at balance.
 | Tail change over 1.08 V to 1.32 V, quarter-rate (own row) | 3% | 1.49% | mos_fast | extracted |
 | Model against transistors, quarter-rate (own row) | 3% | 0.227% (0.098 to 0.227) | mos_fast | model against extracted |
 | Mirror share at which the kick lets go, quarter-rate (own row) | 0.5 | 0.351 (0.070 to 0.351) | slow | extracted |
-| Ratio at fs, -40 C, 1.2 V (kept from the crossings) | 1.84 to 2.16 | @SKEW@ | fs_cold | extracted |
+| Ratio at fs, -40 C, 1.2 V (kept from the crossings) | 1.84 to 2.16 | 2.001 | fs_cold | extracted |
 
 Each drawn cell also passes its own configuration of kind analog in R19, with
 zero DRC errors, an LVS match and its own rows on the extracted cell alone at
@@ -117,18 +118,27 @@ finds no violation in any of the five cells.
 
 | Cell | Size | Area | Own row | Worst in R19 |
 |------|------|------|---------|--------------|
-| bias_core | 99.8 um x 50.8 um | 5070 um^2 | ratio to low-power, 1.84 to 2.16 | @CORE_RATIO@ |
-| bias_core | | | ratio to quarter-rate, 3.68 to 4.32 | @CORE_RATIOQ@ |
-| bias_startup | 367.1 um x 27.9 um | 10261 um^2 | tail settling after a 1 us ramp, 5% | @ST_SETTLE@ |
-| bias_startup | | | the same in quarter-rate, 5% | @ST_SETTLEQ@ |
-| bias_startup | | | start-up branch current after a 1 us ramp, 0.5 uA | @ST_CUR@ |
-| bias_startup | | | the same in quarter-rate, 0.5 uA | @ST_CURQ@ |
-| bias_cascode | 31.8 um x 34.1 um | 1084 um^2 | start with vcascp at vdd, 5% | @CASC@ |
-| bias_range | 27.9 um x 11.1 um | 309 um^2 | ratio to low-power, 1.84 to 2.16 | @RANGE_RATIO@ |
-| bias_range | | | ratio to quarter-rate, 3.68 to 4.32 | @RANGE_RATIOQ@ |
-| bias_tail | 131.9 um x 155.0 um | 20448 um^2 | tail change over 1.08 V to 1.32 V, 3% | @TAIL@ |
+| bias_core | 99.8 um x 50.8 um | 5070 um^2 | ratio to low-power, 1.84 to 2.16 | 2.017 at tt (2.000 to 2.017) |
+| bias_core | | | ratio to quarter-rate, 3.68 to 4.32 | 3.893 at fast (3.893 to 3.967) |
+| bias_startup | 367.1 um x 27.9 um | 10261 um^2 | tail settling after a 1 us ramp, 5% | 0.053% at slow, full-rate |
+| bias_startup | | | the same in quarter-rate, 5% | 0.098% at slow |
+| bias_startup | | | start-up branch current after a 1 us ramp, 0.5 uA | 0.206 uA at fast, full-rate |
+| bias_startup | | | the same in quarter-rate, 0.5 uA | 0.181 uA at fast |
+| bias_cascode | 31.8 um x 34.1 um | 1084 um^2 | start with vcascp at vdd, 5% | 0.013% at slow |
+| bias_range | 27.9 um x 11.1 um | 309 um^2 | ratio to low-power, 1.84 to 2.16 | 2.017 at tt (2.000 to 2.017) |
+| bias_range | | | ratio to quarter-rate, 3.68 to 4.32 | 3.893 at fast (3.893 to 3.967) |
+| bias_tail | 131.9 um x 155.0 um | 20448 um^2 | tail change over 1.08 V to 1.32 V, 3% | 1.86% at slow |
 
-@FAULTS@
+The six planted faults, in eight fault entries, are caught in R19. The
+string tapped one segment low fails gm_full_rate_typical (1.698 mS at tt),
+gm_ratio (1.699 to 1.712) and the model's own typical row (the model then
+predicts 1.698 mS). The start-up pull-up typed at a tenth of its length fails
+the start-up branch current after 1 us ramps in signoff/bias_startup.toml
+(0.39 uA to 0.71 uA, 4 of 6 points over 0.5 uA). Four drawing errors fail the
+LVS of their cells: a unit of the K array without its drain strap, a tail
+diode pair strapped to the sink's drain line, the last drain column of the
+cascode generator's xpda left off its vcascp bar, and two fingers of the
+full-rate range switch with their drains left off the rmid strap.
 
 The Python model (model/gondola_bias_model.py) predicts replica gm from block
 simulations of the drawn and extracted core, range switches, tail mirror and
@@ -205,14 +215,14 @@ script, and then `signoff run` whole on each configuration in signoff/,
 printing the time of each phase. The fault check builds each planted fault in
 a copy of its own, which rebuilds the cell that the fault changes and reruns
 only the rows that the fault names, at every corner of those rows. On
-2026-12-26, in a clean clone of commit 45e0964 with an empty HOME on 8 cores,
-.ci/run was green in 787 s (run R15), with all five cells extracted in every
-bench: drawing the cells took 11 s, the tests 14 s, the rule script under 1 s,
-signoff/gondola_bias.toml 673 s (its specification 590 s and its fault check
-83 s), the configurations of the five drawn cells 9 s to 32 s each and
-signoff/skewed.toml 11 s. The design notes, section 11, give the run by phase
-against runs R8, R9 and R11, and the cuts that kept the extracted top level
-within the 30 minutes that the plan aims at.
+2026-12-26, in a clean clone of commit 538f3fa with an empty HOME on 8 cores,
+.ci/run was green in 1660 s (run R19), with all five cells extracted in every
+bench and the quarter-rate rows added: drawing the cells took 10 s, the tests
+13 s, the rule script 1 s, signoff/gondola_bias.toml 1511 s (its specification
+1366 s and its fault check 144 s), the configurations of the five drawn cells
+9 s to 40 s each and signoff/skewed.toml 29 s. That is within the 30 minutes
+that the plan aims at. The design notes, section 11, give the run by phase
+against the earlier runs.
 
 ## 5. Files
 
