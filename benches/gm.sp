@@ -64,7 +64,9 @@ rholdn hn    outn {1m + (1-held)*1T}
 * powered transient through the loads
 * Steps grow to 50 ns, a twentieth of the shortest averaging window, where
 * the circuit has settled; the 1 ns input edges set their own breakpoints.
-tran 5n 24u 0 50n
+* The starts from the ramp keep 10 ns steps, because at 50 ns they stopped
+* with 'timestep too small' in five of some 160 runs, always within 1.3 us.
+tran 5n 24u 0 10n
 .include differential_gm.control
 .include pair_gm.control
 meas tran outp_bal find v(outp) at=19.9u
@@ -113,7 +115,7 @@ alterparam full_rate = 0
 alterparam powered   = 0
 alterparam held      = 0
 reset
-tran 5n 24u 0 50n
+tran 5n 24u 0 10n
 .include differential_gm.control
 .include pair_gm.control
 meas tran outp_bal find v(outp) at=19.9u
@@ -151,8 +153,6 @@ end
 * quarter-rate
 * ============================================================================
 
-* The start from the ramp keeps 10 ns steps, because at 50 ns it stopped
-* with 'timestep too small' in three of 82 runs, always in the first 1.2 us.
 alterparam quarter   = 1
 alterparam powered   = 0
 alterparam held      = 0

@@ -97,7 +97,7 @@ else
   * the specification's row takes the worse of its two ranges
   let tail_change_pct         = max(change_full_rate_pct, change_low_power_pct)
   let tail_change_quarter_pct = change_quarter_rate_pct
-  print change_full_rate_pct change_low_power_pct tail_change_pct tail_change_quarter_pct
+  print change_full_rate_pct change_low_power_pct change_quarter_rate_pct tail_change_pct tail_change_quarter_pct
 end
 .endc
 .end

@@ -143,18 +143,23 @@ over supply and temperature at tt, mos_slow and mos_fast it stays within
 0.931 to 1.037 of that (run R18). The goal of 2.5 GHz is not met and stands in
 signoff/pending (section 11).
 
-Replica gm against temperature at 1.2 V is plotted below for the MOS corners
-in the three ranges, from `make curves` of @CURVES_DATE@ on commit @CURVES_COMMIT@. Over
--40 C to 105 C it falls by @TC_FULL@ at full-rate, by @TC_LOW@ in low-power and by
-@TC_QUARTER@ in quarter-rate, because the rppd string's resistance rises and the
-unit device moves toward weak inversion as it warms. The ratio to low-power
-stays within @RATIO_LOW@ and the ratio to quarter-rate within @RATIO_QUARTER@.
+Replica gm against temperature at 1.2 V is plotted below for the MOS corners in
+the three ranges, from `make curves` of 2026-12-26 on commit d3400b4. Over -40
+C to 105 C it falls by 4.0% to 4.7% at full-rate, by 5.1% to 5.4% in low-power
+and by 3.2% to 6.2% in quarter-rate, because the rppd string's resistance rises
+and the unit device moves toward weak inversion as it warms. In quarter-rate at
+mos_fast, gm turns up again above 65 C, by 0.4% at 105 C. The model, which
+carries the leakage of the off range switches, follows it within 0.23% (section
+9); the rise was not broken down further. The ratio to low-power stays within
+1.998 to 2.037 and the ratio to quarter-rate within 3.869 to 4.021.
 
 .. image:: plots/gm_temperature.png
 
-The delivered tail current against supply is plotted below from the same run.
-It changes by at most @LINE_MAX@ over 1.08 V to 1.32 V at these corners
-(@LINE_WHERE@).
+The delivered tail current against supply is plotted below from the same run,
+its line bench rerun with the same circuits once the bench printed the
+quarter-rate change as well. It changes by at most 1.94% over 1.08 V to 1.32 V
+at these corners (mos_slow, full-rate), and by at most 1.49% in quarter-rate
+(mos_fast).
 
 .. image:: plots/tail_supply.png
 
@@ -170,8 +175,9 @@ resistor's own thermal noise and the sink's channel noise dominate.
 The sigma of replica gm over 50 fixed-seed mismatch samples at tt, untrimmed,
 is 1.59% of its mean at full-rate against a limit of 2%, and 2.38% in
 quarter-rate against the project's limit of 5% and goal of 3% (run R18). The
-histograms below come from `make curves` of @CURVES_DATE@ on commit @CURVES_COMMIT@,
-the same 50 samples, and read @MM_FULL@ at full-rate and @MM_QUARTER@ in
+histograms below come from `make curves` of 2026-12-26 on commit d3400b4,
+the same 50 samples, and read 1.593% of a mean of 1.9935 mS at full-rate and
+2.384% of a mean of 0.5024 mS in
 quarter-rate (sigma with n - 1). Most of the sigma is the K:1 threshold
 offset of the 0.55 um unit, whose length the link sets (section 8); in
 quarter-rate the core runs near weak inversion, where its current follows
@@ -211,9 +217,9 @@ new value 5 us after the change (row range_change, mos_fast, run R18).
 
 Once running, the start-up draws at most 0.207 uA (fast, full-rate, 1 ms ramp,
 run R18), and at most 0.181 uA in quarter-rate. Under mismatch, 20 fixed-seed
-samples at fast read @SB_MC@ (`signoff sim signoff/gondola_bias.toml
-startup_branch --corner fast --samples 20` on commit @SB_COMMIT@), against the
-0.5 uA limit.
+samples at fast read 0.201 uA to 0.216 uA with a sigma of 0.0037 uA (`signoff
+sim signoff/gondola_bias.toml startup_branch --corner fast --samples 20` on
+commit d3400b4, 2026-12-26), against the 0.5 uA limit.
 
 The start-up rows of section 4 cover 1 us and 1 ms ramps at every corner in
 every range. A 10 ms ramp is run outside CI by `make ramps` at the slow and

@@ -369,14 +369,22 @@ Boost re-armed by the kick
   now integrates the mirror current from the start, as the filter's charge
   does, and only en re-arms it.
 
-Quarter-rate ramp starts of the gm bench
+Ramp starts of the gm bench
   With the quarter-rate section added to benches/gm.sp, its start from the
   supply ramp stopped with 'timestep too small' in three of 82 runs at the
   50 ns step cap, always within the first 1.2 us and always in that
-  transient. That transient now keeps a 10 ns cap, and all 82 runs (27
-  corner points, 5 corners and 50 mismatch samples) completed on the
-  schematic. The corner and ratio rows read the same figures as before the
-  change, to the last printed digit.
+  transient. That transient got a 10 ns cap, all 82 runs (27 corner points,
+  5 corners and 50 mismatch samples) then completed on the schematic, and
+  the corner and ratio rows read the same figures as before, to the last
+  printed digit. `make crossings` later stopped the same way in the
+  full-rate start of two of its 81 gm runs (fs, -40 C, 1.32 V, at 1.29 us)
+  with every cell extracted, so all three ramp starts of the bench now keep
+  the 10 ns cap. On the extracted tt deck that gives the same figures to
+  every printed digit and takes 79 s against 58 s. No element of the new
+  cells was found to cause the stops: on a stopping deck, removing the boost,
+  the re-arm, the gate capacitors or shortening the pull-up each let the run
+  through, as did saving more vectors, which points to the time-step control
+  rather than to a part of the circuit.
 
 4. Saturation margins
 =====================
