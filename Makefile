@@ -97,7 +97,8 @@ curves: layout
 	@$(PYTHON) doc/curves.py --runs $(CURVES) --out doc/plots > $(CURVES)/curves.txt; \
 		status=$$?; cat $(CURVES)/curves.txt; exit $$status
 
-# 10 ms supply ramps at the extremes in every range and the ramp waveforms at tt, outside CI
+# 10 ms supply ramps at the extremes and the ramp waveforms at tt, outside CI; the
+# quarter-rate rows keep quarter high, so full_rate = 0 covers quarter-rate too
 ramps: layout
 	@rm -rf build/ramps && mkdir -p build/ramps
 	@status=0; \
@@ -105,13 +106,9 @@ ramps: layout
 		--samples 0 -j 2 --out build/ramps/startup > build/ramps/startup.txt 2>&1 || status=1; \
 	signoff sim $(CONFIG) startup_branch --corner slow,fast --at ramp=10m --at full_rate=1,0 \
 		--samples 0 -j 2 --out build/ramps/startup_branch > build/ramps/startup_branch.txt 2>&1 || status=1; \
-	signoff sim $(CONFIG) startup --corner slow,fast --at ramp=10m --at full_rate=0 --at quarter=1 --at further=0 \
-		--samples 0 -j 2 --out build/ramps/startup_quarter > build/ramps/startup_quarter.txt 2>&1 || status=1; \
-	signoff sim $(CONFIG) startup_branch --corner slow,fast --at ramp=10m --at full_rate=0 --at quarter=1 \
-		--samples 0 -j 2 --out build/ramps/startup_branch_quarter > build/ramps/startup_branch_quarter.txt 2>&1 || status=1; \
-	signoff sim $(CONFIG) startup --corner tt --at ramp=1u,1m,10m --at full_rate=1 --at further=0 --at wave=1 \
+	signoff sim $(CONFIG) startup --corner tt --at ramp=1u,1m,10m --at full_rate=1 --at quarter=0 --at further=0 --at wave=1 \
 		--samples 0 -j 2 --out build/ramps/startup_tt > build/ramps/startup_tt.txt 2>&1 || status=1; \
-	signoff sim $(CONFIG) startup_branch --corner tt --at ramp=1u,1m,10m --at full_rate=1 \
+	signoff sim $(CONFIG) startup_branch --corner tt --at ramp=1u,1m,10m --at full_rate=1 --at quarter=0 \
 		--samples 0 -j 2 --out build/ramps/startup_branch_tt > build/ramps/startup_branch_tt.txt 2>&1 || status=1; \
 	for ramp in 1u 1m 10m; do \
 		cp build/ramps/startup_tt/spec/startup/tt_*_ramp_$${ramp}_*/startup_wave.txt build/ramps/wave_$$ramp.txt || status=1; \

@@ -225,9 +225,10 @@ The start-up rows of section 4 cover 1 us and 1 ms ramps at every corner in
 every range. A 10 ms ramp is run outside CI by `make ramps` at the slow and
 fast corners, and its figures are recorded in the design notes. The tail
 current after ramps of 1 us, 1 ms and 10 ms at tt is plotted below, from the
-`make ramps` of @RAMPS_DATE@ on commit @RAMPS_COMMIT@. At the slow and fast corners a
-10 ms ramp gives a settle_pct of at most @RAMPS_SETTLE@ and a start-up branch current
-of at most @RAMPS_BRANCH@.
+`make ramps` of 2026-12-26 on commit b7abedf. At the slow and fast corners a
+10 ms ramp gives a settle_pct of at most 1.60% (fast, full-rate) and a
+start-up branch current of at most 0.206 uA (fast, full-rate), 0.229 uA in
+full-rate with quarter held high and 0.148 uA in quarter-rate.
 
 .. image:: plots/startup_ramps.png
 
@@ -403,7 +404,7 @@ plotted below by `make plots` (layout/plot.py) from the same GDS.
 11. Open items
 ==============
 
-Two items of the design stand open in signoff/pending, besides the later
+Three items of the design stand open in signoff/pending, besides the later
 sections of the plan that are not built yet (the laser driver's reference and
 the drawn macro with its integration views).
 
@@ -418,6 +419,13 @@ tail diode xnr reads -50 mV, xm2a -47 mV, the sink xnt -20 mV and xpc2 -19 mV
 at mos_fast, 105 C (`make margins` with quarter = 1 on commit b443927, schematic
 only). Every row of section 4 is met at those points. The analysis and the
 attempts are in the design notes, sections 4 and 13.
+
+The plan asks the kick to let go below half of the quarter-rate sense at every
+corner. The row kick_release_quarter meets it at the five corners (at most
+0.351, at slow), but at the corner crossing of ss, -40 C and 1.32 V with
+worst-case passives the kick lets go at 0.603 of the live mirror current
+(`make crossings` on commit b7abedf). Every start-up row is met at that
+crossing.
 
 The project's goal of 2.5 GHz for the stage gain-bandwidth is not met: the
 stage reads 1.784 GHz at tt on the 0.55 um unit (run R18). A 0.5 um unit gave 2.048 GHz

@@ -584,42 +584,77 @@ crossings that the ranges allow: slow at 105 C and 1.08 V, slow at -40 C and
 corners against the opposite resistor corner. The corners are in
 crossings/crossings.toml. The gm bench serves the core and the range switch,
 the start-up and start-up branch benches the start-up, the line bench the tail,
-and the margins bench the cascode generator. The first runs, of 2026-12-25 on
-the 2 um unit, found two failures, both mended and described below. The table
-gives `make crossings` of 2026-12-26 on commit ac55c63, with the 0.55 um unit
-and the drawn cells extracted (the margins bench on the schematic).
+and the margins bench the cascode generator. Since quarter-rate the range
+change and kick release benches run there too, and every bench that has
+quarter-rate rows runs them. The first runs, of 2026-12-25 on the 2 um unit,
+found two failures, both mended and described below. The tables give `make
+crossings` of 2026-12-26 on commit b7abedf, with quarter-rate added and the
+drawn cells extracted (the margins bench on the schematic); its gm bench was
+rerun from crossings/crossings.toml on the same commit after two of its
+runs stopped (section 3), and all 90 completed.
 
 ==================  =========  =========  ===========  ==========  ==========  ====================
 Crossing            gm, mS     Ratio      gain_rel     Line, %     Start, %    Start-up branch, uA
 ==================  =========  =========  ===========  ==========  ==========  ====================
-slow_hot            1.778      2.039      0.985        1.48        0.25        0.071
-slow_cold_high      1.862      2.008      1.020        1.37        1.31        0.149
-fast_cold_low       2.233      2.011      1.005        1.08        0.05        0.139
-sf_hot              1.937      2.038      0.977        1.37        0.24        0.106
-sf_cold             2.019      2.014      1.009        1.28        0.05        0.137
-fs_hot              1.948      2.025      0.979        1.28        0.11        0.087
-fs_cold             2.038      2.009      1.015        1.18        0.04        0.113
-mos_slow_res_fast   2.186      2.023      0.990        1.43        0.11        0.111
-mos_fast_res_slow   1.817      2.012      0.996        1.17        1.12        0.163
+slow_hot            1.772      2.028      0.982        2.00        0.10        0.060
+slow_cold_high      1.866      2.001      1.023        1.86        1.77        0.116
+fast_cold_low       2.229      2.001      1.003        1.47        0.03        0.115
+sf_hot              1.929      2.026      0.974        1.89        0.08        0.097
+sf_cold             2.015      2.004      1.008        1.77        0.05        0.117
+fs_hot              1.941      2.014      0.976        1.70        0.03        0.084
+fs_cold             2.035      2.000      1.015        1.57        0.03        0.094
+mos_slow_res_fast   2.179      2.012      0.987        2.02        0.04        0.093
+mos_fast_res_slow   1.818      2.005      0.997        1.52        1.45        0.192
 ==================  =========  =========  ===========  ==========  ==========  ====================
 
 Full-rate gm follows the resistor corner, as a constant-gm loop must, and the
 12% row binds only at the MOS corners with typical resistors. Every crossing
-keeps the ratio within 2.008 to 2.039 and the gain within 2.3% of typical.
+keeps the ratio within 2.000 to 2.028 and the gain within 2.6% of typical.
 The start column is the worst tail settling after a 1 us or 1 ms ramp, in both
 ranges and with two further tails, and the start-up branch column the worst
 branch current, at that crossing. `make crossings` exits with an error on
 this run, because the gm bench prints gm_full_rate_typical and
 gm_full_rate_corners, whose limits hold at tt and at the MOS corners with
 typical resistors, as missed at the resistor crossings: fast_cold_low reads
-2.233 mS at its own point and 2.2401 mS at -40 C and 1.32 V in the sweep. No
+2.229 mS at its own point and 2.2410 mS at -40 C and 1.32 V in the sweep. No
 row of the specification is judged at those crossings.
 
+The quarter-rate figures of the same run are given in this table. The start
+column is the worst of the quarter-rate settling rows, the kick column the
+mirror share at which the kick lets go, and the range change column the worst
+of the six changes.
+
+==================  =========  =========  ==========  ==========  ====================  ==========  ============
+Crossing            gm, mS     Ratio      Line, %     Start, %    Start-up branch, uA   Kick        Range
+                                                                                                    change, %
+==================  =========  =========  ==========  ==========  ====================  ==========  ============
+slow_hot            0.4431     4.000      1.14        0.01        0.052                 0.116       0.023
+slow_cold_high      0.4770     3.912      1.06        0.93        0.087                 0.603       0.028
+fast_cold_low       0.5663     3.936      0.80        0.05        0.101                 0.052       0.049
+sf_hot              0.4827     3.996      1.09        0.02        0.083                 0.037       0.022
+sf_cold             0.5122     3.934      0.96        0.05        0.082                 0.105       0.048
+fs_hot              0.4930     3.937      1.29        0.05        0.072                 0.030       0.039
+fs_cold             0.5174     3.934      0.88        0.02        0.066                 0.239       0.032
+mos_slow_res_fast   0.5527     3.943      1.06        0.02        0.059                 0.294       0.030
+mos_fast_res_slow   0.4737     3.837      1.57        1.45        0.172                 0.088       0.091
+==================  =========  =========  ==========  ==========  ====================  ==========  ============
+
+Quarter-rate gm follows the resistor corner as full-rate does, and the
+quarter-rate corner row reads 0.5702 mS at fast_cold_low, -40 C and 1.32 V,
+above its 0.56 mS, at a resistor crossing where the row is not judged. The
+ratio stays within 3.837 to 4.000. One failure is recorded: the kick lets go
+at 0.603 of the live mirror current at slow_cold_high, against the plan's 0.5,
+while the slow corner, which differs only in its 1.08 V supply, reads 0.351.
+Every start-up row is met there, with settling at 0.93%, so the start-up
+still works, but the margin of the plan is not kept at that crossing. More
+kick fingers would move it at the cost of a slower sense node, which already
+sets the quarter-rate start at slow (section 13), so it stands in
+signoff/pending.
+
 The margins bench finds the hot shortfall of section 4 at the crossings too.
-The worst device is the tail diode xnr at -16.6 mV at mos_fast_res_slow, with
-xm2a at -13.6 mV and xpc2 at -8.8 mV there; the tail cascode xntc reads
--13.1 mV at slow_hot and -3.6 mV at sf_hot, and xm2a -0.3 mV at fs_hot. The
-other five crossings keep every device at +13.8 mV or more.
+The worst device figure is -16.4 mV in low-power at mos_fast_res_slow and
+-11.3 mV in full-rate at slow_hot; the other crossings keep every device
+above -1.4 mV.
 
 The first failure was the kick held partly on at fs, -40 C and 1.2 V (section
 3). The second was tail_line at 3.79% in low-power at sf_hot. The line bench
@@ -645,7 +680,7 @@ resistor model makes thermal noise and the tail noise figure includes it.
 
 CI runs the start-up and start-up branch benches with supply ramps of 1 us
 and 1 ms. A 10 ms ramp is too long for CI, so `make ramps` runs it outside CI
-at the slow and fast corners in both ranges, and at tt in full-rate together
+at the slow and fast corners in every range, and at tt in full-rate together
 with the 1 us and 1 ms ramps, all with the drawn cells extracted. The
 specification limits are 5% for settle_pct and 0.5 uA for the start-up branch
 current.
@@ -656,31 +691,40 @@ ramp/1e5 for ramps beyond 1 ms, and both take a maximum step that follows the
 ramp (section 11). An earlier table of this section, made on the 2 um unit
 before the maximum step, read at most 0.96% and 0.175 uA.
 
-The results of `make ramps` on 2026-12-26, on commit 45e0964 with the
-0.55 um unit and all five cells extracted, are given in this table. The
-plot step of that run first stopped because matplotlib was not installed;
-doc/startup_ramps.py was then run by hand on the same waveforms with the
-Makefile's arguments.
+The results of `make ramps` on 2026-12-26, on commit b7abedf with
+quarter-rate added and all five cells extracted, are given in this table.
+The quarter-rate rows of the configuration keep quarter high, so the runs at
+full_rate = 0 cover quarter-rate as well as low-power, and the runs at
+full_rate = 1 cover full-rate with quarter low and high. The Makefile's copy
+of the tt waveforms then found two runs for each ramp and stopped, so the
+plot was drawn by hand from the quarter-low runs with the Makefile's
+arguments; the tt runs of the target now hold quarter low.
 
-======  ==========  ======  ===============  ===================  ======
-Corner  Range       Ramp    settle_pct, %    Start-up branch, uA  Result
-======  ==========  ======  ===============  ===================  ======
-slow    full-rate   10 ms   0.0000070        0.078                pass
-slow    low-power   10 ms   0.0000015        0.063                pass
-fast    full-rate   10 ms   1.18             0.177                pass
-fast    low-power   10 ms   1.02             0.134                pass
-tt      full-rate   1 us    0.0028           0.112                pass
-tt      full-rate   1 ms    0.65             0.113                pass
-tt      full-rate   10 ms   0.68             0.112                pass
-======  ==========  ======  ===============  ===================  ======
+======  =========================  ======  ===============  ===================  ======
+Corner  Range                      Ramp    settle_pct, %    Start-up branch, uA  Result
+======  =========================  ======  ===============  ===================  ======
+slow    full-rate                  10 ms   0.0000055        0.059                pass
+slow    full-rate, quarter high    10 ms   0.0000057        0.059                pass
+slow    low-power                  10 ms   0.0000018        0.044                pass
+slow    quarter-rate               10 ms   0.0000031        0.040                pass
+fast    full-rate                  10 ms   1.60             0.206                pass
+fast    full-rate, quarter high    10 ms   1.60             0.229                pass
+fast    low-power                  10 ms   1.23             0.141                pass
+fast    quarter-rate               10 ms   1.36             0.148                pass
+tt      full-rate                  1 us    0.0034           0.091                pass
+tt      full-rate                  1 ms    0.89             0.092                pass
+tt      full-rate                  10 ms   0.93             0.091                pass
+======  =========================  ======  ===============  ===================  ======
 
 The slow corner runs at 1.08 V, so vdd passes 1.08 V only at the end of the
 ramp and the settling window covers the last 20 us of a circuit that has long
 started. doc/plots/startup_ramps.png shows the tail current and vdd of the tt
 runs, drawn by doc/startup_ramps.py. Read from those waveforms, the tail
-reaches 90% of its final 333.9 uA at 0.78 V of supply on the 1 ms and 10 ms
-ramps, 0.25 ms and 2.5 ms before vdd passes 1.08 V. On the 1 us ramp it does
-so 0.50 us after.
+reaches 90% of its final 333.6 uA at 0.80 V of supply on the 1 ms and 10 ms
+ramps, 0.24 ms and 2.4 ms before vdd passes 1.08 V. On the 1 us ramp it does
+so 0.44 us after. The start-up branch draws 23 nA more at fast in full-rate
+with quarter held high than with it low, within the 0.25 uA budget of the
+plan; this was not broken down by device.
 
 10. Model
 =========

@@ -150,7 +150,9 @@ and the start-up time, which is zero after vdd passes 1.08 V for 1 ms and
 10 ms ramps.
 
 Every item that is not met stands in signoff/pending, which CI prints: the
-saturation margins of the plan, missed hot with every row met there, and the
+saturation margins of the plan, missed hot with every row met there, the
+plan's kick-release budget, missed at one corner crossing outside CI (0.60 of
+the live mirror current at ss, -40 C and 1.32 V, against 0.5), and the
 project's 2.5 GHz goal for the stage gain-bandwidth, which a unit short enough
 to meet it misses the 1.5% mismatch aim. The open review findings and the
 later sections of the plan (the laser driver's reference and the drawn macro
