@@ -114,8 +114,8 @@ mos_slow and mos_fast.
 Every row of the specification and the project's own rows are listed below with
 their limit and their minimum, typical and maximum over the corners of run
 R18, `signoff run signoff/gondola_bias.toml --only spec` of 2026-12-26 on
-commit b443927. Run R19, the clean-clone .ci/run of commit 538f3fa, gives the
-same table. Typical is the
+commit b443927. Runs R19 and R20, the clean-clone .ci/run of commits 538f3fa
+and adf8569, give the same table. Typical is the
 value at tt, at 27 C and 1.2 V where the row sweeps them, and otherwise the
 worst over the ramps and ranges that the row runs at tt. In every bench all
 five leaf cells are simulated from their drawn and extracted layouts

@@ -938,28 +938,28 @@ Both runs ended green, every configuration with SIGNOFF PASS and every fault
 caught, and the figures of the four reports were the same to the last digit.
 The times are those that .ci/run printed, in seconds.
 
-==========================================  =======  =======  =======  =======  =======
-Phase                                       R8       R9       R11      R15      R19
-==========================================  =======  =======  =======  =======  =======
-make all (the drawn cells)                  6        7        5        11       10
-make test                                   16       18       20       14       13
-make rules                                  1        1        1        0        1
-bias_core.toml, specification               34       42       42       6        15
-bias_core.toml, faults                      5        5        4        3        3
-bias_core.toml, whole                       39       47       46       9        18
-bias_startup.toml, specification            14       15       11       9        27
-bias_startup.toml, faults                   10       11       10       7        12
-bias_startup.toml, whole                    25       26       21       16       40
-bias_cascode.toml, whole                    -        -        -        9        9
-bias_range.toml, whole                      -        -        -        9        10
-bias_tail.toml, specification               -        -        -        28       13
-bias_tail.toml, whole                       -        -        -        32       17
-gondola_bias.toml, specification            577      590      813      590      1366
-gondola_bias.toml, faults                   125      127      184      83       144
-gondola_bias.toml, whole                    702      718      997      673      1511
-skewed.toml, whole                          32       30       43       11       29
-.ci/run                                     827      849      1136     787      1660
-==========================================  =======  =======  =======  =======  =======
+==========================================  =======  =======  =======  =======  =======  =======
+Phase                                       R8       R9       R11      R15      R19      R20
+==========================================  =======  =======  =======  =======  =======  =======
+make all (the drawn cells)                  6        7        5        11       10       12
+make test                                   16       18       20       14       13       14
+make rules                                  1        1        1        0        1        1
+bias_core.toml, specification               34       42       42       6        15       27
+bias_core.toml, faults                      5        5        4        3        3        4
+bias_core.toml, whole                       39       47       46       9        18       32
+bias_startup.toml, specification            14       15       11       9        27       33
+bias_startup.toml, faults                   10       11       10       7        12       11
+bias_startup.toml, whole                    25       26       21       16       40       46
+bias_cascode.toml, whole                    -        -        -        9        9        11
+bias_range.toml, whole                      -        -        -        9        10       14
+bias_tail.toml, specification               -        -        -        28       13       13
+bias_tail.toml, whole                       -        -        -        32       17       17
+gondola_bias.toml, specification            577      590      813      590      1366     1519
+gondola_bias.toml, faults                   125      127      184      83       144      138
+gondola_bias.toml, whole                    702      718      997      673      1511     1657
+skewed.toml, whole                          32       30       43       11       29       39
+.ci/run                                     827      849      1136     787      1660     1844
+==========================================  =======  =======  =======  =======  =======  =======
 
 Run R11 is the `bash .ci/run` of 2026-12-26 in a new clone of commit ac55c63,
 with an empty HOME and CI=true, on 8 cores, after the unit moved to 0.55 um
@@ -1055,6 +1055,15 @@ spec/values.csv equals that of run R18, the `signoff run
 signoff/gondola_bias.toml --only spec` of the same day on commit b443927,
 except the quarter-rate line row at slow and fast, which moved by less than
 0.0001 points when the line bench's steps were capped between the two runs.
+
+Run R20 is the same on commit adf8569, after the gm bench's three ramp starts
+took a 10 ns step cap (section 3). It ended green in 1844 s with the same
+verdicts and every fault entry caught. The cap added 153 s to the
+specification of gondola_bias.toml. Its spec/values.csv equals R19's except
+gain_rel at mos_slow and mos_fast, which is read in the first, ramp-started
+transient and moved by less than 0.0004, and the tenth digit of the mismatch
+sigma. The run stays near the plan's 30 minutes and within its 35-minute
+bound, so no sweep was moved out of CI.
 
 12. Unit length
 ===============

@@ -489,8 +489,8 @@ fix.
        where the circuit has settled and the model runs three decks at a
        time, with every row figure kept within 3.3e-5 of its value (run R14),
        and .ci/run took 787 s in run R15 with all five cells extracted and
-       1660 s in run R19 with the quarter-rate rows added (design notes,
-       section 11)
+       1660 s and 1844 s in runs R19 and R20 with the quarter-rate rows added
+       (design notes, section 11)
    * - X6
      - Setting 11 at +3000 ppm/K cannot follow a typical laser at 4167 ppm/K,
        and a sum of PTAT and CTAT currents cannot exceed about +3200 ppm/K.

@@ -73,7 +73,10 @@ come from run R18, `signoff run signoff/gondola_bias.toml --only spec` of
 fast, with 50 fixed-seed mismatch samples. Run R19, the `bash .ci/run` in a
 clean clone of commit 538f3fa with an empty HOME, gave the same values but
 for the quarter-rate line row at slow and fast, which moved by less than 0.0001
-points with the line bench's step cap, and the verdicts below. In every bench all five leaf cells are simulated from the
+points with the line bench's step cap, and the verdicts below. Run R20, the
+same on commit adf8569 after the gm bench's ramp starts took a 10 ns step cap,
+gave R19's values again but for gain_rel at mos_slow and mos_fast, which moved
+by less than 0.0004, and the same verdicts. In every bench all five leaf cells are simulated from the
 netlists extracted from their drawn layouts (capacitance only), with the
 estimated wire loads of the nets between the blocks kept in the top level.
 Replica gm is the mean of the two bench-pair devices' own gm at balance.
@@ -217,14 +220,14 @@ script, and then `signoff run` whole on each configuration in signoff/,
 printing the time of each phase. The fault check builds each planted fault in
 a copy of its own, which rebuilds the cell that the fault changes and reruns
 only the rows that the fault names, at every corner of those rows. On
-2026-12-26, in a clean clone of commit 538f3fa with an empty HOME on 8 cores,
-.ci/run was green in 1660 s (run R19), with all five cells extracted in every
-bench and the quarter-rate rows added: drawing the cells took 10 s, the tests
-13 s, the rule script 1 s, signoff/gondola_bias.toml 1511 s (its specification
-1366 s and its fault check 144 s), the configurations of the five drawn cells
-9 s to 40 s each and signoff/skewed.toml 29 s. That is within the 30 minutes
-that the plan aims at. The design notes, section 11, give the run by phase
-against the earlier runs.
+2026-12-26, in a clean clone of commit adf8569 with an empty HOME on 8 cores,
+.ci/run was green in 1844 s (run R20), with all five cells extracted in every
+bench and the quarter-rate rows added: drawing the cells took 12 s, the tests
+14 s, the rule script 1 s, signoff/gondola_bias.toml 1657 s (its specification
+1519 s and its fault check 138 s), the configurations of the five drawn cells
+11 s to 46 s each and signoff/skewed.toml 39 s. That is near the 30 minutes
+that the plan aims at and within its 35-minute bound. The design notes,
+section 11, give the run by phase against the earlier runs.
 
 ## 5. Files
 
