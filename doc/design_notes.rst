@@ -359,6 +359,11 @@ Re-arm pull-downs on the timer capacitor
   edge at mos_fast and fast, and moving those eight devices off dly removed
   the stop. They now form the pull-down of a static AOI gate with its
   complementary pull-up, and one nMOS driven by its inverter empties dly.
+  With the AOI gate the stop remained at fast. en, range and quarter each run
+  from their pins to two blocks, so the top level got 15 fF of estimated wire
+  load on each, as its other inter-block nets have, and the bench then ran at
+  every corner. Whether the wire loads or the time step decided it was not
+  settled (see the ramp starts below).
 
 Boost re-armed by the kick
   The first vref boost was re-armed by the kick as well as by en. At slow,
@@ -368,6 +373,12 @@ Boost re-armed by the kick
   start, against 0.19% on the first cut without a boost). The boost timer
   now integrates the mirror current from the start, as the filter's charge
   does, and only en re-arms it.
+
+Quarter-rate change missing from the line bench's print
+  `make curves` first stopped because benches/line.sp computed
+  change_quarter_rate_pct but did not print it, and doc/curves.py reads every
+  range's change from the log. The bench now prints it; the row's own figure,
+  tail_change_quarter_pct, was printed all along.
 
 Ramp starts of the gm bench
   With the quarter-rate section added to benches/gm.sp, its start from the
@@ -1173,9 +1184,15 @@ to about 67 ppm/K.
 13. Quarter-rate
 ================
 
+The figures of this section marked schematic come from `signoff sim
+--schematic` runs and hand decks of single devices or of the whole circuit
+made on 2026-12-26 with the circuits of commit b443927, and those of a first
+cut from the working tree before it; their folders were not kept. The
+extracted figures name their run.
+
 Quarter-rate holds replica gm at 0.5 mS with the whole string as R. At the
 0.55 um unit the core then carries about 7.4 uA a unit at tt, not the plan's
-2.5 uA, and drops about 66 mV across the string, close to n*Ut*ln K, so the
+2.5 uA, and drops about 66 mV across the string (schematic), close to n*Ut*ln K, so the
 core runs near weak inversion. The tail delivers about 45 uA there.
 
 String
@@ -1196,7 +1213,7 @@ Range switches
   rlow to vss) was considered and not taken, because its upper switch would
   short only the six middle segments, 2.23 kOhm, and need about 40 um for
   the 1% budget, which leaks more than the parallel pair. At minimum length
-  one 10 um switch reads 90 Ohm at ss, 105 C and 1.08 V and leaks 15.7 nA at
+  one 10 um switch reads (schematic) 90 Ohm at ss, 105 C and 1.08 V and leaks 15.7 nA at
   135 mV at ff, 105 C and 1.32 V (DC operating points of one device). xsw is
   20 um, 45 Ohm or 0.64% of the 7.07 kOhm it shorts, and xswl 25 um, 36 Ohm
   or 0.74% of 4.84 kOhm. In quarter-rate the taps sit at 66 mV and 45 mV at
