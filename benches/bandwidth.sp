@@ -43,9 +43,10 @@ vd     vd    0   pwl 0 0 20u 0 20.000005u {delta}
 * The transients cap their step at 20 ns, which resolves the 20 us of settling
 * and keeps points in the 49 ns window before the step, but not a rise of
 * 100 ps to 300 ps. This pulse, on no other node, sets a breakpoint every
-* t_grid for 20 ns after the step, so the rise is sampled finely while the
-* settling keeps its coarse step.
-vgrid  grid  0   pulse(0 1 20u {t_grid} {t_grid} {t_grid} {4*t_grid} {nint(20n/(4*t_grid))})
+* t_grid for 2 ns after the step, so the rise is sampled finely while the
+* settling keeps its coarse step. A 20 ns grid gave the same figures to
+* every digit at four times the time.
+vgrid  grid  0   pulse(0 1 20u {t_grid} {t_grid} {t_grid} {4*t_grid} {nint(2n/(4*t_grid))})
 
 * first stage
 xdut   vdd 0 en range quarter tail vtail vcascn gondola_bias

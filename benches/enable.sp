@@ -30,7 +30,7 @@ xload  vl 0 tl vd outp outn ip in cml_load
 
 .control
 save i(vtail) i(vdd)
-tran 10n 60u
+tran 10n 60u 0 50n
 meas tran tail_before avg i(vtail) from=15u to=20u
 meas tran tail_off    avg i(vtail) from=35u to=40u
 meas tran supply_off  avg i(vdd)   from=35u to=40u
@@ -43,7 +43,7 @@ let toggle_pct = 100*max(abs(tail_max-tail_before), abs(tail_before-tail_min))/a
 * live point before en falls
 alterparam powered = 1
 reset
-tran 10n 20u
+tran 10n 20u 0 50n
 meas tran tail_live avg i(vtail) from=15u to=20u
 let live_error_pct = 100*abs(tran1.tail_before - tail_live)/abs(tail_live)
 let disabled_tail_ua   = tran1.disabled_tail_ua

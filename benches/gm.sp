@@ -1,6 +1,6 @@
-Gondola-Bias replica gm and gain, full-rate, low-power, then quarter-rate
+Gondola-Bias replica gm and gain, full-rate, low-power and quarter-rate
 * ----------------------------------------------------------------------------
-* gm.sp : replica gm, range ratios and gain from powered transients
+* gm.sp : replica gm, range ratios and gain at the live point
 * ----------------------------------------------------------------------------
 * the leaf cells that a configuration supplies are dropped from these includes
 .include ../circuits/bias_core.spice
@@ -18,17 +18,24 @@ Gondola-Bias replica gm and gain, full-rate, low-power, then quarter-rate
 .param held      = 0
 .param hold_p    = 0
 .param hold_n    = 0
+.param ranging   = 0
+.param t_low     = {8u + (1-ranging)*100u}
+.param t_quarter = {16u + (1-ranging)*100u}
 
 * gain_rel divides the full-rate gain by its typical value, gain_full_rate of
 * the tt run on the 0.55 um unit with all five cells extracted (1.4790)
 
 * supply and pins
-* every source ramps in 1 us, and en and range come through 1 kOhm
+* Every source ramps in 1 us, and en and range come through 1 kOhm. With
+* ranging = 1 range falls at 8 us and quarter rises at 16 us, 1 ns edges, so
+* one start visits full-rate, low-power and quarter-rate in turn.
 vdd    vdd   0   pwl 0 {powered*vdd} 1u {vdd}
 vload  vl    0   pwl 0 {powered*vdd} 1u {vdd}
 ven    ens   0   pwl 0 {powered*vdd} 1u {vdd}
 vrange rgs   0   pwl 0 {powered*full_rate*vdd} 1u {full_rate*vdd}
++                    {t_low} {full_rate*vdd} {t_low+1n} {(1-ranging)*full_rate*vdd}
 vquarter qgs   0   pwl 0 {powered*quarter*vdd} 1u {quarter*vdd}
++                    {t_quarter} {quarter*vdd} {t_quarter+1n} {max(quarter, ranging)*vdd}
 ren    ens   en    1k
 rrange rgs   range 1k
 rquarter qgs  quarter 1k
@@ -48,6 +55,13 @@ vholdn hn    0   {hold_n}
 rholdp hp    outp {1m + (1-held)*1T}
 rholdn hn    outn {1m + (1-held)*1T}
 
+* time-step grid of the ramp start
+* A breakpoint every 10 ns over the first 2 us stands in for a 10 ns step
+* cap there. At a plain 50 ns cap some ramp starts stopped with 'timestep
+* too small' inside the first 1.3 us, where the kick pull-up chain's inner
+* nodes dip below ground. The held starts move the grid past their end.
+vgrid  grid  0   pulse(0 1 {powered*100u} 10n 10n 10n 40n 50)
+
 * live reference, from a held start
 .include live_hold.spice
 
@@ -58,136 +72,126 @@ rholdn hn    outn {1m + (1-held)*1T}
 .control
 
 * ============================================================================
-* full-rate
+* Every range from a held start
 * ============================================================================
+* Index 0 is full-rate, 1 low-power and 2 quarter-rate. Steps grow to 50 ns,
+* a twentieth of the shortest averaging window, where the circuit has
+* settled.
 
-* powered transient through the loads
-* Steps grow to 50 ns, a twentieth of the shortest averaging window, where
-* the circuit has settled; the 1 ns input edges set their own breakpoints.
-* The starts from the ramp keep 10 ns steps, because at 50 ns they stopped
-* with 'timestep too small' in five of some 160 runs, always within 1.3 us.
-tran 5n 24u 0 10n
-.include differential_gm.control
-.include pair_gm.control
-meas tran outp_bal find v(outp) at=19.9u
-meas tran outn_bal find v(outn) at=19.9u
-meas tran tail_run avg i(vtail) from=19u to=19.9u
-meas tran op_pos avg v(outp) from=21u to=22u
-meas tran on_pos avg v(outn) from=21u to=22u
-meas tran op_neg avg v(outp) from=23u to=24u
-meas tran on_neg avg v(outn) from=23u to=24u
-let stage_gm_ms    = differential_gm_ms
-let gain_full_rate = -((op_pos-on_pos)-(op_neg-on_neg))/(vd_pos-vd_neg)
-
-* held start, drains held at balance
-alterparam powered = 1
-alterparam held    = 1
-alterparam hold_p  = $&outp_bal
-alterparam hold_n  = $&outn_bal
-reset
-tran 5n 24u 0 50n
-.include differential_gm.control
-meas tran tail_live avg i(vtail) from=19u to=19.9u
-let device_gm_ms   = tran1.device_gm_ms
-let stage_gm_ms    = tran1.stage_gm_ms
-let live_error_pct = 100*abs(tran1.tail_run - tail_live)/abs(tail_live)
-let held_error_pct = 100*abs(differential_gm_ms - device_gm_ms)/device_gm_ms
-print device_gm_ms differential_gm_ms stage_gm_ms live_error_pct held_error_pct
-if live_error_pct > 5
-  echo "Error: the tail current at full-rate is not at its live operating point"
-else
-  if held_error_pct > 0.5
-    echo "Error: the held-drain difference and the operating-point gm disagree at full-rate"
-  else
-    let gm_full_rate_ms        = device_gm_ms
-    let stage_gm_full_rate_ms  = stage_gm_ms
-    let gain_typ               = 1.4790
-    let gain_rel               = tran1.gain_full_rate/gain_typ
-    print gm_full_rate_ms stage_gm_full_rate_ms gain_rel
+* no analysis has run yet, so these vectors are made in the const plot,
+* which every later plot can reach
+let device_gm  = vector(3)
+let free_gm    = vector(3)
+let gain       = vector(3)
+let tail_live  = vector(3)
+let live_error = vector(3)
+let held_error = 0
+let outp_bal   = 0
+let outn_bal   = 0
+let index      = 0
+while const.index < 3
+  let pin_full_rate = const.index eq 0
+  let pin_quarter   = const.index eq 2
+  alterparam full_rate = $&pin_full_rate
+  alterparam quarter   = $&pin_quarter
+  alterparam powered   = 1
+  reset
+  tran 5n 24u 0 50n
+  .include differential_gm.control
+  .include pair_gm.control
+  meas tran op_pos avg v(outp) from=21u to=22u
+  meas tran on_pos avg v(outn) from=21u to=22u
+  meas tran op_neg avg v(outp) from=23u to=24u
+  meas tran on_neg avg v(outn) from=23u to=24u
+  meas tran outp_at find v(outp) at=19.9u
+  meas tran outn_at find v(outn) at=19.9u
+  meas tran tail_at avg i(vtail) from=19u to=19.9u
+  let const.device_gm[const.index] = device_gm_ms
+  let const.free_gm[const.index]   = differential_gm_ms
+  let const.gain[const.index]      = -((op_pos-on_pos)-(op_neg-on_neg))/(vd_pos-vd_neg)
+  let const.tail_live[const.index] = tail_at
+  if const.index eq 0
+    let const.outp_bal = outp_at
+    let const.outn_bal = outn_at
   end
+  let const.index = const.index + 1
 end
 
 * ============================================================================
-* low-power
+* Checks
 * ============================================================================
 
-alterparam full_rate = 0
-alterparam powered   = 0
-alterparam held      = 0
-reset
-tran 5n 24u 0 10n
-.include differential_gm.control
-.include pair_gm.control
-meas tran outp_bal find v(outp) at=19.9u
-meas tran outn_bal find v(outn) at=19.9u
-meas tran tail_run avg i(vtail) from=19u to=19.9u
-let stage_gm_ms  = differential_gm_ms
-
-alterparam powered = 1
-alterparam held    = 1
-alterparam hold_p  = $&outp_bal
-alterparam hold_n  = $&outn_bal
+* drains held at balance, full-rate
+* The held-drain difference checks the operating-point gm of the pair
+* devices against a measured one. It checks the bench's reading rather than
+* the circuit, so it runs in one range.
+alterparam full_rate = 1
+alterparam quarter   = 0
+alterparam held      = 1
+alterparam hold_p    = $&const.outp_bal
+alterparam hold_n    = $&const.outn_bal
 reset
 tran 5n 24u 0 50n
 .include differential_gm.control
-meas tran tail_live avg i(vtail) from=19u to=19.9u
-let device_gm_ms   = tran3.device_gm_ms
-let stage_gm_ms    = tran3.stage_gm_ms
-let live_error_pct = 100*abs(tran3.tail_run - tail_live)/abs(tail_live)
-let held_error_pct = 100*abs(differential_gm_ms - device_gm_ms)/device_gm_ms
-print device_gm_ms differential_gm_ms stage_gm_ms live_error_pct held_error_pct
-if live_error_pct > 5
-  echo "Error: the tail current in low-power is not at its live operating point"
+let const.held_error = 100*abs(differential_gm_ms - const.device_gm[0])/const.device_gm[0]
+
+* start from the supply ramp through the three ranges
+* The circuit must reach each range's held-start point by itself, from the
+* ramp in full-rate and then by the pins, 8 us a range.
+alterparam held    = 0
+alterparam powered = 0
+alterparam ranging = 1
+reset
+tran 5n 24u 0 50n
+meas tran run_full_rate    avg i(vtail) from=7u  to=8u
+meas tran run_low_power    avg i(vtail) from=15u to=16u
+meas tran run_quarter_rate avg i(vtail) from=23u to=24u
+let const.live_error[0] = 100*abs(run_full_rate - const.tail_live[0])/abs(const.tail_live[0])
+let const.live_error[1] = 100*abs(run_low_power - const.tail_live[1])/abs(const.tail_live[1])
+let const.live_error[2] = 100*abs(run_quarter_rate - const.tail_live[2])/abs(const.tail_live[2])
+let held_error_pct         = const.held_error
+let live_full_rate_pct    = const.live_error[0]
+let live_low_power_pct    = const.live_error[1]
+let live_quarter_rate_pct = const.live_error[2]
+print held_error_pct live_full_rate_pct live_low_power_pct live_quarter_rate_pct
+
+* ============================================================================
+* Figures
+* ============================================================================
+* a range's figures stand only where its live check and the held check pass
+let range_ok = (const.live_error le 5) * (const.held_error le 0.5)
+if range_ok[0] eq 0
+  echo "Error: full-rate is not at its live operating point, or the held-drain gm disagrees"
 else
-  if held_error_pct > 0.5
-    echo "Error: the held-drain difference and the operating-point gm disagree in low-power"
-  else
-    let gm_low_power_ms       = device_gm_ms
-    let stage_gm_low_power_ms = stage_gm_ms
-    let gm_ratio              = tran2.gm_full_rate_ms/gm_low_power_ms
-    print gm_low_power_ms stage_gm_low_power_ms gm_ratio
+  let gm_full_rate_ms       = const.device_gm[0]
+  let stage_gm_full_rate_ms = const.free_gm[0]
+  let gain_full_rate        = const.gain[0]
+  let gain_typ              = 1.4790
+  let gain_rel              = gain_full_rate/gain_typ
+  print gm_full_rate_ms stage_gm_full_rate_ms gain_full_rate gain_rel
+end
+if range_ok[1] eq 0
+  echo "Error: low-power is not at its live operating point, or the held-drain gm disagrees"
+else
+  let gm_low_power_ms       = const.device_gm[1]
+  let stage_gm_low_power_ms = const.free_gm[1]
+  let gain_low_power        = const.gain[1]
+  print gm_low_power_ms stage_gm_low_power_ms gain_low_power
+  if range_ok[0] eq 1
+    let gm_ratio = const.device_gm[0]/const.device_gm[1]
+    print gm_ratio
   end
 end
-
-* ============================================================================
-* quarter-rate
-* ============================================================================
-
-alterparam quarter   = 1
-alterparam powered   = 0
-alterparam held      = 0
-reset
-tran 5n 24u 0 10n
-.include differential_gm.control
-.include pair_gm.control
-meas tran outp_bal find v(outp) at=19.9u
-meas tran outn_bal find v(outn) at=19.9u
-meas tran tail_run avg i(vtail) from=19u to=19.9u
-let stage_gm_ms  = differential_gm_ms
-
-alterparam powered = 1
-alterparam held    = 1
-alterparam hold_p  = $&outp_bal
-alterparam hold_n  = $&outn_bal
-reset
-tran 5n 24u 0 50n
-.include differential_gm.control
-meas tran tail_live avg i(vtail) from=19u to=19.9u
-let device_gm_ms   = tran5.device_gm_ms
-let stage_gm_ms    = tran5.stage_gm_ms
-let live_error_pct = 100*abs(tran5.tail_run - tail_live)/abs(tail_live)
-let held_error_pct = 100*abs(differential_gm_ms - device_gm_ms)/device_gm_ms
-print device_gm_ms differential_gm_ms stage_gm_ms live_error_pct held_error_pct
-if live_error_pct > 5
-  echo "Error: the tail current in quarter-rate is not at its live operating point"
+if range_ok[2] eq 0
+  echo "Error: quarter-rate is not at its live operating point, or the held-drain gm disagrees"
 else
-  if held_error_pct > 0.5
-    echo "Error: the held-drain difference and the operating-point gm disagree in quarter-rate"
-  else
-    let gm_quarter_rate_ms       = device_gm_ms
-    let stage_gm_quarter_rate_ms = stage_gm_ms
-    let gm_ratio_quarter         = tran2.gm_full_rate_ms/gm_quarter_rate_ms
-    print gm_quarter_rate_ms stage_gm_quarter_rate_ms gm_ratio_quarter
+  let gm_quarter_rate_ms       = const.device_gm[2]
+  let stage_gm_quarter_rate_ms = const.free_gm[2]
+  let gain_quarter_rate        = const.gain[2]
+  print gm_quarter_rate_ms stage_gm_quarter_rate_ms gain_quarter_rate
+  if range_ok[0] eq 1
+    let gm_ratio_quarter = const.device_gm[0]/const.device_gm[2]
+    print gm_ratio_quarter
   end
 end
 .endc

@@ -51,27 +51,40 @@ xcc    vdd 0 en pgc ngc vcpc 0 rmc rlc vdd bias_core
 xsc    vdd 0 en enbc range quarter pgc ngs vcpc vrefc bypc bias_startup
 
 .control
-save all
-tran 10n 20u
+save i(vngc) i(vcpc) v(xdut.pg) v(xdut.ng) v(xdut.vcascp)
+tran 10n 20u 0 50n
 meas tran pg_live     find v(xdut.pg)     at=19.9u
 meas tran ng_live     find v(xdut.ng)     at=19.9u
 meas tran vcascp_live find v(xdut.vcascp) at=19.9u
 alter vngs   dc=$&ng_live
 alter vcpc   dc=$&vcascp_live
+
+* pg sweep
+* Every point of this sweep converges only by ngspice's transient fallback,
+* and the points near the crossing take longest, so the crossing is found on
+* 10 mV points and then read on 0.5 mV points around it. Both currents are
+* near exponential in pg, so their logarithms are read between points.
 let pg_end = pg_live + 0.3
-dc vpgc $&pg_live $&pg_end 0.5m
-let mirror   = i(vngc)
-let kick     = abs(i(vcpc))
-let mirror_live = mirror[0]
+dc vpgc $&pg_live $&pg_end 10m
+let mirror          = i(vngc)
+let kick            = abs(i(vcpc))
+let mirror_live     = mirror[0]
 let kick_live_share = kick[0]/mirror_live
-let let_go   = kick lt 0.01*mirror
+let share_log       = ln(kick/mirror)
+let let_go_log      = ln(0.01)
 print mirror_live kick_live_share
-if let_go[0] < 0.5
+if kick_live_share ge 0.01
   echo "Error: the kick has not let go at the live point"
 else
-  meas dc pg_release when let_go=0.5 fall=1
-  meas dc mirror_release find mirror when let_go=0.5 fall=1
-  let release_share = mirror_release/mirror_live
+  meas dc pg_coarse when share_log=let_go_log rise=1
+  let fine_start = pg_coarse - 5m
+  let fine_end   = pg_coarse + 5m
+  dc vpgc $&fine_start $&fine_end 0.5m
+  let share_log  = ln(abs(i(vcpc))/i(vngc))
+  let mirror_log = ln(i(vngc))
+  meas dc pg_release when share_log=dc1.let_go_log rise=1
+  meas dc mirror_release_log find mirror_log when share_log=dc1.let_go_log rise=1
+  let release_share = exp(mirror_release_log)/dc1.mirror_live
   print pg_release release_share
 end
 .endc

@@ -23,6 +23,7 @@ NOISE_HZ     = 1e6
 RAMPS        = {"1us": 1e-6, "1ms": 1e-3, "10ms": 10e-3}
 DECK_MINUTES = 10
 WORKERS      = 3                 # block and reference decks run side by side
+LIVE_PCT     = 5                 # reference tail against the model's
 PINS         = {"full_rate": (1, 0), "low_power": (0, 0), "quarter_rate": (0, 1)}
 OSDI         = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 FIGURE       = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
@@ -223,9 +224,15 @@ def main():
         (folder / "model_parameters.json").write_text(json.dumps(params, indent=1))
         params = model.load_parameters(folder / "model_parameters.json")
 
+        # The reference starts held near the live point rather than from the
+        # supply ramp, so its tail must be the live one that the model
+        # predicts from the blocks.
         rows = []
         for (temp, range_name), (measured_gm, measured_tail) in zip(cases, measured):
             predicted = model.replica_gm(params, temp, range_name)
+            if abs(measured_tail - predicted["tail_ua"]) > LIVE_PCT/100*predicted["tail_ua"]:
+                raise BenchError(f"reference_{range_name} at {temp:g} C: tail {measured_tail:.2f} uA is not "
+                                 f"the live {predicted['tail_ua']:.2f} uA")
             rows.append((temp, range_name, predicted, measured_gm, measured_tail))
 
         # the specification's row covers the two original ranges, quarter-rate has its own

@@ -84,15 +84,15 @@ let low_to_full_pct    = 100*max(g_max-f3_final, f3_final-g_min)/f3_final
 alterparam powered = 1
 alterparam held    = 1
 reset
-tran 10n 20u
+tran 10n 20u 0 50n
 meas tran full_live avg i(vtail) from=15u to=20u
 alterparam range0 = 0
 reset
-tran 10n 20u
+tran 10n 20u 0 50n
 meas tran low_live avg i(vtail) from=15u to=20u
 alterparam quarter0 = 1
 reset
-tran 10n 20u
+tran 10n 20u 0 50n
 meas tran quarter_live avg i(vtail) from=15u to=20u
 let full_live    = -tran2.full_live
 let low_live     = -tran3.low_live

@@ -19,14 +19,16 @@ Gondola-Bias start-up from a supply ramp
 .param t_cross   = {ramp*min(1.08/vdd, 1)}
 .param t_stop    = {ramp + 25u}
 .param t_step    = {max(10n, ramp/1e5)}
-.param t_max     = {max(10n, ramp/10000)}
+.param t_max     = {max(20n, ramp/10000)}
 .param wave      = 0
 .csparam wave    = {wave}
 
 * Without a maximum step ngspice caps its step at the print step for the
-* whole run, so the maximum step follows the ramp instead. ramp/2000 stopped
-* once with 'timestep too small' (mos_slow, low-power, 1 ms), so it is held
-* at ramp/10000, which matched the 10 ns figures at the five corners.
+* whole run, so the maximum step follows the ramp instead, at least 20 ns.
+* ramp/2000 stopped once with 'timestep too small' (mos_slow, low-power,
+* 1 ms), and ramp/5000 stopped the same way at 0.532 ms (mos_slow,
+* low-power, 1 ms, node en), so it is held at ramp/10000, which matched the
+* 10 ns figures at the five corners.
 * wave = 1 writes the ramp run to startup_wave.txt in the run folder
 
 * supply and pins
@@ -54,10 +56,22 @@ xrl2   vl    t2     0 rppd w=4u l=4u m={max(further, 1)}
 * live reference, from a held start
 .include live_hold.spice
 
+* time-step grid of the 1 us ramps
+* A breakpoint every 10 ns over the first 2 us stands in for a 10 ns step
+* cap there, where the kick pull-up chain's inner nodes dip below ground as
+* the supply rises and the same start in benches/gm.sp stopped with
+* 'timestep too small' at a 50 ns cap. The step then grows to 20 ns, where
+* the settling figure at slow, quarter-rate, with two further tails was
+* within 0.002 points of a 5 ns step (0.013 points at 50 ns). The held start
+* moves the grid past its end.
+vgrid  grid  0   pulse(0 1 {powered*1} 10n 10n 10n 40n 50)
+
 .tran {t_step} {t_stop} 0 {t_max}
 
-* window start as a node voltage, for the control section
+* window start as a node voltage, for the control section, and as a
+* breakpoint, so that a time point falls at the start of the window
 vfrom  t_from 0  {t_cross+5u}
+vmark  mark   0  pwl 0 0 {t_cross+5u} 0 {t_cross+5u+1n} 1
 
 .control
 save i(vtail) v(t_from) v(vdd)
@@ -72,7 +86,7 @@ let window    = time ge v(t_from)[0]
 * live point at the final supply, from a held start
 alterparam powered = 1
 reset
-tran 10n 40u
+tran 10n 40u 0 50n
 meas tran tail_live avg i(vtail) from=35u to=40u
 let tail_live_ua = -1e6*tail_live
 print tail_live_ua

@@ -16,7 +16,7 @@ Gondola-Bias start-up branch currents after a supply ramp
 .param t_cross   = {ramp*min(1.08/vdd, 1)}
 .param t_stop    = {ramp + 25u}
 .param t_step    = {max(10n, ramp/1e5)}
-.param t_max     = {max(10n, ramp/10000)}
+.param t_max     = {max(20n, ramp/10000)}
 .param powered   = 0
 
 * the maximum step follows the ramp, as in startup.sp
@@ -69,8 +69,19 @@ cw_quarter quarter vss 15f
 .ic v(pg)={powered*(vdd-live_pg_drop)} v(vcascp)={powered*(vdd-live_vcascp_drop)}
 + v(ng)={powered*live_ng} v(vtail)={powered*live_vtail} v(vcascn)={powered*live_vcascn}
 
+* time-step grid of the 1 us ramps
+* A breakpoint every 10 ns over the first 2 us stands in for a 10 ns step
+* cap there, where the kick pull-up chain's inner nodes dip below ground as
+* the supply rises and the same start in benches/gm.sp stopped with
+* 'timestep too small' at a 50 ns cap. The step then grows to 20 ns, where
+* the settling figure at slow, quarter-rate, with two further tails was
+* within 0.002 points of a 5 ns step (0.013 points at 50 ns). The held start
+* moves the grid past its end.
+vgrid  grid  0   pulse(0 1 {powered*1} 10n 10n 10n 40n 50)
+
 .tran {t_step} {t_stop} 0 {t_max}
 vfrom  t_from 0  {t_cross+5u}
+vmark  mark   0  pwl 0 0 {t_cross+5u} 0 {t_cross+5u+1n} 1
 
 .control
 save i(vstartup) i(vpg) i(vng) i(vvcascp) i(vtail) v(t_from)
@@ -94,7 +105,7 @@ print startup_supply_ua kick_pg_ua kick_ng_ua kick_vcascp_ua
 alterparam powered = 1
 reset
 save i(vtail)
-tran 10n 20u
+tran 10n 20u 0 50n
 meas tran tail_live avg i(vtail) from=15u to=20u
 let live_error_pct = 100*abs(tran1.tail_end - tail_live)/abs(tail_live)
 print live_error_pct

@@ -40,13 +40,13 @@ xload  vl 0 tl vd outp outn ip in cml_load
 
 .control
 save i(vtail)
-tran 10n 20u
+tran 10n 20u 0 50n
 meas tran tail_live avg i(vtail) from=15u to=20u
 
 alterparam powered = 0
 reset
 save i(vtail)
-tran 10n 15u
+tran 10n 15u 0 50n
 meas tran tail_max max i(vtail) from=5u to=15u
 meas tran tail_min min i(vtail) from=5u to=15u
 let tail_live      = tran1.tail_live

@@ -29,7 +29,7 @@ xload  vl 0 tl vd outp outn ip in cml_load
 
 .control
 save i(vdd) i(vtail)
-tran 10n 30u
+tran 10n 30u 0 50n
 meas tran supply avg i(vdd)  from=25u to=30u
 meas tran tail   avg i(vtail) from=25u to=30u
 let overhead_ua = -1e6*supply
@@ -38,7 +38,7 @@ let tail_ua     = -1e6*tail
 * the figure stands only if the tail reached its live point
 alterparam powered = 1
 reset
-tran 10n 40u
+tran 10n 40u 0 50n
 meas tran tail_live avg i(vtail) from=35u to=40u
 let tail_live_ua = -1e6*tail_live
 let tail_error_pct = 100*abs(tran1.tail_ua - tail_live_ua)/tail_live_ua

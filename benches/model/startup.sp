@@ -25,7 +25,8 @@ xload  vl 0 tl vd outp outn ip in cml_load
 .control
 
 * slow ramp
-tran 20n 120u
+* the step grows to 100 ns where the supply moves slowly
+tran 20n 120u 0 100n
 let tail_wave = -i(vtail)
 meas tran tail_final avg tail_wave from=110u to=120u
 let tail_low = 0.95*tail_final
@@ -33,12 +34,12 @@ meas tran live_time when tail_wave=tail_low cross=1
 meas tran live_supply find v(vdd) at=live_time
 
 * 1 us ramp
+* settled against the slow ramp's final tail, at the same supply
 alterparam ramp = 1u
 reset
-tran 5n 40u
+tran 5n 10u
 let tail_wave = -i(vtail)
-meas tran step_final avg tail_wave from=35u to=40u
-let deviation = abs(tail_wave - step_final)/step_final
+let deviation = abs(tail_wave - tran1.tail_final)/tran1.tail_final
 meas tran settle_time when deviation=0.05 cross=last
 let live_supply = tran1.live_supply
 print live_supply settle_time

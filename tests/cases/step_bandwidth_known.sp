@@ -15,7 +15,7 @@ Known differential RC, for the step bandwidth lines
 
 vl     vl    0   1.2
 vd     vd    0   pwl 0 0 20u 0 20.000005u {delta}
-vgrid  grid  0   pulse(0 1 20u {t_grid} {t_grid} {t_grid} {4*t_grid} {nint(20n/(4*t_grid))})
+vgrid  grid  0   pulse(0 1 20u {t_grid} {t_grid} {t_grid} {4*t_grid} {nint(2n/(4*t_grid))})
 ep     sp    0   vd 0 0.5
 en     sn    0   vd 0 -0.5
 rsp    sp    gp  50
