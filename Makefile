@@ -14,7 +14,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 # other's files. Every KLayout run therefore gets a folder of its own.
 OWN_TMPDIR = mkdir -p $(CURDIR)/build/tmp && TMPDIR=$$(mktemp -d $(CURDIR)/build/tmp/klayout.XXXXXX)
 
-.PHONY: all test typical layout rules plots margins probes crossings kickless ramps curves signoff clean
+.PHONY: all test typical layout rules plots margins probes crossings kickless plot-modules ramps curves signoff clean
 
 all: layout
 
@@ -39,11 +39,16 @@ plots: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# every bench once at the typical corner, without the mismatch samples
+# every bench with rows once at tt, 1.2 V and 27 C, without the mismatch samples
+# The model bench runs three decks of its own, so the call can hold two
+# simulations more than TYPICAL_JOBS.
+TYPICAL_BENCHES := model $(BENCHES)
+TYPICAL_JOBS    ?= 8
+TYPICAL_OUT     ?= build/typical
+
 typical: layout
-	@for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
-	done
+	signoff sim $(CONFIG) $(TYPICAL_BENCHES) --corner tt --at temp=27 --at vdd=1.2 --samples 0 \
+		-j $(TYPICAL_JOBS) --out $(TYPICAL_OUT)
 
 # saturation margins of the core and tail, schematic only, judges no row
 margins:
@@ -76,6 +81,18 @@ kickless:
 		signoff sim $(CONFIG) $$bench --schematic --corner tt,mos_slow --samples 0 2>&1 | grep -E '^(row|$$bench )'; \
 	done; true
 
+# plot modules, checked before the curves and ramps simulate
+# numpy is checked first, because matplotlib fails to import without it.
+PLOT_MODULES := numpy matplotlib
+
+plot-modules:
+	@for module in $(PLOT_MODULES); do \
+		$(PYTHON) -c "import $$module" 2>/dev/null || { \
+			echo "$(PYTHON) cannot import $$module, so nothing was simulated."; \
+			echo "Install the pip package $$module ($(PYTHON) -m pip install $$module) and run make again."; \
+			exit 1; }; \
+	done
+
 # the datasheet's curves: simulations in build/curves (never committed), then
 # doc/curves.py checks every input, writes doc/plots/*.png and prints the numbers
 CURVES      := build/curves
@@ -86,7 +103,7 @@ CURVE_RUNS  := \
 	"noise noise_spectrum --corner tt --samples 0" \
 	"gm_mismatch gm --corner tt --at temp=27 --at vdd=1.2"
 
-curves: layout
+curves: plot-modules layout
 	@mkdir -p $(CURVES)
 	@for run in $(CURVE_RUNS); do \
 		set -- $$run; out=$$1; shift; \
@@ -99,7 +116,7 @@ curves: layout
 
 # 10 ms supply ramps at the extremes and the ramp waveforms at tt, outside CI; the
 # quarter-rate rows keep quarter high, so full_rate = 0 covers quarter-rate too
-ramps: layout
+ramps: plot-modules layout
 	@rm -rf build/ramps && mkdir -p build/ramps
 	@status=0; \
 	signoff sim $(CONFIG) startup --corner slow,fast --at ramp=10m --at full_rate=1,0 --at further=0 \

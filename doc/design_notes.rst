@@ -362,8 +362,8 @@ Re-arm pull-downs on the timer capacitor
   With the AOI gate the stop remained at fast. en, range and quarter each run
   from their pins to two blocks, so the top level got 15 fF of estimated wire
   load on each, as its other inter-block nets have, and the bench then ran at
-  every corner. Whether the wire loads or the time step decided it was not
-  settled (see the ramp starts below).
+  every corner. The wire-load entry below shows that the loads cure the
+  same stop on the schematic.
 
 Boost re-armed by the kick
   The first vref boost was re-armed by the kick as well as by en. At slow,
@@ -389,13 +389,50 @@ Ramp starts of the gm bench
   the corner and ratio rows read the same figures as before, to the last
   printed digit. `make crossings` later stopped the same way in the
   full-rate start of two of its 81 gm runs (fs, -40 C, 1.32 V, at 1.29 us)
-  with every cell extracted, so all three ramp starts of the bench now keep
-  the 10 ns cap. On the extracted tt deck that gives the same figures to
-  every printed digit and takes 79 s against 58 s. No element of the new
-  cells was found to cause the stops: on a stopping deck, removing the boost,
-  the re-arm, the gate capacitors or shortening the pull-up each let the run
-  through, as did saving more vectors, which points to the time-step control
-  rather than to a part of the circuit.
+  with every cell extracted, so all three ramp starts of the bench kept the
+  10 ns cap until the bench was made cheaper (section 11).
+
+  The cause was then looked for on commit a834b79, with the three ramp
+  starts set back to 50 ns. Three of 100 schematic runs stopped (mos_fast,
+  -40 C, 1.32 V at 0.813 us and mismatch samples 6 and 46 at tt near
+  1.165 us, all in the quarter-rate start), and the extracted fs deck at
+  1.294 us, each with node en named and a step of delmin/8. Node dumps up
+  to each stop show the inner nodes of the kick pull-up chain in
+  bias_startup (six 0.15 um x 20 um pMOS in series) dipping one after
+  another to between -1.1 V and -1.9 V while the supply rises, and snapping
+  back within a step or two. The same dips are there at 10 ns, where the
+  finer step follows them. They come from the quasi-static charge of the
+  long devices: the kit's non-quasi-static card (rfmode = 1) on the six
+  devices shrinks them to -0.5 V and lets every stopping deck through, but
+  it also changes a fringe capacitance, so it was not taken as a fix. The
+  solver does not cure it: itl4 = 50 or 100 and gmin = 1e-10 stop at the
+  same instant, rshunt = 1e12 moves the stop to another transient, and
+  rshunt = 1e9 runs through but lowers gm by 0.80% at fs. A stop is
+  decided by attoampere differences (a hold source given as 1.284178 V
+  instead of 1.28418 V, behind 1 TOhm, lets one deck through), which is why
+  removing parts or saving more vectors moved it.
+
+  The ramp starts of the gm bench and of both start-up decks therefore take
+  a breakpoint every 10 ns over the first 2 us, from a pulse source on a
+  node of its own, and a 50 ns cap after that. On the four stopping decks
+  this runs through with the figures of the 10 ns cap, and over the five
+  corners with their sweep points and 50 samples no run stopped. The chain
+  itself is unchanged, and a later change to the pull-up must rerun these
+  decks.
+
+Wire loads on en, range and quarter
+  The 15 fF estimated loads on en, range and quarter stay in the top level,
+  since each pin runs to two blocks as the other inter-block nets do. With
+  the cells extracted, benches/enable.sp at mos_fast and fast completes with
+  and without them (en_toggle 0.0022991% against 0.0023218% at mos_fast,
+  0.00067278% both ways at fast). On the schematic it stops at fast without
+  them, at the rising edge of en (40.0003 us, node en, no node outside the
+  rails), and completes with them. Without a load en carries only gate
+  capacitance and follows its 1 ns source edge through 1 kOhm with almost no
+  lag, and the 15 fF give it a 15 ps time constant. The extracted cells put
+  about 16 fF of their own on en, which was not tested as the reason that
+  the extracted runs complete. So the loads did cure the schematic stop, and
+  the rows, which run extracted, do not need them at this commit.
 
 4. Saturation margins
 =====================
@@ -1280,6 +1317,51 @@ Supply and temperature
   over the five corners (run R18). The model agrees within 0.23% in
   quarter-rate (mos_fast, run R18), and its block decks add only the five
   quarter-rate reference runs.
+
+Replica gm above 85 C at mos_fast
+  In quarter-rate at mos_fast, replica gm turns up above 85 C while every
+  other curve of the datasheet falls. On the schematic at 1.32 V it reads
+  0.5127 mS at 27 C, 0.5060 mS at 65 C, 0.5054 mS at 85 C and 0.5087 mS at
+  105 C, and at 1.2 V 0.5045 mS at 65 C and 0.5065 mS at 105 C, as the
+  extracted curve does (`signoff sim signoff/gondola_bias.toml gm
+  --schematic --corner mos_fast --at temp=27,65,85,105 --at vdd=1.32,1.2
+  --samples 0` on commit a834b79, 2026-12-26). The circuit causes it, in
+  two ways.
+
+  The off range switches leak 24 nA each at 105 C, 0.53% of the wide
+  branch, and shunt the string. The same run on a copy whose two switch
+  drains open in quarter-rate reads 0.5056 mS at 65 C and 0.5073 mS at
+  105 C at 1.32 V, so the leakage lifts gm by 0.08% at 65 C and 0.29% at
+  105 C. That is 39% of the rise from 65 C to 105 C at 1.32 V and 55% at
+  1.2 V.
+
+  The rest comes from the tail's reference diode xnr, which runs in deep
+  weak inversion with its drain at its gate. Operating points of the copy
+  without leakage put it at 119.7 mV at 65 C and 93.2 mV at 105 C, about
+  2.9 Ut hot, against 150.4 mV and 126.8 mV on the sink xnt. The factor
+  1 - exp(-Vds/Ut) of the weak-inversion drain current cuts the diode's
+  current more than the sink's, so the sink carries 12.88 times the diode
+  current at 105 C against 12.40 at 65 C (12 by geometry), and the mirror
+  chain's gain rises by 4.05%. The unit's gm times the string falls by 2.6%
+  over the same span, partly because the K devices' drains fall from 120 mV
+  to 97 mV, and the net is the 0.33% rise left without leakage. The negative
+  Vds - Vdsat of xnr in `make margins` (section 4) is this effect seen
+  through PSP's Vdsat.
+
+  Neither cause moves a row, and the rise was not mended in this revision,
+  because the mend changes a drawn cell and every figure that the CI-time
+  work holds fixed. A longer switch channel is no mend in sg13_lv: a 20 um
+  switch at ff, 105 C and 65 mV leaks 23.8 nA at 0.13 um and 59.6 nA, 125 nA
+  and 196 nA at 0.18 um, 0.26 um and 0.39 um, because the minimum length has
+  the highest threshold, while its on-resistance at ss, 105 C and 1.08 V
+  grows from 45 Ohm to 106 Ohm (single-device operating points, same day).
+  Narrower switches at the 1% on-resistance budget (about 13 um and 19 um)
+  would take about 0.1% off the lift at about 1.4% of full-rate gm at ss,
+  105 C, 1.08 V (estimate). The mend that removes the larger part gives xnr
+  the sink's drain voltage, through a cascode bias that follows vref plus
+  the gate voltage of a scaled copy of xntc, which costs a reference branch
+  within the 21 uA left under the overhead row and a redraw of bias_tail.
+  It stands in signoff/pending as quarter_rate_hot_rise.
 
 Saturation margins in quarter-rate
   `make margins` with quarter = 1 on the schematic puts the tail diode xnr

@@ -61,7 +61,7 @@ Two commands serve a new user, from the project's root in a fresh clone.
 
 | Command | What it does |
 |---------|--------------|
-| `make typical` | draws the cells, then runs every bench once at the typical corner, printing each row's figure |
+| `make typical` | draws the cells, then runs every bench with rows, the model bench included, once at tt, 1.2 V and 27 C, printing each row's figure |
 | `make test` | the project's tests, as .ci/run calls them before the sign-off |
 
 ## 2. Results
@@ -197,7 +197,9 @@ The tools needed are:
 - ngspice 45 with the IHP SG13G2 OSDI models under `$PDK_ROOT/ihp-sg13g2`.
 - KLayout 0.30 and the Python module klayout, for the drawn cells.
 - Python 3.11 with pytest and numpy, GNU make and patch. `make curves` and
-  `make ramps` also need matplotlib.
+  `make ramps` also need matplotlib, and they stop before simulating when
+  the Python that PYTHON names (python3 unless set) cannot import numpy or
+  matplotlib.
 
 The make targets are listed in this table.
 
@@ -206,7 +208,7 @@ The make targets are listed in this table.
 | `make layout` | draws the five leaf cells into build/gds/ (never committed) |
 | `make test` | structure tests, the known-answer tests of the gm and step-bandwidth measurements and of the model, the tests of the rule script, and bias_core drawn in eight copies at once |
 | `make rules` | LU.b and wide-metal spacing of the drawn cells, by layout/rules.py |
-| `make typical` | draws the cells, then every bench once at the typical corner, without mismatch samples |
+| `make typical` | draws the cells, then every bench with rows, the model bench included, once at tt, 1.2 V and 27 C without mismatch samples, in one `signoff sim` call on TYPICAL_JOBS cores (8 unless set) with its runs in build/typical/ |
 | `make margins` | Vds - Vdsat of the core and tail devices on the schematic, at the five corners, -40 C and 105 C, 1.08 V and 1.32 V |
 | `make probes` | the model's pin figures of bias_tail against its devices' operating points, on the schematic at tt, slow and fast and the model's five temperatures |
 | `make crossings` | each block's shortest bench at the corner crossings, outside CI |
