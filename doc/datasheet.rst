@@ -267,30 +267,29 @@ delivered tail. The generator holds the gm of that copy, not of a device of
 another length or density: a device of another length sees a different
 threshold and mobility over process and temperature, and its gm is not
 held. The unit length therefore sets the stage's speed. The bench stage on
-these devices has a gain-bandwidth of 1.785 GHz at tt (section 4), and a link
+these devices has a gain-bandwidth of 1.784 GHz at tt (section 4), and a link
 that needs more must not shorten its devices below the unit's length without
 a new unit.
 
 The bench stage's rppd loads (4 um x 12 um, near 1 kOhm) do not change with
 the range, so its differential gain gm*RL falls with replica gm. The gains at
-tt, 1.2 V and 27 C are given in this table. The full-rate gain is the gm
-bench's gain_full_rate of run R18, and the two lower gains are that gain
-divided by the full-rate to low-power and full-rate to quarter-rate gm ratios
-of the same run (2.017 and 3.967). They were derived, not simulated.
+tt, 1.2 V and 27 C, which the gm bench reads in every range from its +-2 mV
+steps (run R23), are given in this table.
 
 ============  ==========  =================  ============================
 Range         Replica gm  Bench stage gain   Loads for the full-rate gain
 ============  ==========  =================  ============================
 full-rate     2.0 mS      1.479              the bench's
-low-power     1.0 mS      0.73               twice the bench's
-quarter-rate  0.5 mS      0.37               four times the bench's
+low-power     1.0 mS      0.756              twice the bench's
+quarter-rate  0.5 mS      0.392              four times the bench's
 ============  ==========  =================  ============================
 
 A chain of stages with a gain below one loses its signal, so a link keeps
 its gain in low-power and quarter-rate only by scaling its loads with the
-range, as in the last column. The tail current falls faster than gm (334 uA,
-116 uA and 45 uA at tt in run R18), so with the scaled loads the swing I*RL is
-about 0.69 of the full-rate swing in low-power and 0.54 in quarter-rate.
+range, as in the last column. The tail current falls faster than gm (333.6 uA,
+115.7 uA and 45.1 uA at tt in the same run), so with the scaled loads the
+swing I*RL is about 0.69 of the full-rate swing in low-power and 0.54 in
+quarter-rate.
 
 vtail and vcascn may drive at most two further sinks of the tail's own size
 (480 um / 2 um under 480 um / 1 um), each loaded like the bench's CML pair. With

@@ -986,28 +986,32 @@ Both runs ended green, every configuration with SIGNOFF PASS and every fault
 caught, and the figures of the four reports were the same to the last digit.
 The times are those that .ci/run printed, in seconds.
 
-==========================================  =======  =======  =======  =======  =======  =======
-Phase                                       R8       R9       R11      R15      R19      R20
-==========================================  =======  =======  =======  =======  =======  =======
-make all (the drawn cells)                  6        7        5        11       10       12
-make test                                   16       18       20       14       13       14
-make rules                                  1        1        1        0        1        1
-bias_core.toml, specification               34       42       42       6        15       27
-bias_core.toml, faults                      5        5        4        3        3        4
-bias_core.toml, whole                       39       47       46       9        18       32
-bias_startup.toml, specification            14       15       11       9        27       33
-bias_startup.toml, faults                   10       11       10       7        12       11
-bias_startup.toml, whole                    25       26       21       16       40       46
-bias_cascode.toml, whole                    -        -        -        9        9        11
-bias_range.toml, whole                      -        -        -        9        10       14
-bias_tail.toml, specification               -        -        -        28       13       13
-bias_tail.toml, whole                       -        -        -        32       17       17
-gondola_bias.toml, specification            577      590      813      590      1366     1519
-gondola_bias.toml, faults                   125      127      184      83       144      138
-gondola_bias.toml, whole                    702      718      997      673      1511     1657
-skewed.toml, whole                          32       30       43       11       29       39
-.ci/run                                     827      849      1136     787      1660     1844
-==========================================  =======  =======  =======  =======  =======  =======
+==========================================  =======  =======  =======  =======  =======  =======  =======
+Phase                                       R8       R9       R11      R15      R19      R20      R23
+==========================================  =======  =======  =======  =======  =======  =======  =======
+make all (the drawn cells)                  6        7        5        11       10       12       15
+make test                                   16       18       20       14       13       14       19
+make rules                                  1        1        1        0        1        1        1
+bias_core.toml, specification               34       42       42       6        15       27       126
+bias_core.toml, faults                      5        5        4        3        3        4        6
+bias_core.toml, whole                       39       47       46       9        18       32       133
+bias_startup.toml, specification            14       15       11       9        27       33       215
+bias_startup.toml, faults                   10       11       10       7        12       11       44
+bias_startup.toml, whole                    25       26       21       16       40       46       260
+bias_cascode.toml, whole                    -        -        -        9        9        11       55
+bias_range.toml, whole                      -        -        -        9        10       14       90
+bias_tail.toml, specification               -        -        -        28       13       13       125
+bias_tail.toml, whole                       -        -        -        32       17       17       134
+gondola_bias.toml, specification            577      590      813      590      1366     1519     1134
+gondola_bias.toml, faults                   125      127      184      83       144      138      90
+gondola_bias.toml, whole                    702      718      997      673      1511     1657     1224
+skewed.toml, whole                          32       30       43       11       29       39       78
+.ci/run                                     827      849      1136     787      1660     1844     1261
+==========================================  =======  =======  =======  =======  =======  =======  =======
+
+From R23 the cell configurations and signoff/skewed.toml run beside
+signoff/gondola_bias.toml on one core each, so their own times are longer
+and lie inside its time.
 
 Run R11 is the `bash .ci/run` of 2026-12-26 in a new clone of commit ac55c63,
 with an empty HOME and CI=true, on 8 cores, after the unit moved to 0.55 um
@@ -1112,6 +1116,173 @@ gain_rel at mos_slow and mos_fast, which is read in the first, ramp-started
 transient and moved by less than 0.0004, and the tenth digit of the mismatch
 sigma. The run stays near the plan's 30 minutes and within its 35-minute
 bound, so no sweep was moved out of CI.
+
+Cheaper benches
+---------------
+
+A clean clone of commit a834b79 with an empty HOME took 2405 s, 1935 s of it
+in the specification of signoff/gondola_bias.toml, and run R20 of the same
+benches 1844 s. The benches were therefore made cheaper without changing what
+they judge: every row keeps its corners, sweep points and 50 samples, and no
+row left CI. The reference is run R22, `signoff run signoff/gondola_bias.toml
+--only spec -j 6` in a clone of commit a834b79 on 2026-12-26, with other
+simulations sharing the machine. The changes are listed in this table.
+
+==============  ==========================================================
+Bench           Change
+==============  ==========================================================
+gm              Each range is read from a held start with the drains free
+                (device gm at 19.9 us, the +-delta steps, the balance and
+                the live tail). The held-drain check runs once, in
+                full-rate, because it checks the bench's gm reading rather
+                than the circuit. One start from the supply ramp then
+                visits full-rate, low-power and quarter-rate, 8 us each,
+                for the live check of every range. Five transients a run
+                instead of six, and no 10 ns cap over a whole transient.
+every ramp      A breakpoint every 10 ns over the first 2 us stands in for
+start           the 10 ns cap (section 3, ramp starts), and the step then
+                grows to 50 ns (gm) or 20 ns (start-up decks).
+live points     Every held start lets its step grow to 50 ns where it
+                stood at the 10 ns print step.
+startup,        A breakpoint at the start of the settling window, so that a
+startup_branch  time point falls exactly there.
+bandwidth       The 10 ps step grid spans 2 ns after the step instead of
+                20 ns.
+kick_release    The live nodes from a held start at 50 ns steps, and the pg
+                sweep on 10 mV points and then on 0.5 mV points around the
+                crossing, read on the logarithms of the currents.
+model           The transistor references start held near the live point
+                with 50 ns steps instead of from the ramp at 5 ns, and must
+                reach the tail that the model predicts within 5%. The
+                start-up deck lets its 100 us ramp take 100 ns steps and
+                reads its 1 us ramp over 10 us against the slow ramp's
+                final tail.
+enable,         The main transients let their step grow to 50 ns.
+startup_dead,
+supply
+==============  ==========================================================
+
+An operating point in place of the held starts was tried first and dropped.
+At 27 C it gave replica gm in 1.5 s against 2.2 s for a held start, and
+equal to it, but at mos_slow and slow, -40 C, gmin and source stepping
+failed and ngspice's transient fallback stopped with 'timestep too small',
+even with node sets taken from a settled transient. The held starts reach
+every corner.
+
+ramp/5000 for the 1 ms ramps was tried as well and stopped with 'timestep
+too small' at 0.532 ms (mos_slow, low-power), so the 1 ms ramps keep
+ramp/10000. A 50 ns step after the grid in the start-up decks moved the
+settling figure at slow, quarter-rate, with two further tails from
+0.3787% to 0.3681%. The same deck reads 0.3809% at 5 ns, 0.3805% at 10 ns,
+0.3792% at 20 ns and 0.3681% at 50 ns (with the window breakpoint), so those
+decks take 20 ns.
+
+The figures of run R23 (below) against R22, on the same circuits, are
+summarised in this table, with the largest change of each row relative to
+its own figure and absolute, in percentage points for the rows in per cent.
+Settling figures of a few thousandths of a per cent give large relative
+changes from small absolute ones.
+
+=======================  ======  ===========  ===========
+Row                      Points  Largest      Largest
+                                 relative     change
+=======================  ======  ===========  ===========
+gm_full_rate_typical          1      0.0e+00  0 mS
+gm_full_rate_corners         27      1.5e-07  3e-07 mS
+gm_ratio                      5      1.5e-06  2.9e-06
+gm_mismatch                   1      6.6e-08  1e-09 sigma/mean
+startup_settle               20      5.1e-01  0.00022 points
+startup_current              20      4.2e-03  0.00035 uA
+tail_line                     5      0.0e+00  0 points
+supply_overhead               1      0.0e+00  0 uA
+model_agreement               5      0.0e+00  0 points
+gain_tracking                 5      3.4e-04  0.00034
+tail_noise                    1      0.0e+00  0 pA/rtHz
+dead_start                    5      3.1e-02  4.5e-05 points
+en_toggle                     5      1.9e-02  0.00033 points
+range_change                  5      0.0e+00  0 points
+stage_gbw_typical             1      0.0e+00  0 GHz
+stage_gbw_corners            27      0.0e+00  0
+model_gm_typical              1      0.0e+00  0 mS
+startup_loaded               10      5.8e-02  0.00013 points
+gm_quarter_typical            1      1.4e-05  7.2e-06 mS
+gm_quarter_corners           27      1.8e-04  9.2e-05 mS
+gm_ratio_quarter              5      1.4e-04  0.00056
+model_agreement_quarter       5      1.7e-01  0.018 points
+gm_mismatch_quarter           1      4.2e-05  9.9e-07 sigma/mean
+startup_settle_quarter       10      4.5e-02  0.00021 points
+startup_current_quarter      10      1.9e-05  1.1e-06 uA
+startup_loaded_quarter        5      1.1e-03  0.00041 points
+tail_line_quarter             5      0.0e+00  0 points
+kick_release_quarter          5      6.1e-03  0.00098
+=======================  ======  ===========  ===========
+
+The shifts above 1e-4 have these causes.
+
+- Quarter-rate gm at -40 C and at mos_slow. The old figure was read in the
+  ramp start at 19.9 us, where quarter-rate at -40 C has not settled. The
+  operating point of the same circuit at tt, -40 C and 1.2 V (an op run
+  guided by node sets, with the model's reference deck on the working tree)
+  reads 0.51710 mS, the new held start 0.517098 mS and the old ramp start
+  0.517006 mS. The ratio row moves with it. The model's quarter-rate
+  agreement moves for the same reason, since its reference decks also read
+  quarter-rate at -40 C.
+- gain_rel, the stretch row. It is read from measured output averages that
+  ngspice keeps to six digits, and it moved by up to 0.0004 when the step of
+  its transient last changed (run R20).
+- The settling figures of the start-up decks. The window now starts on a
+  time point, where the 10 ns step left up to 10 ns of decay before the
+  first point. Every one stays within 0.01 points.
+- Start-up branch current. Read at the same window start, by the same
+  cause.
+- kick_release_quarter. The old share was read where a 0/1 vector of
+  'let go' changed between two 0.5 mV points, so it was only as fine as
+  half a step, about 0.7% of the share in weak inversion. The new one is
+  interpolated on the logarithms.
+- en_toggle and dead_start. Their deviations are a few hundredths of a per
+  cent and move by at most 0.0005 points with the coarser step.
+
+The time of each bench, summed over its runs from the writing of each run's
+deck to the end of its log, is given in this table for R22 and R23. The
+model bench is summed over its block and reference decks, since it runs
+three at a time. Both runs shared the machine, so the sums compare the
+benches with each other, not with a single run alone.
+
+==============  ======  =========  =========
+Bench           Runs    R22, s     R23, s
+==============  ======  =========  =========
+gm              82      4403       3024
+model           5       7476       2512
+startup         45      2425       1610
+startup_branch  30      1420       1298
+bandwidth       28      1857       549
+range_change    5       356        284
+line            5       171        224
+kick_release    5       381        203
+enable          5       327        192
+startup_dead    5       322        94
+noise           1       62         48
+supply          1       81         15
+All                     19281      10053
+==============  ======  =========  =========
+
+The start-up decks gained least, because their twenty 1 ms ramps keep
+ramp/10000 and the 1 us ramps a 20 ns step. .ci/run also runs the five cell
+configurations and signoff/skewed.toml beside signoff/gondola_bias.toml, on
+one core each and each with a temporary folder of its own, instead of after
+it.
+
+Run R23 is the `bash .ci/run` of 2026-12-26 in a new clone of commit 32ffa89,
+with an empty HOME and CI=true, on 8 cores. It ended green in 1261 s, every
+configuration with SIGNOFF PASS or, for gondola_bias.toml, SIGNOFF OPEN with
+only the gain-bandwidth goal open and listed, and every fault entry caught
+(3 of 3 in gondola_bias.toml and one in each cell configuration). The clone
+lay outside the workplace, so its lock check had nothing to compare. The cell
+rows moved against the same configurations run on commit a834b79 the same day
+by at most 0.0019 points (startup_cell_settle_quarter at slow), 8e-4 of the
+start-up cell current and 0.0005 points of cascode_cell_dead_start, for the
+causes above, and the gm-based cell rows by less than 1.6e-4 (the quarter-rate ratios at
+slow, by the first cause above).
 
 12. Unit length
 ===============

@@ -76,7 +76,11 @@ for the quarter-rate line row at slow and fast, which moved by less than 0.0001
 points with the line bench's step cap, and the verdicts below. Run R20, the
 same on commit adf8569 after the gm bench's ramp starts took a 10 ns step cap,
 gave R19's values again but for gain_rel at mos_slow and mos_fast, which moved
-by less than 0.0004, and the same verdicts. In every bench all five leaf cells are simulated from the
+by less than 0.0004, and the same verdicts. Run R23, the same on commit
+32ffa89 with the cheaper benches, gave the figures of this table to the
+digits shown, but for the quarter-rate model agreement, now 0.087% to 0.228%
+because the references read quarter-rate at -40 C settled (design notes,
+section 11), and the same verdicts. In every bench all five leaf cells are simulated from the
 netlists extracted from their drawn layouts (capacitance only), with the
 estimated wire loads of the nets between the blocks kept in the top level.
 Replica gm is the mean of the two bench-pair devices' own gm at balance.
@@ -219,17 +223,18 @@ The make targets are listed in this table.
 
 CI runs `bash .ci/run`, which draws the cells, runs the tests and the rule
 script, and then `signoff run` whole on each configuration in signoff/,
-printing the time of each phase. The fault check builds each planted fault in
-a copy of its own, which rebuilds the cell that the fault changes and reruns
-only the rows that the fault names, at every corner of those rows. On
-2026-12-26, in a clean clone of commit adf8569 with an empty HOME on 8 cores,
-.ci/run was green in 1844 s (run R20), with all five cells extracted in every
-bench and the quarter-rate rows added: drawing the cells took 12 s, the tests
-14 s, the rule script 1 s, signoff/gondola_bias.toml 1657 s (its specification
-1519 s and its fault check 138 s), the configurations of the five drawn cells
-11 s to 46 s each and signoff/skewed.toml 39 s. That is near the 30 minutes
-that the plan aims at and within its 35-minute bound. The design notes,
-section 11, give the run by phase against the earlier runs.
+printing the time of each phase. The five cell configurations and
+signoff/skewed.toml run on one core each beside signoff/gondola_bias.toml.
+The fault check builds each planted fault in a copy of its own, which
+rebuilds the cell that the fault changes and reruns only the rows that the
+fault names, at every corner of those rows. On 2026-12-26, in a clean clone
+of commit 32ffa89 with an empty HOME on 8 cores, .ci/run was green in 1261 s
+(run R23): drawing the cells took 15 s, the tests 19 s, the rule script 1 s,
+and the sign-off 1224 s, of which signoff/gondola_bias.toml took all, its
+specification 1134 s and its fault check 90 s. The benches were made cheaper
+for it without changing a row, its corners, sweep points or samples, and the
+design notes, section 11, compare every figure with run R22 of the old
+benches and give the run by phase against the earlier runs.
 
 ## 5. Files
 
