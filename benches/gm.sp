@@ -137,7 +137,9 @@ let const.held_error = 100*abs(differential_gm_ms - const.device_gm[0])/const.de
 
 * start from the supply ramp through the three ranges
 * The circuit must reach each range's held-start point by itself, from the
-* ramp in full-rate and then by the pins, 8 us a range.
+* ramp in full-rate and then by the pins, 8 us a range. The input steps
+* from 20 us fall in the quarter-rate part, and a balanced 2 mV step moves
+* the tail current only through the pair's second-order response.
 alterparam held    = 0
 alterparam powered = 0
 alterparam ranging = 1
