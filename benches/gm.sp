@@ -56,11 +56,7 @@ rholdp hp    outp {1m + (1-held)*1T}
 rholdn hn    outn {1m + (1-held)*1T}
 
 * time-step grid of the ramp start
-* A breakpoint every 10 ns over the first 2 us stands in for a 10 ns step
-* cap there. At a plain 50 ns cap some ramp starts stopped with 'timestep
-* too small' inside the first 1.3 us, where the kick pull-up chain's inner
-* nodes dip below ground. The held starts move the grid past their end.
-vgrid  grid  0   pulse(0 1 {powered*100u} 10n 10n 10n 40n 50)
+.include ramp_grid.spice
 
 * live reference, from a held start
 .include live_hold.spice

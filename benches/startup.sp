@@ -57,14 +57,10 @@ xrl2   vl    t2     0 rppd w=4u l=4u m={max(further, 1)}
 .include live_hold.spice
 
 * time-step grid of the 1 us ramps
-* A breakpoint every 10 ns over the first 2 us stands in for a 10 ns step
-* cap there, where the kick pull-up chain's inner nodes dip below ground as
-* the supply rises and the same start in benches/gm.sp stopped with
-* 'timestep too small' at a 50 ns cap. The step then grows to 20 ns, where
-* the settling figure at slow, quarter-rate, with two further tails was
-* within 0.002 points of a 5 ns step (0.013 points at 50 ns). The held start
-* moves the grid past its end.
-vgrid  grid  0   pulse(0 1 {powered*1} 10n 10n 10n 40n 50)
+* After the grid the step grows to 20 ns, where the settling figure at slow,
+* quarter-rate, with two further tails was within 0.002 points of a 5 ns
+* step (0.013 points at 50 ns).
+.include ramp_grid.spice
 
 .tran {t_step} {t_stop} 0 {t_max}
 

@@ -69,15 +69,8 @@ cw_quarter quarter vss 15f
 .ic v(pg)={powered*(vdd-live_pg_drop)} v(vcascp)={powered*(vdd-live_vcascp_drop)}
 + v(ng)={powered*live_ng} v(vtail)={powered*live_vtail} v(vcascn)={powered*live_vcascn}
 
-* time-step grid of the 1 us ramps
-* A breakpoint every 10 ns over the first 2 us stands in for a 10 ns step
-* cap there, where the kick pull-up chain's inner nodes dip below ground as
-* the supply rises and the same start in benches/gm.sp stopped with
-* 'timestep too small' at a 50 ns cap. The step then grows to 20 ns, where
-* the settling figure at slow, quarter-rate, with two further tails was
-* within 0.002 points of a 5 ns step (0.013 points at 50 ns). The held start
-* moves the grid past its end.
-vgrid  grid  0   pulse(0 1 {powered*1} 10n 10n 10n 40n 50)
+* time-step grid of the 1 us ramps, and 20 ns after it, as in startup.sp
+.include ramp_grid.spice
 
 .tran {t_step} {t_stop} 0 {t_max}
 vfrom  t_from 0  {t_cross+5u}
