@@ -392,8 +392,9 @@ Ramp starts of the gm bench
   with every cell extracted, so all three ramp starts of the bench kept the
   10 ns cap until the bench was made cheaper (section 11).
 
-  The cause was then looked for on commit a834b79, with the three ramp
-  starts set back to 50 ns. Three of 100 schematic runs stopped (mos_fast,
+  The cause was then looked for on commit a834b79 on 2026-12-26, with the
+  three ramp starts set back to 50 ns, in decks cut from `signoff sim` runs
+  and rerun by ngspice. Three of 100 schematic runs stopped (mos_fast,
   -40 C, 1.32 V at 0.813 us and mismatch samples 6 and 46 at tt near
   1.165 us, all in the quarter-rate start), and the extracted fs deck at
   1.294 us, each with node en named and a step of delmin/8. Node dumps up
@@ -414,16 +415,37 @@ Ramp starts of the gm bench
 
   The ramp starts of the gm bench and of both start-up decks therefore take
   a breakpoint every 10 ns over the first 2 us, from a pulse source on a
-  node of its own, and a 50 ns cap after that. On the four stopping decks
-  this runs through with the figures of the 10 ns cap, and over the five
-  corners with their sweep points and 50 samples no run stopped. The chain
-  itself is unchanged, and a later change to the pull-up must rerun these
-  decks.
+  node of its own (benches/ramp_grid.spice), and a coarser cap after that.
+  On the four stopping decks this runs through with the figures of the
+  10 ns cap, and over the five corners with their sweep points and 50
+  samples no run stopped. The grid works round the dips in the benches;
+  the chain itself is unchanged, and a later change to the pull-up must
+  rerun these decks.
+
+Operating points in place of held starts
+  The first cut of the cheaper benches took every live point from an
+  operating point guided by node sets. The start-up deck's operating point
+  gave NaN on every node, because its further tails are m = 0 copies when
+  further = 0, and the gm and enable decks failed at mos_slow and slow,
+  -40 C, where gmin stepping, source stepping and ngspice's transient
+  fallback all gave up, even from node sets read off a settled transient.
+  Every live point is a held start again, with its step let grow to 50 ns
+  (section 11).
+
+Coarser steps of the start-up decks
+  ramp/5000 on the 1 ms ramps stopped with 'timestep too small' at
+  0.532 ms (mos_slow, low-power, node en), and a 50 ns step after the grid
+  on the 1 us ramps lowered the settling figure at slow, quarter-rate, with
+  two further tails by 0.011 points, because the window's first time point
+  fell up to 50 ns late and the step was too coarse for the tail there. The
+  1 ms ramps keep ramp/10000, the 1 us ramps take 20 ns, and a breakpoint
+  sets a time point at the start of the window (section 11).
 
 Wire loads on en, range and quarter
   The 15 fF estimated loads on en, range and quarter stay in the top level,
-  since each pin runs to two blocks as the other inter-block nets do. With
-  the cells extracted, benches/enable.sp at mos_fast and fast completes with
+  since each pin runs to two blocks as the other inter-block nets do. In
+  runs of 2026-12-26 on commit a834b79 with the cells extracted,
+  benches/enable.sp at mos_fast and fast completes with
   and without them (en_toggle 0.0022991% against 0.0023218% at mos_fast,
   0.00067278% both ways at fast). On the schematic it stops at fast without
   them, at the rising edge of en (40.0003 us, node en, no node outside the
@@ -1164,7 +1186,7 @@ supply
 
 An operating point in place of the held starts was tried first and dropped.
 At 27 C it gave replica gm in 1.5 s against 2.2 s for a held start, and
-equal to it, but at mos_slow and slow, -40 C, gmin and source stepping
+equal to it (decks of the working tree on 2026-12-26, not kept), but at mos_slow and slow, -40 C, gmin and source stepping
 failed and ngspice's transient fallback stopped with 'timestep too small',
 even with node sets taken from a settled transient. The held starts reach
 every corner.
@@ -1173,7 +1195,8 @@ ramp/5000 for the 1 ms ramps was tried as well and stopped with 'timestep
 too small' at 0.532 ms (mos_slow, low-power), so the 1 ms ramps keep
 ramp/10000. A 50 ns step after the grid in the start-up decks moved the
 settling figure at slow, quarter-rate, with two further tails from
-0.3787% to 0.3681%. The same deck reads 0.3809% at 5 ns, 0.3805% at 10 ns,
+0.3787% to 0.3681%. The same deck, from a `signoff sim` run of the working
+tree on 2026-12-26 and rerun by ngspice at each step, reads 0.3809% at 5 ns, 0.3805% at 10 ns,
 0.3792% at 20 ns and 0.3681% at 50 ns (with the window breakpoint), so those
 decks take 20 ns.
 
