@@ -1008,28 +1008,28 @@ Both runs ended green, every configuration with SIGNOFF PASS and every fault
 caught, and the figures of the four reports were the same to the last digit.
 The times are those that .ci/run printed, in seconds.
 
-==========================================  =======  =======  =======  =======  =======  =======  =======  =======
-Phase                                       R8       R9       R11      R15      R19      R20      R23      R24
-==========================================  =======  =======  =======  =======  =======  =======  =======  =======
-make all (the drawn cells)                  6        7        5        11       10       12       15       13
-make test                                   16       18       20       14       13       14       19       16
-make rules                                  1        1        1        0        1        1        1        1
-bias_core.toml, specification               34       42       42       6        15       27       126      112
-bias_core.toml, faults                      5        5        4        3        3        4        6        6
-bias_core.toml, whole                       39       47       46       9        18       32       133      119
-bias_startup.toml, specification            14       15       11       9        27       33       215      220
-bias_startup.toml, faults                   10       11       10       7        12       11       44       54
-bias_startup.toml, whole                    25       26       21       16       40       46       260      275
-bias_cascode.toml, whole                    -        -        -        9        9        11       55       51
-bias_range.toml, whole                      -        -        -        9        10       14       90       75
-bias_tail.toml, specification               -        -        -        28       13       13       125      114
-bias_tail.toml, whole                       -        -        -        32       17       17       134      121
-gondola_bias.toml, specification            577      590      813      590      1366     1519     1134     1305
-gondola_bias.toml, faults                   125      127      184      83       144      138      90       79
-gondola_bias.toml, whole                    702      718      997      673      1511     1657     1224     1385
-skewed.toml, whole                          32       30       43       11       29       39       78       73
-.ci/run                                     827      849      1136     787      1660     1844     1261     1417
-==========================================  =======  =======  =======  =======  =======  =======  =======  =======
+==========================================  =======  =======  =======  =======  =======  =======  =======  =======  =======
+Phase                                       R8       R9       R11      R15      R19      R20      R23      R24      R25
+==========================================  =======  =======  =======  =======  =======  =======  =======  =======  =======
+make all (the drawn cells)                  6        7        5        11       10       12       15       13       12
+make test                                   16       18       20       14       13       14       19       16       13
+make rules                                  1        1        1        0        1        1        1        1        1
+bias_core.toml, specification               34       42       42       6        15       27       126      112      94
+bias_core.toml, faults                      5        5        4        3        3        4        6        6        5
+bias_core.toml, whole                       39       47       46       9        18       32       133      119      100
+bias_startup.toml, specification            14       15       11       9        27       33       215      220      191
+bias_startup.toml, faults                   10       11       10       7        12       11       44       54       48
+bias_startup.toml, whole                    25       26       21       16       40       46       260      275      240
+bias_cascode.toml, whole                    -        -        -        9        9        11       55       51       35
+bias_range.toml, whole                      -        -        -        9        10       14       90       75       67
+bias_tail.toml, specification               -        -        -        28       13       13       125      114      94
+bias_tail.toml, whole                       -        -        -        32       17       17       134      121      100
+gondola_bias.toml, specification            577      590      813      590      1366     1519     1134     1305     1147
+gondola_bias.toml, faults                   125      127      184      83       144      138      90       79       92
+gondola_bias.toml, whole                    702      718      997      673      1511     1657     1224     1385     1239
+skewed.toml, whole                          32       30       43       11       29       39       78       73       64
+.ci/run                                     827      849      1136     787      1660     1844     1261     1417     1267
+==========================================  =======  =======  =======  =======  =======  =======  =======  =======  =======
 
 From R23 the cell configurations and signoff/skewed.toml run beside
 signoff/gondola_bias.toml on one core each, so their own times are longer
@@ -1314,6 +1314,12 @@ identical to R23's, line for line. The 156 s between the two runs are in the
 specification of gondola_bias.toml (1305 s against 1134 s), which kept all 8
 cores busy to within its last 100 s in both runs, so the difference is not a
 tail of idle cores. Both runs are within the 1500 s aimed at, R24 by 83 s.
+
+Run R25 is the same on commit ca3ab42, after the ramp-start grid moved into
+one include (benches/ramp_grid.spice, the same breakpoints) and the
+documents and pending list were amended. It ended green in 1267 s with the
+same verdicts and every fault entry caught, and the spec/values.csv of every
+configuration is identical to R24's, line for line.
 
 `make typical` now runs every bench with rows, the model bench among them,
 in one `signoff sim` call at tt, 1.2 V and 27 C on 8 cores. On the final

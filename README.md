@@ -232,7 +232,8 @@ of commit 32ffa89 with an empty HOME on 8 cores, .ci/run was green in 1261 s
 (run R23): drawing the cells took 15 s, the tests 19 s, the rule script 1 s,
 and the sign-off 1224 s, of which signoff/gondola_bias.toml took all, its
 specification 1134 s and its fault check 90 s. Run R24, the same on commit
-d58c1f5 (documents only), was green in 1417 s with identical figures. The
+d58c1f5 (documents only), was green in 1417 s with identical figures, and
+run R25 on commit ca3ab42 in 1267 s, again with identical figures. The
 benches were made cheaper
 for it without changing a row, its corners, sweep points or samples, and the
 design notes, section 11, compare every figure with run R22 of the old
