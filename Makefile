@@ -14,7 +14,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 # other's files. Every KLayout run therefore gets a folder of its own.
 OWN_TMPDIR = mkdir -p $(CURDIR)/build/tmp && TMPDIR=$$(mktemp -d $(CURDIR)/build/tmp/klayout.XXXXXX)
 
-.PHONY: all test typical layout rules plots margins probes crossings kickless plot-modules ramps curves signoff clean
+.PHONY: all test typical layout rules plots margins probes crossings startup_mismatch kickless plot-modules ramps curves signoff clean
 
 all: layout
 
@@ -71,6 +71,15 @@ crossings: layout
 	signoff sim crossings/crossings.toml margins --schematic --corner $(CROSSING_CORNERS) \
 		> build/crossings/margins.txt 2>&1 || status=1; \
 	exit $$status
+
+# the rows of signoff/startup_crossing.toml at forty fixed-seed samples, the
+# twenty of CI among them, outside CI; it prints every row, missed ones too
+STARTUP_SAMPLES ?= 40
+
+startup_mismatch: layout
+	@rm -rf build/startup_mismatch
+	signoff sim signoff/startup_crossing.toml startup_branch startup --samples $(STARTUP_SAMPLES) \
+		-j 8 --out build/startup_mismatch
 
 # benches on a copy with the kick removed must print errors, not figures
 kickless:

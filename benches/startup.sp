@@ -48,10 +48,13 @@ vtail  tail  tl  0
 xload  vl 0 tl vd outp outn ip in cml_load
 
 * further stage tails on vtail and vcascn, into one shared load
-* m copies of the kit's devices, so further = 0 leaves them out
+* m copies of the kit's devices, left out when further = 0 (the kit's
+* mismatch models refuse m = 0)
+.if (further > 0)
 xnt2   t2s   vtail  0   0 sg13_lv_nmos w=480u l=2u ng=48 m={further}
 xntc2  t2    vcascn t2s 0 sg13_lv_nmos w=480u l=1u ng=48 m={further}
-xrl2   vl    t2     0 rppd w=4u l=4u m={max(further, 1)}
+xrl2   vl    t2     0 rppd w=4u l=4u m={further}
+.endif
 
 * live reference, from a held start
 .include live_hold.spice
