@@ -14,7 +14,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 # other's files. Every KLayout run therefore gets a folder of its own.
 OWN_TMPDIR = mkdir -p $(CURDIR)/build/tmp && TMPDIR=$$(mktemp -d $(CURDIR)/build/tmp/klayout.XXXXXX)
 
-.PHONY: all test typical layout rules plots margins probes crossings startup_mismatch kickless plot-modules ramps curves signoff clean
+.PHONY: all test typical layout rules plots margins probes crossings startup_mismatch kick_margin kickless plot-modules ramps curves signoff clean
 
 all: layout
 
@@ -80,6 +80,40 @@ startup_mismatch: layout
 	@rm -rf build/startup_mismatch
 	signoff sim signoff/startup_crossing.toml startup_branch startup --samples $(STARTUP_SAMPLES) \
 		-j 8 --out build/startup_mismatch
+
+# the mirror share at which the kick lets go, at every crossing of supply and
+# temperature with typical, slow and fast transistors, outside CI: every range
+# on nominal devices, quarter-rate under 20 fixed-seed samples at every
+# crossing, and full-rate and low-power under 20 samples where the share is
+# largest. It lists the largest share of each range and run, and fails on a
+# share of 0.5 or more or on a run that gave none. Each key of the summary
+# should count 20 nominal runs, 400 quarter-rate samples or 40 samples in
+# each upper range.
+KICK_CORNERS := tt,slow,fast,mos_slow,mos_fast
+KICK_RUNS := \
+	"nominal --corner $(KICK_CORNERS) --at temp=-40,105 --at vdd=1.08,1.32 --at full_rate=1,0 --at quarter=0,1 --samples 0" \
+	"quarter --corner $(KICK_CORNERS) --at temp=-40,105 --at vdd=1.08,1.32 --at full_rate=0 --at quarter=1 --samples 20" \
+	"upper --corner slow,mos_slow --at temp=-40 --at vdd=1.32 --at full_rate=1,0 --at quarter=0 --samples 20"
+
+kick_margin: layout
+	@rm -rf build/kick_margin && mkdir -p build/kick_margin
+	@for run in $(KICK_RUNS); do \
+		set -- $$run; out=$$1; shift; \
+		echo "signoff sim $(CONFIG) kick_release $$* -j 8 --out build/kick_margin/$$out"; \
+		signoff sim $(CONFIG) kick_release $$* -j 8 --out build/kick_margin/$$out \
+			> build/kick_margin/$$out.txt 2>&1 || echo "  exit $$?, see build/kick_margin/$$out.txt"; \
+	done
+	@for folder in build/kick_margin/*/spec/kick_release/*/; do \
+		run=$$(echo $$folder | cut -d / -f 3); point=$$(basename $$folder); \
+		share=$$(awk '$$1 == "release_share" && $$2 == "=" { print $$3 }' $$folder/run.log | tail -n 1); \
+		echo "$$run $$point $${share:-none}"; \
+	done | sort -k 3 -g > build/kick_margin/shares.txt
+	@awk '{ match($$2, /full_rate_[0-9.]+_quarter_[0-9.]+/); key = $$1 " " substr($$2, RSTART, RLENGTH); \
+		count[key]++; if ($$3 == "none") none[key]++; else if ($$3 > most[key]) { most[key] = $$3; at[key] = $$2 } } \
+		END { for (key in count) printf "%-42s %4d runs, %d without a share, largest %.4f at %s\n", \
+			key, count[key], none[key], most[key], at[key] }' build/kick_margin/shares.txt | sort
+	@awk '$$3 == "none" || $$3 >= 0.5 { bad++ } END { if (bad) { print bad " runs gave no share or one of 0.5 or more"; exit 1 } }' \
+		build/kick_margin/shares.txt
 
 # benches on a copy with the kick removed must print errors, not figures
 kickless:

@@ -24,7 +24,10 @@ Gondola-Bias start-up kick release against the sense current
 .param powered   = 1
 
 * supply and pins
+* The whole circuit has a supply of its own, turned off for the pg sweeps,
+* so that each point of a sweep solves the copies alone.
 vdd    vdd   0   {vdd}
+vddut  vddut 0   {vdd}
 vload  vl    0   {vdd}
 ven    ens   0   {vdd}
 vrange rgs   0   {full_rate*vdd}
@@ -34,7 +37,7 @@ rrange rgs   range 1k
 rquarter qgs  quarter 1k
 vd     vd    0   0
 
-xdut   vdd 0 en range quarter tail vtail vcascn gondola_bias
+xdut   vddut 0 en range quarter tail vtail vcascn gondola_bias
 vtail  tail  tl  0
 xload  vl 0 tl vd outp outn ip in cml_load
 
@@ -51,20 +54,22 @@ xcc    vdd 0 en pgc ngc vcpc 0 rmc rlc vdd bias_core
 xsc    vdd 0 en enbc range quarter pgc ngs vcpc vrefc bypc bias_startup
 
 .control
-save i(vngc) i(vcpc) v(xdut.pg) v(xdut.ng) v(xdut.vcascp)
+save i(vngc) i(vcpc) v(xdut.pg) v(xdut.ng) v(xdut.vcascp) v(vdd)
 tran 10n 20u 0 50n
 meas tran pg_live     find v(xdut.pg)     at=19.9u
 meas tran ng_live     find v(xdut.ng)     at=19.9u
 meas tran vcascp_live find v(xdut.vcascp) at=19.9u
+meas tran vdd_level   find v(vdd)         at=19.9u
 alter vngs   dc=$&ng_live
 alter vcpc   dc=$&vcascp_live
+alter vddut  dc=0
 
 * pg sweep
-* Every point of this sweep converges only by ngspice's transient fallback,
-* and the points near the crossing take longest, so the crossing is found on
-* 10 mV points and then read on 0.5 mV points around it. Both currents are
-* near exponential in pg, so their logarithms are read between points.
-let pg_end = pg_live + 0.3
+* The crossing is found on 10 mV points up to 0.1 V below the supply, where
+* the mirror still conducts in every range, and then read on 0.5 mV points
+* around it. Both currents are near exponential in pg, so their logarithms
+* are read between points.
+let pg_end = vdd_level - 0.1
 dc vpgc $&pg_live $&pg_end 10m
 let mirror          = i(vngc)
 let kick            = abs(i(vcpc))

@@ -11,15 +11,27 @@ xnei  en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
 * 1/800 of the mirror, through its own cascode, so it moves only with cascode current
 xps   ps1  pg vdd vdd sg13_lv_pmos w=0.15u l=6.6u
 xpsc  sense vcascp ps1 vdd sg13_lv_pmos w=0.15u l=0.5u
-xnsd  sense sense vss vss sg13_lv_nmos w=0.15u l=1u
+
+* sense diode
+* four 0.15 um x 2 um units in series: W/L one eighth of a unit and four
+* units of area against threshold mismatch in weak inversion; units of 2 um
+* keep its inner nodes to three, as seven inner nodes of 1 um units stopped
+* the enable bench's transient at mos_fast
+xnsd1 sense sense sd1 vss sg13_lv_nmos w=0.15u l=2u
+xnsd2 sd1  sense sd2 vss sg13_lv_nmos w=0.15u l=2u
+xnsd3 sd2  sense sd3 vss sg13_lv_nmos w=0.15u l=2u
+xnsd4 sd3  sense vss vss sg13_lv_nmos w=0.15u l=2u
 
 * kick control
-* the sense diode is mirrored 60 times, finger for finger, against a pull-up of
-* about 0.05 uA, so the kick releases below half of the quarter-rate sense
+* 30 of the diode's units in parallel sink 120 sense currents against a
+* pull-up of about 0.05 uA, so the kick lets go near a quarter of the live
+* quarter-rate mirror current. The ratio's threshold mismatch comes from 4
+* and 30 units of 0.3 um^2, a sigma of about 0.18 in its logarithm with the
+* sense copy's.
 * the pull-up is set by 120 um of channel, and the enable switch only gates it
 * Six devices of 20 um, because at 30 um the kit's model sent the inner nodes
 * several volts below ground and stopped transients.
-xnsi  kick sense vss vss sg13_lv_nmos w=9u l=1u ng=60
+xnsi  kick sense vss vss sg13_lv_nmos w=4.5u l=2u ng=30
 xpse  pu1  en_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xpsu1 pu2  vss pu1 vdd sg13_lv_pmos w=0.15u l=20u
 xpsu2 pu3  vss pu2 vdd sg13_lv_pmos w=0.15u l=20u
@@ -50,11 +62,12 @@ xndr1 dly  kick vss vss sg13_lv_nmos w=0.5u l=0.13u
 xndr2 dly  en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * bypass driver
-* xnbs copies the sense diode and starves the pull-down, so the slow rise of dly
-* draws at most one sense current and xpbi raises bypass unopposed in a ramp
+* xnbs has the sense diode's W/L in one device and starves the pull-down, so
+* the slow rise of dly draws about one sense current and xpbi raises bypass
+* unopposed in a ramp
 xpbi  bypass dly vdd vdd sg13_lv_pmos w=0.15u l=10u
 xnbi  bypass dly bn1 vss sg13_lv_nmos w=0.15u l=10u
-xnbs  bn1  sense vss vss sg13_lv_nmos w=0.15u l=1u
+xnbs  bn1  sense vss vss sg13_lv_nmos w=0.15u l=8u
 
 * timer re-arm on every edge of range and quarter
 * Each pin against a copy of itself delayed by a weak inverter into a gate

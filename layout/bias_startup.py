@@ -69,10 +69,13 @@ ROW = [
         ("xnkd",  0.5,  0.13, 1,  "kick",   "en_b",    "vss"),
         ("xnk2",  2.0,  0.13, 1,  "vss",    "kick",    "vcascp"),
         ("xnk1",  4.0,  0.13, 1,  "ng",     "kick",    "pg"),
-        ("xnsi",  9.0,  1.0,  60, "vss",    "sense",   "kick"),
-        ("xnsd",  0.15, 1.0,  1,  "vss",    "sense",   "sense"),
+        ("xnsi",  4.5,  2.0,  30, "vss",    "sense",   "kick"),
+        ("xnsd4", 0.15, 2.0,  1,  "vss",    "sense",   "sd3"),
+        ("xnsd3", 0.15, 2.0,  1,  "sd3",    "sense",   "sd2"),
+        ("xnsd2", 0.15, 2.0,  1,  "sd2",    "sense",   "sd1"),
+        ("xnsd1", 0.15, 2.0,  1,  "sd1",    "sense",   "sense"),
         ("xnsr",  0.5,  0.13, 1,  "sense",  "en_b",    "vss"),
-        ("xnbs",  0.15, 1.0,  1,  "vss",    "sense",   "bn1"),
+        ("xnbs",  0.15, 8.0,  1,  "vss",    "sense",   "bn1"),
         ("xnbi",  0.15, 10.0, 1,  "bn1",    "dly",     "bypass"),
     ]),
     ("pmos", [
@@ -95,7 +98,7 @@ RAILS = {"nmos": "vss", "pmos": "vdd"}
 
 # rows of fingers stacked one above the other, to keep the wiring of a long
 # multi-finger device short
-STACKED = {"xnsi": 4}
+STACKED = {"xnsi": 3}
 
 # name, side (um), top plate net and the device under its tab, bottom plates on vss
 CAPS = [
