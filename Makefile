@@ -86,9 +86,10 @@ startup_mismatch: layout
 # on nominal devices, quarter-rate under 20 fixed-seed samples at every
 # crossing, and full-rate and low-power under 20 samples where the share is
 # largest. It lists the largest share of each range and run, and fails on a
-# share of 0.5 or more or on a run that gave none. Each key of the summary
-# should count 20 nominal runs, 400 quarter-rate samples or 40 samples in
-# each upper range.
+# share of 0.5 or more or on a run that gave none. Each point of a mismatch
+# run is also run on nominal devices, so the summary should count 20 runs a
+# range in the nominal run, 420 in the quarter-rate run and 42 a range in the
+# upper run.
 KICK_CORNERS := tt,slow,fast,mos_slow,mos_fast
 KICK_RUNS := \
 	"nominal --corner $(KICK_CORNERS) --at temp=-40,105 --at vdd=1.08,1.32 --at full_rate=1,0 --at quarter=0,1 --samples 0" \

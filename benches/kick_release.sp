@@ -67,8 +67,9 @@ alter vddut  dc=0
 * pg sweep
 * The crossing is found on 10 mV points up to 0.1 V below the supply, where
 * the mirror still conducts in every range, and then read on 0.5 mV points
-* around it. Both currents are near exponential in pg, so their logarithms
-* are read between points.
+* over the whole 10 mV step that holds it, since the kick can switch over
+* less than a millivolt anywhere in that step. Both currents are near
+* exponential in pg, so their logarithms are read between points.
 let pg_end = vdd_level - 0.1
 dc vpgc $&pg_live $&pg_end 10m
 let mirror          = i(vngc)
@@ -82,8 +83,8 @@ if kick_live_share ge 0.01
   echo "Error: the kick has not let go at the live point"
 else
   meas dc pg_coarse when share_log=let_go_log rise=1
-  let fine_start = pg_coarse - 5m
-  let fine_end   = pg_coarse + 5m
+  let fine_start = tran1.pg_live + 10m*floor((pg_coarse - tran1.pg_live)/10m)
+  let fine_end   = fine_start + 10m
   dc vpgc $&fine_start $&fine_end 0.5m
   let share_log  = ln(abs(i(vcpc))/i(vngc))
   let mirror_log = ln(i(vngc))
