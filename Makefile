@@ -72,14 +72,13 @@ crossings: layout
 		> build/crossings/margins.txt 2>&1 || status=1; \
 	exit $$status
 
-# the rows of signoff/startup_crossing.toml at forty fixed-seed samples, the
-# twenty of CI among them, outside CI; it prints every row, missed ones too
-STARTUP_SAMPLES ?= 40
-
+# the rows of crossings/startup_crossing.toml, the start-up and the kick
+# release under 40 fixed-seed samples at ss, -40 C, 1.32 V in quarter-rate,
+# outside CI; it prints every row, missed ones too
 startup_mismatch: layout
 	@rm -rf build/startup_mismatch
-	signoff sim signoff/startup_crossing.toml startup_branch startup --samples $(STARTUP_SAMPLES) \
-		-j 8 --out build/startup_mismatch
+	signoff sim crossings/startup_crossing.toml startup_branch startup kick_release -j 8 \
+		--out build/startup_mismatch
 
 # the mirror share at which the kick lets go, at every crossing of supply and
 # temperature with typical, slow and fast transistors, outside CI: every range
