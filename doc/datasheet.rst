@@ -113,9 +113,9 @@ mos_slow and mos_fast.
 
 Every row of the specification and the project's own rows are listed below with
 their limit and their minimum, typical and maximum over the corners of run
-R18, `signoff run signoff/gondola_bias.toml --only spec` of 2026-12-26 on
-commit b443927. Runs R19 and R20, the clean-clone .ci/run of commits 538f3fa
-and adf8569, give the same table. Typical is the
+R26, the clean-clone .ci/run of 2026-12-27 on commit b73af1e, after the
+start-up's sense diode was redrawn. Run R27, the same on commit ca3a1ed,
+gives the same table. Typical is the
 value at tt, at 27 C and 1.2 V where the row sweeps them, and otherwise the
 worst over the ramps and ranges that the row runs at tt. In every bench all
 five leaf cells are simulated from their drawn and extracted layouts
@@ -173,12 +173,16 @@ resistor's own thermal noise and the sink's channel noise dominate.
 ===========
 
 The sigma of replica gm over 50 fixed-seed mismatch samples at tt, untrimmed,
-is 1.59% of its mean at full-rate against a limit of 2%, and 2.38% in
-quarter-rate against the project's limit of 5% and goal of 3% (run R18). The
-histograms below come from `make curves` of 2026-12-26 on commit d3400b4,
-the same 50 samples, and read 1.593% of a mean of 1.9935 mS at full-rate and
-2.384% of a mean of 0.5024 mS in
-quarter-rate (sigma with n - 1). Most of the sigma is the K:1 threshold
+is 1.34% of its mean at full-rate against a limit of 2%, and 1.86% in
+quarter-rate against the project's limit of 5% and goal of 3% (run R26).
+Before the start-up's sense diode was redrawn the same seeds read 1.59% and
+2.38% (run R18): the start-up now holds more devices, so every device after
+it in the netlist (the cascode generator, the range switch, the tail and the
+bench pair) takes other draws from the same seeds, and the two sets are two
+samples of one spread, 50 parts each. The histograms below are of the R18
+draws, from `make curves` of 2026-12-26 on commit d3400b4, and read 1.593%
+of a mean of 1.9935 mS at full-rate and 2.384% of a mean of 0.5024 mS in
+quarter-rate (sigma with n - 1); `make curves` was not rerun. Most of the sigma is the K:1 threshold
 offset of the 0.55 um unit, whose length the link sets (section 8); in
 quarter-rate the core runs near weak inversion, where its current follows
 that offset more steeply. The K:1 array is common-centroid with dummies, and
@@ -194,18 +198,38 @@ While it is below the live level, a kick device pulls current from pg into ng
 and pulls vcascp low, which starts both the mirror and its cascodes. The kick
 lets go at a sense current well below that of quarter-rate, the lowest range:
 copies of the core and the start-up held at the live quarter-rate point let
-go at 0.07 to 0.35 of the live mirror current over the five corners, the
-largest at slow (row kick_release_quarter, run R18). A timer then holds the
-filter bypass on, so the filtered tail gate starts at the reference's
-voltage, and a short boost of about six tenths of the reference current
+go at 0.077 to 0.190 of the live mirror current over the five corners, the
+largest at slow (row kick_release_quarter, run R26), and at most 0.317 over
+every crossing of 1.08 V and 1.32 V with -40 C and 105 C at the five corners
+in every range, again at slow, -40 C, 1.32 V in quarter-rate (`make
+kick_margin` on commit d7e8583; at most 0.125 in low-power and 0.044 in
+full-rate).
+
+The sense diode is four units in series and the kick mirror 30 of the same
+units in parallel, so a part's threshold mismatch moves that share with a
+sigma of 0.19 in its logarithm at the worst crossing (0.09 to 0.21 over the
+20 crossings, 20 samples each). There the share's geometric mean, 0.30, lies
+about six sigma below a share of 1, where the kick would stay on. Under
+fixed-seed mismatch the kick lets go at 0.399 at most in quarter-rate over
+20 samples at each of the 20 crossings, and at 0.159 in low-power and 0.056
+in full-rate over 20 samples at slow and mos_slow, -40 C, 1.32 V, where the
+share is largest (the same run; one quarter-rate sample, mos_slow, -40 C,
+1.08 V, gave no share there because the bench's fine sweep missed a sharp
+crossing, and reads 0.153 with the sweep mended on commit b73af1e). At ss,
+-40 C, 1.32 V with typical passives 20 samples read 0.191 to 0.362 in run
+R26 (row kick_release_crossing_quarter, which `make startup_mismatch` now
+runs at 40 samples from crossings/startup_crossing.toml; see below).
+
+Once the kick lets go, a timer holds the filter bypass on, so the filtered
+tail gate starts at the reference's voltage, and a short boost of about six tenths of the reference current
 charges the filter while it runs. The boost has a timer of its own that
 integrates the mirror current from power-up, so it ends near where the
 reference alone would have charged the filter in every range. After a 1 us
 ramp at tt the bypass is above 0.6 V, half the supply, from 0.62 us to
 2.31 us at full-rate, to 4.99 us in low-power and to 11.69 us in
 quarter-rate (the start-up bench's tt decks with 1 us ramps, written by `signoff sim` on
-commit 538f3fa and rerun by ngspice on 2026-12-26 with the bypass node saved). The bypass driver's pull-down runs through a copy
-of the sense diode, so it draws no more than one sense current while its
+commit 538f3fa and rerun by ngspice on 2026-12-26 with the bypass node saved). The bypass driver's pull-down runs through a device
+at the sense diode's W/L, so it draws about one sense current while its
 timer rises slowly.
 
 Every edge of range or quarter re-arms the bypass for one timer period,
@@ -216,10 +240,19 @@ differ. The six changes between the three ranges settle within 0.083% of the
 new value 5 us after the change (row range_change, mos_fast, run R18).
 
 Once running, the start-up draws at most 0.207 uA (fast, full-rate, 1 ms ramp,
-run R18), and at most 0.181 uA in quarter-rate. Under mismatch, 20 fixed-seed
-samples at fast read 0.201 uA to 0.216 uA with a sigma of 0.0037 uA (`signoff
+run R26), and at most 0.178 uA in quarter-rate. Under mismatch, 20 fixed-seed
+samples at fast read 0.200 uA to 0.216 uA with a sigma of 0.0045 uA (`signoff
 sim signoff/gondola_bias.toml startup_branch --corner fast --samples 20` on
-commit d3400b4, 2026-12-26), against the 0.5 uA limit.
+commit d7e8583, 2026-12-27), against the 0.5 uA limit. In quarter-rate at
+slow transistors, typical passives, -40 C and 1.32 V, where the sense is
+smallest against the kick's pull-up, 40 fixed-seed samples after a 1 us ramp
+draw 0.092 uA to 0.100 uA and settle within 0.071% (`make startup_mismatch`
+on commits d7e8583 and ca3a1ed, crossings/startup_crossing.toml). In the
+same run on ca3a1ed the kick release row reads 0.191 to 0.362 in 38 of the
+40 samples and gives no share in samples 22 and 36: the fresh operating
+point at the start of the bench's fine sweep lands with the kick on next to
+the crossing, so that sweep never crosses the 1% level. It is a fault of the
+bench, listed in signoff/pending.
 
 The start-up rows of section 4 cover 1 us and 1 ms ramps at every corner in
 every range. A 10 ms ramp is run outside CI by `make ramps` at the slow and
@@ -228,7 +261,9 @@ current after ramps of 1 us, 1 ms and 10 ms at tt is plotted below, from the
 `make ramps` of 2026-12-26 on commit b7abedf. At the slow and fast corners a
 10 ms ramp gives a settle_pct of at most 1.60% (fast, full-rate) and a
 start-up branch current of at most 0.206 uA (fast, full-rate), 0.229 uA in
-full-rate with quarter held high and 0.148 uA in quarter-rate.
+full-rate with quarter held high and 0.148 uA in quarter-rate. `make ramps`
+was not rerun after the sense diode was redrawn (commit d7e8583), so these
+10 ms figures and the plot are those of the single sense diode.
 
 .. image:: plots/startup_ramps.png
 
@@ -294,8 +329,8 @@ quarter-rate.
 vtail and vcascn may drive at most two further sinks of the tail's own size
 (480 um / 2 um under 480 um / 1 um), each loaded like the bench's CML pair. With
 two such further tails the start-up still settles within 5% 5 us after a 1 us
-ramp (rows startup_loaded and startup_loaded_quarter, at most 0.038% and
-0.379% in run R18). Three or more further
+ramp (rows startup_loaded and startup_loaded_quarter, at most 0.052% and
+0.097% in run R26). Three or more further
 tails were not simulated, and each adds the gate capacitance of a 480 um sink
 to the filtered line. vtail is a high-impedance node behind 40 kOhm, so the
 further sinks should sit close to the generator.
@@ -373,7 +408,8 @@ pole to the sink. It includes thermal noise only.
 
 All five leaf cells are drawn and extracted, and every bench of section 4
 simulates their extracted netlists (capacitance only). Their sizes, from the
-GDS that `make layout` drew on commit 538f3fa, are listed in this table.
+GDS that `make layout` drew on commit 538f3fa and for bias_startup on commit
+d7e8583, are listed in this table.
 
 ============  ===================  =============  =================================
 Cell          Size                 Area           Matching
@@ -383,9 +419,9 @@ bias_core     99.8 um x 50.8 um    5070 um^2      5 x 5 common-centroid K:1 arra
                                                   three string parts on one
                                                   centroid with end and centre
                                                   dummies
-bias_startup  367.1 um x 27.9 um   10261 um^2     kick mirror xnsi in fingers of
-                                                  the sense diode's width beside
-                                                  it
+bias_startup  391.2 um x 27.9 um   10935 um^2     sense diode's four units in
+                                                  series beside the kick
+                                                  mirror's 30 of the same size
 bias_cascode  31.8 um x 34.1 um    1084 um^2      every copy at the finger of the
                                                   device that it copies, at the
                                                   core's orientation
@@ -426,7 +462,11 @@ plotted below by `make plots` (layout/plot.py) from the same GDS.
 
 Three items of the design stand open in signoff/pending, besides the later
 sections of the plan that are not built yet (the laser driver's reference and
-the drawn macro with its integration views).
+the drawn macro with its integration views). Two more rows there concern the
+benches and CI rather than the circuit: the kick release bench's fresh start
+under mismatch (section 6) and the time of .ci/run in run R27, 1884 s against
+1800 s on a machine that ran `make typical` 1.55 times slower than the day
+before.
 
 The plan asks for 50 mV of Vds - Vdsat on every core and tail device. In `make
 margins` on commit ca185ae (schematic only, because extraction renumbers the
@@ -440,12 +480,12 @@ at mos_fast, 105 C (`make margins` with quarter = 1 on commit b443927, schematic
 only). Every row of section 4 is met at those points. The analysis and the
 attempts are in the design notes, sections 4 and 13.
 
-The plan asks the kick to let go below half of the quarter-rate sense at every
-corner. The row kick_release_quarter meets it at the five corners (at most
-0.351, at slow), but at the corner crossing of ss, -40 C and 1.32 V with
-worst-case passives the kick lets go at 0.603 of the live mirror current
-(`make crossings` on commit b7abedf). Every start-up row is met at that
-crossing.
+In quarter-rate at mos_fast, replica gm rises from 0.5045 mS at 65 C to
+0.5065 mS at 105 C (1.2 V), where every other curve of section 4 falls. The
+off range switches' leakage gives 39% to 55% of the rise and the tail diode
+xnr in deep weak inversion the rest (schematic runs on commit a834b79, design
+notes, section 13). Every row is met; the mend, a cascode bias that gives xnr
+the sink's drain voltage, changes bias_tail and is not built.
 
 The project's goal of 2.5 GHz for the stage gain-bandwidth is not met: the
 stage reads 1.784 GHz at tt on the 0.55 um unit (run R18). A 0.5 um unit gave 2.048 GHz

@@ -313,7 +313,9 @@ Mismatch of the 0.5 um unit
   of 50 samples made while that change was designed read 1.37% to 1.54%.
   The change left the K:1 units, which dominate the sigma, as they were, so
   the rise is taken as the spread of a 50-sample estimate; it was not
-  investigated further.
+  investigated further. Run R26, after the start-up's sense diode was
+  redrawn, reads 1.34% on the same seeds, since every device after the
+  start-up in the netlist takes other draws from them (section 3).
 
 Further tails of the start-up bench at the old sink size
   The review of this change found that benches/startup.sp still gives its
@@ -456,6 +458,84 @@ Wire loads on en, range and quarter
   the extracted runs complete. So the loads did cure the schematic stop, and
   the rows, which run extracted, do not need them at this commit.
 
+Kick held on under mismatch at ss, -40 C, 1.32 V
+  In quarter-rate at slow transistors, typical passives, -40 C and 1.32 V the
+  start-up did not turn itself off in some parts. The rows of
+  crossings/startup_crossing.toml over 40 fixed-seed samples with the cells
+  extracted (`signoff sim crossings/startup_crossing.toml startup_branch startup
+  --samples 40`, the command of `make startup_mismatch`, with the circuits and
+  benches of commit ab555b2) read a start-up branch current of 0.086 uA to
+  102.93 uA: samples 7, 27, 34 and 39 missed 0.5 uA with 8.07, 2.25, 20.72 and
+  102.93 uA, and sample 39's kick never let go. Its settling figure was met
+  (0.011% to 0.358%), because a stuck part's held start lands in the same
+  stuck state, so the branch current is the row that catches it.
+
+  The sense diode xnsd was one 0.15 um x 1 um device against the 60 of its
+  copies in xnsi, in weak inversion at about 2.3 nA, where a threshold offset
+  moves the current ratio by exp(dVt/(n Ut)). The kit's 3.9 mV um gives 10 mV
+  on that device, about 0.39 in the ratio's logarithm with n Ut near 26 mV at
+  -40 C, while the nominal kick let go at 0.54 of the live mirror current
+  there (0.60 with worst-case passives), a margin of only 0.62 in the
+  logarithm. In 40 samples of benches/kick_release.sp (its sweep of commit
+  d7e8583) at the same point on the schematic, 32 let go at 0.26 to 0.76 of
+  the live mirror current (sigma 0.26 in the logarithm of those 32), and the
+  other eight gave no share: one never let go, two stopped and five let go too
+  near the live point for the bench's fine sweep. Raising the sense current
+  instead costs supply: it is about 58 nA at fast, full-rate, so eight times
+  as much would have added about 0.4 uA to the 0.2 uA that the start-up draws
+  there, against the 0.5 uA row.
+
+  The sense diode is now four 0.15 um x 2 um units in series and the kick
+  mirror 30 such units in parallel, a ratio of 120 at the same sense current:
+  the threshold offset comes from 4 and 30 units of 0.3 um^2, and the kick
+  lets go at about half the old share. On commit d7e8583 `make
+  startup_mismatch` reads 0.092 uA to 0.100 uA of start-up branch current and
+  settling within 0.071% in all 40 samples, and `make kick_margin` reads a
+  share of at most 0.317 on nominal devices over every crossing of 1.08 V and
+  1.32 V with -40 C and 105 C at the five corners in every range, and at most
+  0.399 under 20 samples at each quarter-rate crossing (slow, -40 C, 1.32 V,
+  where the sigma is 0.19 in the logarithm and the geometric mean 0.30).
+  crossings/startup_crossing.toml holds the plan's 0.5 under mismatch at ss,
+  -40 C, 1.32 V (row kick_release_crossing_quarter: 0.191 to 0.362 over 20
+  samples in run R26; section 11 gives why it left CI). The first cut was
+  eight 0.15 um x 1 um units in series against 15 in parallel. Its enable
+  bench stopped with 'timestep too small' at mos_fast just after en rose, on
+  the schematic and extracted, and a copy of the deck with the eight units
+  replaced by one 0.15 um x 8 um device or by four 2 um units ran through, so
+  the units are 2 um long and the diode has three inner nodes instead of
+  seven. xnbs, which starves the bypass driver, is one 0.15 um x 8 um device
+  at the diode's W/L. The start-up now holds more devices, so under the
+  same fixed seeds every device after it in the netlist (the cascode
+  generator, the range switch, the tail and the bench pair) takes other
+  draws: in run R26 the two sigma rows read 1.34% and 1.86% against 1.59%
+  and 2.38% in R18, two 50-part samples of one spread.
+
+  Under mismatch the kick release bench also failed to converge: every point
+  of its pg sweep solved the whole circuit again by ngspice's transient
+  fallback. On the first cut's schematic 40 samples gave 14 shares: the
+  fallback gave up in 22 and four fine sweeps missed their crossing. The whole
+  circuit now has a supply of its own that is switched off once its live nodes
+  are read, so the sweep solves the copies alone, and the sweep runs to 0.1 V
+  below the supply, since 0.3 V above the live pg did not reach the release in
+  full-rate at 105 C. On the old circuit at ss, -40 C, 1.32 V the share read
+  0.53626 against 0.53715 before (schematic). `make kick_margin` then lost one
+  of its 584 runs (mos_slow, -40 C, 1.08 V, quarter-rate, sample 8): the kick
+  switched within a millivolt near the top of a 10 mV step of the coarse
+  sweep, the reading between the coarse points put the crossing 5 mV lower,
+  and the fine sweep of +-5 mV around it ended short. The fine sweep now
+  covers the coarse step itself (commit b73af1e); that sample reads 0.153,
+  the five corners of kick_release_quarter the same to four digits, and
+  slow, -40 C, 1.32 V 0.31773 against 0.31713. `make startup_mismatch` on
+  commit ca3a1ed still found no share in samples 22 and 36 of its 40 (the
+  other 38 read 0.191 to 0.362). In sample 22 the coarse sweep, run on from
+  the live pg, reads ln(kick/mirror) = -5.42 at 0.9133 V and +5.29 at
+  0.9233 V, but the fine sweep's first point at 0.9133 V, solved from a
+  fresh operating point, reads +5.90 with the kick on, and its next points
+  stay above the 1% level, so the reading finds no crossing. Running the
+  fine sweep on from the live pg as the coarse one does is the next mend of
+  the bench; it was not made, because CI could not be run again on it in
+  this session. It stands in signoff/pending.
+
 4. Saturation margins
 =====================
 
@@ -562,13 +642,14 @@ rows on the extracted cell and one planted fault: a drawing error that LVS
 catches, and in bias_startup the pull-up typed at a tenth of its length.
 
 The drawn cells are listed in this table, with the sizes that `make plots`
-prints from the GDS of commit 538f3fa, after quarter-rate was added.
+prints from the GDS of commit 538f3fa, after quarter-rate was added, and for
+bias_startup from that of commit d7e8583, after its sense diode was redrawn.
 
 ============  ===================  =============  ================================
 Cell          Size                 Area           Matching
 ============  ===================  =============  ================================
 bias_core     99.8 um x 50.8 um    5070 um^2      5 x 5 array, ABBA mirror, string
-bias_startup  367.1 um x 27.9 um   10261 um^2     kick mirror by its diode
+bias_startup  391.2 um x 27.9 um   10935 um^2     kick mirror by its diode
 bias_cascode  31.8 um x 34.1 um    1084 um^2      copies at the copied fingers
 bias_range    27.9 um x 11.1 um    309 um^2       none needed
 bias_tail     131.9 um x 155.0 um  20448 um^2     sink and diode in one row
@@ -661,19 +742,24 @@ found two failures, both mended and described below. The tables give `make
 crossings` of 2026-12-26 on commit b7abedf, with quarter-rate added and the
 drawn cells extracted (the margins bench on the schematic); its gm bench was
 rerun from crossings/crossings.toml on the same commit after two of its
-runs stopped (section 3), and all 90 completed.
+runs stopped (section 3), and all 90 completed. The start, start-up branch
+and kick columns come from the start-up, start-up branch and kick release
+benches of `make crossings` rerun alone on commit d7e8583, after the sense
+diode was redrawn (`signoff sim crossings/crossings.toml startup
+startup_branch kick_release` at the nine crossings, 2026-12-27); the other
+benches were not rerun.
 
 ==================  =========  =========  ===========  ==========  ==========  ====================
 Crossing            gm, mS     Ratio      gain_rel     Line, %     Start, %    Start-up branch, uA
 ==================  =========  =========  ===========  ==========  ==========  ====================
 slow_hot            1.772      2.028      0.982        2.00        0.10        0.060
-slow_cold_high      1.866      2.001      1.023        1.86        1.77        0.116
-fast_cold_low       2.229      2.001      1.003        1.47        0.03        0.115
+slow_cold_high      1.866      2.001      1.023        1.86        1.77        0.125
+fast_cold_low       2.229      2.001      1.003        1.47        0.02        0.115
 sf_hot              1.929      2.026      0.974        1.89        0.08        0.097
-sf_cold             2.015      2.004      1.008        1.77        0.05        0.117
+sf_cold             2.015      2.004      1.008        1.77        0.07        0.122
 fs_hot              1.941      2.014      0.976        1.70        0.03        0.084
-fs_cold             2.035      2.000      1.015        1.57        0.03        0.094
-mos_slow_res_fast   2.179      2.012      0.987        2.02        0.04        0.093
+fs_cold             2.035      2.000      1.015        1.57        0.05        0.097
+mos_slow_res_fast   2.179      2.012      0.987        2.02        0.06        0.103
 mos_fast_res_slow   1.818      2.005      0.997        1.52        1.45        0.192
 ==================  =========  =========  ===========  ==========  ==========  ====================
 
@@ -698,28 +784,26 @@ of the six changes.
 Crossing            gm, mS     Ratio      Line, %     Start, %    Start-up branch, uA   Kick        Range
                                                                                                     change, %
 ==================  =========  =========  ==========  ==========  ====================  ==========  ============
-slow_hot            0.4431     4.000      1.14        0.01        0.052                 0.116       0.023
-slow_cold_high      0.4770     3.912      1.06        0.93        0.087                 0.603       0.028
-fast_cold_low       0.5663     3.936      0.80        0.05        0.101                 0.052       0.049
-sf_hot              0.4827     3.996      1.09        0.02        0.083                 0.037       0.022
-sf_cold             0.5122     3.934      0.96        0.05        0.082                 0.105       0.048
-fs_hot              0.4930     3.937      1.29        0.05        0.072                 0.030       0.039
-fs_cold             0.5174     3.934      0.88        0.02        0.066                 0.239       0.032
-mos_slow_res_fast   0.5527     3.943      1.06        0.02        0.059                 0.294       0.030
-mos_fast_res_slow   0.4737     3.837      1.57        1.45        0.172                 0.088       0.091
+slow_hot            0.4431     4.000      1.14        0.02        0.055                 0.071       0.023
+slow_cold_high      0.4770     3.912      1.06        0.93        0.093                 0.317       0.028
+fast_cold_low       0.5663     3.936      0.80        0.07        0.109                 0.025       0.049
+sf_hot              0.4827     3.996      1.09        0.03        0.088                 0.033       0.022
+sf_cold             0.5122     3.934      0.96        0.07        0.091                 0.052       0.048
+fs_hot              0.4930     3.937      1.29        0.05        0.072                 0.035       0.039
+fs_cold             0.5174     3.934      0.88        0.05        0.070                 0.126       0.032
+mos_slow_res_fast   0.5527     3.943      1.06        0.06        0.065                 0.155       0.030
+mos_fast_res_slow   0.4737     3.837      1.57        1.45        0.169                 0.097       0.091
 ==================  =========  =========  ==========  ==========  ====================  ==========  ============
 
 Quarter-rate gm follows the resistor corner as full-rate does, and the
 quarter-rate corner row reads 0.5702 mS at fast_cold_low, -40 C and 1.32 V,
 above its 0.56 mS, at a resistor crossing where the row is not judged. The
-ratio stays within 3.837 to 4.000. One failure is recorded: the kick lets go
-at 0.603 of the live mirror current at slow_cold_high, against the plan's 0.5,
-while the slow corner, which differs only in its 1.08 V supply, reads 0.351.
-Every start-up row is met there, with settling at 0.93%, so the start-up
-still works, but the margin of the plan is not kept at that crossing. More
-kick fingers would move it at the cost of a slower sense node, which already
-sets the quarter-rate start at slow (section 13), so it stands in
-signoff/pending.
+ratio stays within 3.837 to 4.000. The kick lets go at 0.025 to 0.317 of the
+live mirror current, the largest at slow_cold_high, against the plan's 0.5.
+With the single sense diode of commit b7abedf it let go there at 0.603, and
+under mismatch some parts at that crossing kept it on (section 3). `make
+kick_margin` reads the share at every crossing of supply and temperature at
+the five corners, under mismatch too (section 3).
 
 The margins bench finds the hot shortfall of section 4 at the crossings too.
 The worst device figure is -16.4 mV in low-power at mos_fast_res_slow and
@@ -768,7 +852,9 @@ full_rate = 0 cover quarter-rate as well as low-power, and the runs at
 full_rate = 1 cover full-rate with quarter low and high. The Makefile's copy
 of the tt waveforms then found two runs for each ramp and stopped, so the
 plot was drawn by hand from the quarter-low runs with the Makefile's
-arguments; the tt runs of the target now hold quarter low.
+arguments; the tt runs of the target now hold quarter low. `make ramps` was
+not rerun after the sense diode was redrawn (commit d7e8583), so the table
+holds the single sense diode's figures.
 
 ======  =========================  ======  ===============  ===================  ======
 Corner  Range                      Ramp    settle_pct, %    Start-up branch, uA  Result
@@ -1008,28 +1094,29 @@ Both runs ended green, every configuration with SIGNOFF PASS and every fault
 caught, and the figures of the four reports were the same to the last digit.
 The times are those that .ci/run printed, in seconds.
 
-==========================================  =======  =======  =======  =======  =======  =======  =======  =======  =======
-Phase                                       R8       R9       R11      R15      R19      R20      R23      R24      R25
-==========================================  =======  =======  =======  =======  =======  =======  =======  =======  =======
-make all (the drawn cells)                  6        7        5        11       10       12       15       13       12
-make test                                   16       18       20       14       13       14       19       16       13
-make rules                                  1        1        1        0        1        1        1        1        1
-bias_core.toml, specification               34       42       42       6        15       27       126      112      94
-bias_core.toml, faults                      5        5        4        3        3        4        6        6        5
-bias_core.toml, whole                       39       47       46       9        18       32       133      119      100
-bias_startup.toml, specification            14       15       11       9        27       33       215      220      191
-bias_startup.toml, faults                   10       11       10       7        12       11       44       54       48
-bias_startup.toml, whole                    25       26       21       16       40       46       260      275      240
-bias_cascode.toml, whole                    -        -        -        9        9        11       55       51       35
-bias_range.toml, whole                      -        -        -        9        10       14       90       75       67
-bias_tail.toml, specification               -        -        -        28       13       13       125      114      94
-bias_tail.toml, whole                       -        -        -        32       17       17       134      121      100
-gondola_bias.toml, specification            577      590      813      590      1366     1519     1134     1305     1147
-gondola_bias.toml, faults                   125      127      184      83       144      138      90       79       92
-gondola_bias.toml, whole                    702      718      997      673      1511     1657     1224     1385     1239
-skewed.toml, whole                          32       30       43       11       29       39       78       73       64
-.ci/run                                     827      849      1136     787      1660     1844     1261     1417     1267
-==========================================  =======  =======  =======  =======  =======  =======  =======  =======  =======
+==========================================  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+Phase                                       R8       R9       R11      R15      R19      R20      R23      R24      R25      R26      R27
+==========================================  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+make all (the drawn cells)                  6        7        5        11       10       12       15       13       12       20       16
+make test                                   16       18       20       14       13       14       19       16       13       24       26
+make rules                                  1        1        1        0        1        1        1        1        1        1        1
+bias_core.toml, specification               34       42       42       6        15       27       126      112      94       218      188
+bias_core.toml, faults                      5        5        4        3        3        4        6        6        5        11       10
+bias_core.toml, whole                       39       47       46       9        18       32       133      119      100      232      199
+bias_startup.toml, specification            14       15       11       9        27       33       215      220      191      364      290
+bias_startup.toml, faults                   10       11       10       7        12       11       44       54       48       91       66
+bias_startup.toml, whole                    25       26       21       16       40       46       260      275      240      457      357
+bias_cascode.toml, whole                    -        -        -        9        9        11       55       51       35       79       93
+bias_range.toml, whole                      -        -        -        9        10       14       90       75       67       149      143
+bias_tail.toml, specification               -        -        -        28       13       13       125      114      94       218      196
+bias_tail.toml, whole                       -        -        -        32       17       17       134      121      100      232      207
+gondola_bias.toml, specification            577      590      813      590      1366     1519     1134     1305     1147     2090     1688
+gondola_bias.toml, faults                   125      127      184      83       144      138      90       79       92       136      150
+gondola_bias.toml, whole                    702      718      997      673      1511     1657     1224     1385     1239     2229     1838
+skewed.toml, whole                          32       30       43       11       29       39       78       73       64       124      117
+startup_crossing.toml, whole                -        -        -        -        -        -        -        -        -        1264     -
+.ci/run                                     827      849      1136     787      1660     1844     1261     1417     1267     2282     1884
+==========================================  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
 
 From R23 the cell configurations and signoff/skewed.toml run beside
 signoff/gondola_bias.toml on one core each, so their own times are longer
@@ -1321,6 +1408,29 @@ documents and pending list were amended. It ended green in 1267 s with the
 same verdicts and every fault entry caught, and the spec/values.csv of every
 configuration is identical to R24's, line for line.
 
+Run R26 is the same on commit b73af1e, after the start-up's sense diode was
+redrawn (section 3), with signoff/startup_crossing.toml, the start-up and
+kick release rows under 20 fixed-seed samples at ss, -40 C, 1.32 V in
+quarter-rate, beside the others on three cores. It ended green, every fault
+entry caught, but in 2282 s: that configuration took 1264 s, and
+gondola_bias.toml's specification 2090 s against 1147 s in R25, as each of
+its benches took 1.7 to 2 times longer a run with the extra load (gm 6128 s
+summed over its 82 runs against 3024 s in R23, start-up 2991 s against
+1610 s). The configuration moved to crossings/startup_crossing.toml with 40
+samples a row, run by `make startup_mismatch` outside CI. Run R27 is the
+same on commit ca3a1ed, after the move. It ended green, every configuration
+with SIGNOFF PASS or, for gondola_bias.toml, SIGNOFF OPEN with only the
+listed gain-bandwidth goal, and every fault entry caught, and the
+spec/values.csv of every configuration is identical to R26's, line for
+line. It took 1884 s, 84 s over the 1800 s bound, with gondola_bias.toml's
+specification at 1688 s. The machine ran slower that day: `make typical`,
+every bench once at tt on 8 cores, took 238 s right after R27 against 153 s
+on 2026-12-26, and the bandwidth and line benches at tt took 158 s on these
+circuits against 169 s on those of commit 50815a7 side by side, so the
+redrawn start-up does not slow the benches. At the speed of R25 the run
+would take about 1220 s. One `make test` of 64 s ran on the machine during
+R27's sign-off. The overrun stands in signoff/pending as ci_time.
+
 `make typical` now runs every bench with rows, the model bench among them,
 in one `signoff sim` call at tt, 1.2 V and 27 C on 8 cores. On the final
 benches, with the cells already drawn, it took 153 s on 2026-12-26 and
@@ -1475,14 +1585,14 @@ Range switches
 
 Kick release
   In quarter-rate the sense current is about a seventh of its full-rate value
-  and the narrow sense mirror was far from its ratio (section 3). xnsi is now
-  60 fingers of the sense diode's 0.15 um, and the pull-up is 120 um of
-  channel in six devices. benches/kick_release.sp holds copies of bias_core
-  and bias_startup at the live pg, ng and vcascp of quarter-rate and raises
-  pg until the kick sinks 1% of the mirror current from vcascp. The row
-  kick_release_quarter takes the mirror share there, at most 0.5. It reads
-  0.07 to 0.35 on the schematic, worst at slow, and 0.070 to 0.351 with the
-  cells extracted in run R18.
+  and the narrow sense mirror was far from its ratio (section 3). The sense
+  diode is four 0.15 um x 2 um units in series and xnsi 30 of them in
+  parallel (section 3), and the pull-up is 120 um of channel in six devices.
+  benches/kick_release.sp holds copies of bias_core and bias_startup at the
+  live pg, ng and vcascp of quarter-rate and raises pg until the kick sinks
+  1% of the mirror current from vcascp. The row kick_release_quarter takes
+  the mirror share there, at most 0.5. It reads 0.077 to 0.190 with the cells extracted
+  in run R26, the largest at slow.
 
 Re-arm of the bypass
   A change from full-rate to quarter-rate left the tail 7.0% off 5 us later at
@@ -1523,7 +1633,8 @@ Mismatch
   Review finding X3 expected 1.8% to 3% in quarter-rate. Fifty schematic
   samples at tt read 2.34% (commit b443927, `signoff sim
   signoff/gondola_bias.toml gm --schematic`), and the row reads 2.38% with
-  the cells extracted in run R18, against 5% and the 3% goal.
+  the cells extracted in run R18, against 5% and the 3% goal, and 1.86% in
+  run R26 with the draws moved by the redrawn start-up (section 3).
 
 Supply and temperature
   Replica gm in quarter-rate reads 0.4782 mS to 0.5250 mS over the MOS

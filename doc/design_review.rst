@@ -553,3 +553,23 @@ fix.
      - fixed: gain_typ is 1.4790 from the tt run on the 0.55 um unit with
        all five cells extracted (it read 1.4795 with the core and start-up
        alone extracted), and gain_rel reads 0.973 to 1.018 in run R15
+
+8. Finding on the drawn start-up
+================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 18 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - ss, -40 C, 1.32 V, quarter-rate, mismatch: 4 of 40 kicks stay on
+     - high
+     - sense diode of 4 units against 30, ratio 120
+     - make startup_mismatch, make kick_margin
+     - fixed, met

@@ -80,17 +80,24 @@ by less than 0.0004, and the same verdicts. Run R23, the same on commit
 32ffa89 with the cheaper benches, gave the figures of this table to the
 digits shown, but for the quarter-rate model agreement, now 0.087% to 0.228%
 because the references read quarter-rate at -40 C settled (design notes,
-section 11), and the same verdicts. In every bench all five leaf cells are simulated from the
+section 11), and the same verdicts. Run R26, the same on commit b73af1e after
+the start-up's sense diode was redrawn (design notes, section 3), gave the
+same figures to the digits shown but for the rows marked R26. Those carry
+its figures: the start-up rows and the kick release moved with the new
+sense, and the two sigma rows read lower because the start-up now holds more
+devices, so every device after it in the netlist (the cascode generator, the
+range switch, the tail and the bench pair) takes other draws from the same
+fixed seeds. In every bench all five leaf cells are simulated from the
 netlists extracted from their drawn layouts (capacitance only), with the
 estimated wire loads of the nets between the blocks kept in the top level.
 Replica gm is the mean of the two bench-pair devices' own gm at balance.
 
-| Row | Limit | Worst in R18 | Where | From |
+| Row | Limit | Worst in R18, or in the run named | Where | From |
 |-----|-------|--------------|-------|------|
 | Replica gm, full-rate, typical | 1.90 mS to 2.10 mS | 2.0016 mS | tt | extracted |
 | Replica gm, full-rate, MOS corners, supply and temperature | 1.76 mS to 2.24 mS | 1.918 mS (1.918 to 2.060) | mos_slow, 105 C, 1.08 V | extracted |
 | Ratio of full-rate to low-power gm | 1.84 to 2.16 | 2.017 (2.000 to 2.017) | tt | extracted |
-| Sigma of replica gm under mismatch | 2% | 1.59% | tt, 50 samples | extracted |
+| Sigma of replica gm under mismatch | 2% | 1.34% (R26) | tt, 50 samples | extracted |
 | Tail settling from 5 us after 1.08 V | 5% | 1.55% | fast, full-rate, 1 ms ramp | extracted |
 | Start-up branch current | 0.5 uA | 0.207 uA | fast, full-rate, 1 ms ramp | extracted |
 | Tail change over 1.08 V to 1.32 V | 3% | 1.94% | mos_slow | extracted |
@@ -99,39 +106,39 @@ Replica gm is the mean of the two bench-pair devices' own gm at balance.
 | Replica gm predicted by the model (own row) | 1.90 mS to 2.10 mS | 2.0009 mS | tt | model |
 | Gain gm*RL over its typical value (stretch) | 0.92 to 1.08 | 0.971 (0.971 to 1.017) | fast | extracted |
 | Tail current noise at 1 MHz (stretch, from .noise) | 60 pA/rtHz | 24.6 pA/rtHz | tt | extracted |
-| Start with vcascp at vdd, 5 us after | 5% | 0.016% | slow | extracted |
-| en toggle, 5 us after en rises | 5% | 0.045% | mos_slow | extracted |
+| Start with vcascp at vdd, 5 us after | 5% | 0.011% (R26) | slow | extracted |
+| en toggle, 5 us after en rises | 5% | 0.045% (R26) | slow | extracted |
 | Every change between the three ranges, 5 us after (own row) | 5% | 0.083% | mos_fast | extracted |
-| Start-up with two further tails on vtail | 5% | 0.038% | slow, full-rate | extracted |
+| Start-up with two further tails on vtail | 5% | 0.052% (R26) | mos_slow, low-power | extracted |
 | Stage gain-bandwidth, typical (own row, goal 2.5 GHz) | at least 1.4 GHz | 1.784 GHz | tt | extracted |
 | Stage gain-bandwidth over supply and temperature (own row) | 0.85 to 1.15 of typical | 0.931 (0.931 to 1.037) | mos_fast, 105 C, 1.08 V | extracted |
 | Replica gm, quarter-rate, typical (own row) | 0.475 mS to 0.525 mS | 0.5045 mS | tt | extracted |
 | Replica gm, quarter-rate, MOS corners, supply and temperature (own row) | 0.44 mS to 0.56 mS | 0.4782 mS (0.4782 to 0.5250) | mos_slow, 105 C, 1.08 V | extracted |
 | Ratio of full-rate to quarter-rate gm (own row) | 3.68 to 4.32 | 3.865 (3.865 to 3.967) | mos_fast | extracted |
-| Sigma of replica gm under mismatch, quarter-rate (own row, goal 3%) | 5% | 2.38% | tt, 50 samples | extracted |
+| Sigma of replica gm under mismatch, quarter-rate (own row, goal 3%) | 5% | 1.86% (R26) | tt, 50 samples | extracted |
 | Tail settling from 5 us after 1.08 V, quarter-rate (own row) | 5% | 1.38% | mos_fast, 1 ms ramp | extracted |
-| Start-up branch current, quarter-rate (own row) | 0.5 uA | 0.181 uA | fast, 1 us ramp | extracted |
-| Start-up with two further tails, quarter-rate (own row) | 5% | 0.379% | slow | extracted |
+| Start-up branch current, quarter-rate (own row) | 0.5 uA | 0.178 uA (R26) | fast, 1 us ramp | extracted |
+| Start-up with two further tails, quarter-rate (own row) | 5% | 0.097% (R26) | mos_fast | extracted |
 | Tail change over 1.08 V to 1.32 V, quarter-rate (own row) | 3% | 1.49% | mos_fast | extracted |
 | Model against transistors, quarter-rate (own row) | 3% | 0.227% (0.098 to 0.227) | mos_fast | model against extracted |
-| Mirror share at which the kick lets go, quarter-rate (own row) | 0.5 | 0.351 (0.070 to 0.351) | slow | extracted |
+| Mirror share at which the kick lets go, quarter-rate (own row) | 0.5 | 0.190 (0.077 to 0.190) (R26) | slow | extracted |
 | Ratio at fs, -40 C, 1.2 V (kept from the crossings) | 1.84 to 2.16 | 2.001 | fs_cold | extracted |
 
-Each drawn cell also passes its own configuration of kind analog in R19, with
+Each drawn cell also passes its own configuration of kind analog in R19 and R26, with
 zero DRC errors, an LVS match and its own rows on the extracted cell alone at
 tt, slow and fast, at the limit of the row that it copies. The project's own
 measurement of the kit's LU.b and wide-metal spacing rules (layout/rules.py)
 finds no violation in any of the five cells.
 
-| Cell | Size | Area | Own row | Worst in R19 |
+| Cell | Size | Area | Own row | Worst in R19, or in the run named |
 |------|------|------|---------|--------------|
 | bias_core | 99.8 um x 50.8 um | 5070 um^2 | ratio to low-power, 1.84 to 2.16 | 2.017 at tt (2.000 to 2.017) |
 | bias_core | | | ratio to quarter-rate, 3.68 to 4.32 | 3.893 at fast (3.893 to 3.967) |
-| bias_startup | 367.1 um x 27.9 um | 10261 um^2 | tail settling after a 1 us ramp, 5% | 0.053% at slow, full-rate |
-| bias_startup | | | the same in quarter-rate, 5% | 0.098% at slow |
-| bias_startup | | | start-up branch current after a 1 us ramp, 0.5 uA | 0.206 uA at fast, full-rate |
-| bias_startup | | | the same in quarter-rate, 0.5 uA | 0.181 uA at fast |
-| bias_cascode | 31.8 um x 34.1 um | 1084 um^2 | start with vcascp at vdd, 5% | 0.013% at slow |
+| bias_startup | 391.2 um x 27.9 um | 10935 um^2 | tail settling after a 1 us ramp, 5% | 0.076% at slow, low-power (R26) |
+| bias_startup | | | the same in quarter-rate, 5% | 0.074% at fast (R26) |
+| bias_startup | | | start-up branch current after a 1 us ramp, 0.5 uA | 0.206 uA at fast, full-rate (R26) |
+| bias_startup | | | the same in quarter-rate, 0.5 uA | 0.178 uA at fast (R26) |
+| bias_cascode | 31.8 um x 34.1 um | 1084 um^2 | start with vcascp at vdd, 5% | 0.010% at slow (R26) |
 | bias_range | 27.9 um x 11.1 um | 309 um^2 | ratio to low-power, 1.84 to 2.16 | 2.017 at tt (2.000 to 2.017) |
 | bias_range | | | ratio to quarter-rate, 3.68 to 4.32 | 3.893 at fast (3.893 to 3.967) |
 | bias_tail | 131.9 um x 155.0 um | 20448 um^2 | tail change over 1.08 V to 1.32 V, 3% | 1.86% at slow |
@@ -158,9 +165,9 @@ and the start-up time, which is zero after vdd passes 1.08 V for 1 ms and
 
 Every item that is not met stands in signoff/pending, which CI prints: the
 saturation margins of the plan, missed hot with every row met there, the
-plan's kick-release budget, missed at one corner crossing outside CI (0.60 of
-the live mirror current at ss, -40 C and 1.32 V, against 0.5), and the
-project's 2.5 GHz goal for the stage gain-bandwidth, which a unit short enough
+rise of quarter-rate gm above 65 C at mos_fast (0.4% at 105 C, every row met),
+the time of .ci/run in run R27 (1884 s against 1800 s, on a slower machine),
+and the project's 2.5 GHz goal for the stage gain-bandwidth, which a unit short enough
 to meet it misses the 1.5% mismatch aim. The open review findings and the
 later sections of the plan (the laser driver's reference and the drawn macro
 with its views) stand there too. The design choices, the unit-length trade,
@@ -216,6 +223,8 @@ The make targets are listed in this table.
 | `make margins` | Vds - Vdsat of the core and tail devices on the schematic, at the five corners, -40 C and 105 C, 1.08 V and 1.32 V |
 | `make probes` | the model's pin figures of bias_tail against its devices' operating points, on the schematic at tt, slow and fast and the model's five temperatures |
 | `make crossings` | each block's shortest bench at the corner crossings, outside CI |
+| `make startup_mismatch` | the rows of crossings/startup_crossing.toml: the start-up and the kick release under 40 fixed-seed samples at ss, -40 C, 1.32 V in quarter-rate, outside CI |
+| `make kick_margin` | the mirror share at which the kick lets go at every crossing of 1.08 V and 1.32 V with -40 C and 105 C at the five corners: every range on nominal devices, quarter-rate at 20 samples each, full-rate and low-power at 20 samples where the share is largest, outside CI |
 | `make kickless` | the line, noise and dead-start benches on a copy with the kick removed |
 | `make plots` | the layout plots in doc/plots/ |
 | `make curves` | the datasheet's curves (gm against temperature and tail against supply in the three ranges, noise spectrum, mismatch histograms at full-rate and quarter-rate), outside CI |
@@ -237,7 +246,11 @@ run R25 on commit ca3ab42 in 1267 s, again with identical figures. The
 benches were made cheaper
 for it without changing a row, its corners, sweep points or samples, and the
 design notes, section 11, compare every figure with run R22 of the old
-benches and give the run by phase against the earlier runs.
+benches and give the run by phase against the earlier runs. Run R27, the
+same on 2026-12-27 on commit ca3a1ed after the start-up's sense diode was
+redrawn, was green with every fault caught but took 1884 s, over the 1800 s
+bound, on a machine that ran `make typical` in 238 s against 153 s the day
+before; it stands in signoff/pending as ci_time.
 
 ## 5. Files
 
