@@ -24,10 +24,10 @@ xnsd4 sd3  sense vss vss sg13_lv_nmos w=0.15u l=2u
 
 * kick control
 * 30 of the diode's units in parallel sink 120 sense currents against a
-* pull-up of about 0.05 uA, so the kick lets go near a quarter of the live
-* quarter-rate mirror current. The ratio's threshold mismatch comes from 4
-* and 30 units of 0.3 um^2, a sigma of about 0.18 in its logarithm with the
-* sense copy's.
+* pull-up of about 0.05 uA, so the kick lets go below a third of the live
+* quarter-rate mirror current at every corner crossing. The ratio's
+* threshold mismatch comes from 4 and 30 units of 0.3 um^2, a sigma of about
+* 0.19 in its logarithm with the sense copy's at ss, -40 C, 1.32 V.
 * the pull-up is set by 120 um of channel, and the enable switch only gates it
 * Six devices of 20 um, because at 30 um the kit's model sent the inner nodes
 * several volts below ground and stopped transients.

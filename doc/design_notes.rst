@@ -536,6 +536,23 @@ Kick held on under mismatch at ss, -40 C, 1.32 V
   the bench; it was not made, because CI could not be run again on it in
   this session. It stands in signoff/pending.
 
+Further tails at m = 0 under mismatch
+  The start-up bench's further stage tails were kit devices with m =
+  further, so further = 0 left them out on nominal devices. Under the kit's
+  mismatch models every sample then stopped with 'unknown parameter (inf)'
+  (ss, -40 C, 1.32 V, 2026-12-26). The tails now stand inside .if (further
+  > 0); with further = 2 the figures are unchanged, and with further = 0 at
+  tt, quarter-rate, the settling figure moved from 0.020849% to 0.020992%
+  (commit ab555b2).
+
+Kick mirror in one row of fingers
+  The first drawing of the redrawn sense put xnsi's 30 fingers of
+  0.15 um x 2 um in one row. Its gate riser then came within 0.21 um of the
+  drain strap (Metal2 M2.b, one error), and the cell grew to 440 um. The
+  fingers now stand in three rows of ten as the old 60 stood in four, the
+  gate bar above the top row, and the cell is 391.2 um wide, DRC clean
+  (commit d7e8583).
+
 4. Saturation margins
 =====================
 
